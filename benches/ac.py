@@ -1,0 +1,22 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from satbalun import bench, measure, raw, report
+
+plot = raw.plot(bench.run_folder() / "ac.raw")
+pin = plot["v(rfin)"]
+gain, _ = measure.gain_phase(plot["v(outp)"] - plot["v(outn)"], pin)
+report.emit("gain_min_db", measure.worst(plot.scale, gain, 2e9, 5e9, "min")[0])
+report.emit("gain_min6_db", measure.worst(plot.scale, gain, 2e9, 6e9, "min")[0])
+
+# phase budget: lag of each core output behind its ideal 0 or 180 degrees, and the error at the outputs
+_, cp_phase = measure.gain_phase(plot["v(xdut.cp)"], pin)
+_, cn_phase = measure.gain_phase(-plot["v(xdut.cn)"], pin)
+_, out_phase = measure.gain_phase(plot["v(outp)"], plot["v(outn)"])
+for label, freq in (("2g", 2e9), ("3g5", 3.5e9), ("5g", 5e9)):
+    report.emit(f"cp_phase_{label}_deg", np.interp(freq, plot.scale, cp_phase))
+    report.emit(f"cn_phase_{label}_deg", np.interp(freq, plot.scale, cn_phase))
+    report.emit(f"phase_err_{label}_deg", 180 - abs(np.interp(freq, plot.scale, np.abs(out_phase))))

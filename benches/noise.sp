@@ -1,0 +1,38 @@
+* satbalun noise figure, with a check that the poly resistors are noisy
+.include ../ip/satbalun.sp
+.include sensor.sp
+
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+xsensor rfin sensor_ac r=51
+xdut vdd 0 rfin iref outp outn satbalun
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+* lone resistors of the kinds used in the ip, carrying 1 ua so that the op gives their value
+iprobeppd 0 nppd dc 1u ac 1
+xlonerppd nppd 0 0 rppd w=1u l=2u
+iprobehigh 0 nhigh dc 1u ac 1
+xlonerhigh nhigh 0 0 rhigh w=0.5u l=10u
+
+.control
+set filetype=ascii
+set appendwrite
+op
+let rppd = v(nppd) * 1e6
+let rhigh = v(nhigh) * 1e6
+write noise.raw rppd rhigh
+
+noise v(outp,outn) v.xsensor.vsig lin 31 2e9 5e9
+setplot previous
+write noise.raw inoise_spectrum onoise_spectrum
+
+noise v(nppd) iprobeppd dec 2 1e7 1e8
+setplot previous
+write noise.raw onoise_spectrum
+
+noise v(nhigh) iprobehigh dec 2 1e7 1e8
+setplot previous
+write noise.raw onoise_spectrum
+.endc
+.end

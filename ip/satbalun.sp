@@ -1,0 +1,11 @@
+.include clamp.sp
+.include balun_core.sp
+.include bias.sp
+.include buffer.sp
+
+.subckt satbalun VDD VSS RFIN IREF OUTP OUTN
+xclamp VDD VSS RFIN clamp
+xcore VDD VSS RFIN CP CN IBCS IBCG balun_core
+xbias VDD VSS IREF IBCS IBCG IBBUF bias
+xbuf VDD VSS CP CN OUTP OUTN IBBUF buffer
+.ends satbalun

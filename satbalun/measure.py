@@ -1,0 +1,151 @@
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _finite(name, values):
+    values = np.asarray(values)
+    if values.size == 0:
+        raise MeasureError(f"{name} is empty")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds nan or inf")
+    return values
+
+
+def _increasing(name, values):
+    values = _finite(name, np.asarray(values, dtype=float))
+    if values.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional")
+    if np.any(np.diff(values) <= 0):
+        raise MeasureError(f"{name} is not strictly increasing")
+    return values
+
+
+def db(values):
+    magnitude = np.abs(_finite("values", values))
+    if np.any(magnitude == 0):
+        raise MeasureError("cannot take dB of zero")
+    return 20 * np.log10(magnitude)
+
+
+def gain_phase(numerator, denominator):
+    """Gain in dB and phase in degrees, wrapped to (-180, 180]."""
+    numerator = _finite("numerator", numerator)
+    denominator = _finite("denominator", denominator)
+    if np.any(denominator == 0):
+        raise MeasureError("denominator is zero")
+    ratio = numerator / denominator
+    gain = db(ratio)
+    phase = np.degrees(np.angle(ratio))
+    phase = np.where(phase <= -180, phase + 360, phase)[()]
+    return gain, phase
+
+
+def worst(freq, values, f_low, f_high, kind):
+    """(value, frequency) of the least ("min") or greatest ("max") value in [f_low, f_high]."""
+    if kind not in ("min", "max"):
+        raise MeasureError(f"kind must be 'min' or 'max', not {kind!r}")
+    freq = _increasing("freq", freq)
+    values = np.asarray(values)
+    if np.iscomplexobj(values):
+        raise MeasureError("values must be real")
+    values = _finite("values", values.astype(float))
+    if values.shape != freq.shape:
+        raise MeasureError(f"freq has {freq.size} points but values {values.size}")
+    if not f_low <= f_high:
+        raise MeasureError(f"band {f_low:g} to {f_high:g} is reversed")
+    if f_low < freq[0] * (1 - 1e-9) or f_high > freq[-1] * (1 + 1e-9):
+        raise MeasureError(f"band {f_low:g} to {f_high:g} is outside the sweep {freq[0]:g} to {freq[-1]:g}")
+
+    # ngspice's dec sweep can end a hair short of its stop frequency, so a band end
+    # within 1 ppb of the sweep's end is moved onto it
+    f_low = max(f_low, freq[0])
+    f_high = min(f_high, freq[-1])
+
+    inside = (freq > f_low) & (freq < f_high)
+    band_freq = np.concatenate(([f_low], freq[inside], [f_high]))
+    band_values = np.concatenate(
+        ([np.interp(f_low, freq, values)], values[inside], [np.interp(f_high, freq, values)])
+    )
+    index = np.argmin(band_values) if kind == "min" else np.argmax(band_values)
+    return float(band_values[index]), float(band_freq[index])
+
+
+def fundamental(time, signal, freq, t_start, t_stop):
+    """Complex peak amplitude at freq, phase referred to a cosine at t = 0."""
+    time = _increasing("time", time)
+    signal = np.asarray(signal)
+    if np.iscomplexobj(signal):
+        raise MeasureError("signal must be real")
+    signal = _finite("signal", signal.astype(float))
+    if signal.shape != time.shape:
+        raise MeasureError(f"time has {time.size} points but signal {signal.size}")
+    if not freq > 0 or not t_stop > t_start:
+        raise MeasureError("freq and the window length must be positive")
+
+    window = t_stop - t_start
+    periods = window * freq
+    whole = round(periods)
+    if whole < 1 or abs(periods - whole) > 1e-6 * whole:
+        raise MeasureError(f"window holds {periods:.6g} periods, not a whole number")
+    slack = 1e-9 * window
+    if t_start < time[0] - slack or t_stop > time[-1] + slack:
+        raise MeasureError(
+            f"transient {time[0]:g} to {time[-1]:g} s does not cover the window {t_start:g} to {t_stop:g} s"
+        )
+
+    # linear resampling loses gain near Nyquist, so sparse transients are refused
+    taken = np.count_nonzero((time >= t_start - slack) & (time <= t_stop + slack))
+    if taken < 10 * whole:
+        raise MeasureError(f"only {taken} samples for {whole} periods, at least 10 per period are needed")
+
+    count = max(4 * taken, 64 * whole)
+    grid = t_start + window * np.arange(count) / count
+    samples = np.interp(grid, time, signal)
+    return complex(2 / count * np.sum(samples * np.exp(-2j * np.pi * freq * grid)))
+
+
+def compression_point(pin_dbm, gain_db, drop_db=1.0):
+    """Input power at which the gain has fallen drop_db below the small-signal gain."""
+    pin_dbm = _increasing("pin_dbm", pin_dbm)
+    gain_db = _finite("gain_db", np.asarray(gain_db, dtype=float))
+    if gain_db.shape != pin_dbm.shape:
+        raise MeasureError(f"pin_dbm has {pin_dbm.size} points but gain_db {gain_db.size}")
+    if pin_dbm.size < 2:
+        raise MeasureError("a sweep needs at least two points")
+    if not drop_db > 0:
+        raise MeasureError("drop_db must be positive")
+
+    # small-signal gain is the mean of the leading points within 0.1 dB of the first
+    flat = np.abs(gain_db - gain_db[0]) <= 0.1
+    leading = np.argmin(flat) if not flat.all() else flat.size
+    small_signal = gain_db[:leading].mean()
+    target = small_signal - drop_db
+
+    crossings = np.nonzero((gain_db[:-1] > target) & (gain_db[1:] <= target))[0]
+    if crossings.size == 0:
+        raise MeasureError(
+            f"gain falls to {gain_db.min():.3f} dB, never {drop_db:g} dB below {small_signal:.3f} dB"
+        )
+    before = crossings[0]
+    after = before + 1
+    fraction = (gain_db[before] - target) / (gain_db[before] - gain_db[after])
+    return float(pin_dbm[before] + fraction * (pin_dbm[after] - pin_dbm[before]))
+
+
+def dbm_from_peak(v_peak, r_ohm=50):
+    """Power in dBm of a sine of peak voltage v_peak across r_ohm."""
+    magnitude = np.abs(_finite("v_peak", v_peak))
+    if np.any(magnitude == 0) or not r_ohm > 0:
+        raise MeasureError("a level needs a nonzero voltage and a positive resistance")
+    return 10 * np.log10(magnitude**2 / (2 * r_ohm) / 1e-3)
+
+
+def available_dbm_to_peak(p_dbm, r_source):
+    """Open-circuit peak voltage of a source of resistance r_source that makes p_dbm available."""
+    p_dbm = _finite("p_dbm", np.asarray(p_dbm, dtype=float))
+    if not r_source > 0:
+        raise MeasureError("r_source must be positive")
+    return np.sqrt(8 * r_source * 1e-3 * 10 ** (p_dbm / 10))

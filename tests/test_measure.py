@@ -1,0 +1,316 @@
+import numpy as np
+import pytest
+
+from satbalun import measure, raw, report
+from satbalun.measure import MeasureError
+
+CORNER_HZ = 1 / (2 * np.pi * 1e3 * 159.155e-12)
+
+
+def rc_gain_db(freq):
+    return -10 * np.log10(1 + (freq / CORNER_HZ) ** 2)
+
+
+# gain and phase
+
+@pytest.mark.parametrize("gain_db, phase_deg", [(14.0, -60.0), (14.0, 60.0), (-6.0, 135.0), (3.0, -170.0), (20.0, 0.0)])
+def test_gain_phase_known(gain_db, phase_deg):
+    denominator = np.array([0.5 + 0.2j, -1.0, 2j])
+    numerator = denominator * 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase_deg))
+
+    gain, phase = measure.gain_phase(numerator, denominator)
+    np.testing.assert_allclose(gain, gain_db, rtol=1e-9, atol=1e-9)
+    np.testing.assert_allclose(phase, phase_deg, atol=1e-9)
+
+
+def test_phase_wraps_into_the_half_open_range():
+    numerator = np.exp(1j * np.radians([180.0, -180.0, 190.0, -190.0, 359.0]))
+
+    _, phase = measure.gain_phase(numerator, np.ones(5))
+    np.testing.assert_allclose(phase, [180.0, 180.0, -170.0, 170.0, -1.0], atol=1e-9)
+    assert np.all((phase > -180) & (phase <= 180))
+
+
+def test_gain_phase_of_a_negative_real_with_negative_zero():
+    _, phase = measure.gain_phase(complex(-2.0, -0.0), 1.0)
+    assert phase == 180.0
+
+
+def test_gain_phase_refuses_zero_and_nan():
+    with pytest.raises(MeasureError):
+        measure.gain_phase(np.ones(3), np.array([1.0, 0.0, 1.0]))
+    with pytest.raises(MeasureError):
+        measure.gain_phase(np.array([1.0, np.nan]), np.ones(2))
+    with pytest.raises(MeasureError):
+        measure.gain_phase(np.zeros(2), np.ones(2))
+
+
+def test_rc_lowpass_gain_and_phase_at_the_corner(cases):
+    ac = raw.plot(cases / "rc_lowpass.raw", "AC")
+    gain, phase = measure.gain_phase(ac["v(out)"], ac["v(in)"])
+
+    at_corner = np.argmin(np.abs(ac.scale - 1e6))
+    assert ac.scale[at_corner] == pytest.approx(1e6)
+    assert gain[at_corner] == pytest.approx(-3.0103, abs=0.01)
+    assert phase[at_corner] == pytest.approx(-45.0, abs=0.05)
+    assert np.all(phase < 0) and np.all(np.diff(gain) < 0)
+
+
+# worst value in a band
+
+FREQ = np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0]) * 1e9
+
+
+@pytest.mark.parametrize(
+    "values, kind, expected_value, expected_freq",
+    [
+        (np.array([10.0, 11.0, 12.0, 13.0, 14.0, 15.0]), "min", 11.5, 2.5e9),
+        (np.array([10.0, 11.0, 12.0, 13.0, 14.0, 15.0]), "max", 14.5, 5.5e9),
+        (np.array([15.0, 14.0, 13.0, 12.0, 11.0, 10.0]), "min", 10.5, 5.5e9),
+        (np.array([15.0, 14.0, 13.0, 12.0, 11.0, 10.0]), "max", 13.5, 2.5e9),
+        (np.array([15.0, 15.0, 14.0, 9.0, 14.0, 15.0]), "min", 9.0, 4e9),
+        (np.array([10.0, 10.0, 12.0, 16.0, 12.0, 10.0]), "max", 16.0, 4e9),
+    ],
+)
+def test_worst_both_orders(values, kind, expected_value, expected_freq):
+    value, freq = measure.worst(FREQ, values, 2.5e9, 5.5e9, kind)
+
+    assert value == pytest.approx(expected_value)
+    assert freq == pytest.approx(expected_freq)
+
+
+def test_worst_band_ends_on_points():
+    values = np.array([3.0, 1.0, 2.0, 4.0, 5.0, 0.0])
+
+    assert measure.worst(FREQ, values, 2e9, 5e9, "min") == (1.0, 2e9)
+    assert measure.worst(FREQ, values, 2e9, 5e9, "max") == (5.0, 5e9)
+    assert measure.worst(FREQ, values, 1e9, 6e9, "min") == (0.0, 6e9)
+    assert measure.worst(FREQ, values, 3.5e9, 3.5e9, "max") == (3.0, 3.5e9)
+
+
+def test_worst_band_may_end_a_rounding_error_past_the_sweep():
+    freq = np.array([1e7, 1e9, 29999999999.99989])
+    values = np.array([2.0, 1.5, 3.0])
+
+    assert measure.worst(freq, values, 1e7, 30e9, "max") == (3.0, freq[-1])
+    with pytest.raises(MeasureError):
+        measure.worst(freq, values, 1e7, 30.1e9, "max")
+
+
+def test_worst_ignores_values_outside_the_band():
+    values = np.array([-50.0, 12.0, 11.0, 13.0, 12.0, 99.0])
+
+    assert measure.worst(FREQ, values, 2e9, 5e9, "min") == (11.0, 3e9)
+    assert measure.worst(FREQ, values, 2e9, 5e9, "max") == (13.0, 4e9)
+
+
+@pytest.mark.parametrize(
+    "freq, values, f_low, f_high, kind",
+    [
+        (FREQ, np.arange(6.0), 0.5e9, 5e9, "min"),
+        (FREQ, np.arange(6.0), 2e9, 6.5e9, "max"),
+        (FREQ, np.arange(6.0), 5e9, 2e9, "min"),
+        (FREQ, np.array([1.0, 2.0, np.nan, 4.0, 5.0, 6.0]), 2e9, 5e9, "min"),
+        (FREQ, np.array([1.0, 2.0, 3.0, 4.0, 5.0, np.nan]), 2e9, 5e9, "max"),
+        (FREQ[::-1], np.arange(6.0), 2e9, 5e9, "min"),
+        (FREQ, np.arange(5.0), 2e9, 5e9, "min"),
+        (FREQ, np.arange(6.0) + 0j, 2e9, 5e9, "min"),
+        (FREQ, np.arange(6.0), 2e9, 5e9, "mean"),
+    ],
+)
+def test_worst_refuses(freq, values, f_low, f_high, kind):
+    with pytest.raises(MeasureError):
+        measure.worst(freq, values, f_low, f_high, kind)
+
+
+def test_worst_of_the_rc_lowpass(cases):
+    ac = raw.plot(cases / "rc_lowpass.raw", "AC")
+    lowpass = measure.db(ac["v(out)"] / ac["v(in)"])
+    highpass = measure.db((ac["v(in)"] - ac["v(out)"]) / ac["v(in)"])
+
+    value, freq = measure.worst(ac.scale, lowpass, 2e5, 5e6, "min")
+    assert freq == 5e6 and value == pytest.approx(rc_gain_db(5e6), abs=0.1)
+    value, freq = measure.worst(ac.scale, lowpass, 2e5, 5e6, "max")
+    assert freq == 2e5 and value == pytest.approx(rc_gain_db(2e5), abs=0.02)
+    value, freq = measure.worst(ac.scale, highpass, 2e5, 5e6, "min")
+    assert freq == 2e5 and value == pytest.approx(-14.15, abs=0.1)
+    value, freq = measure.worst(ac.scale, highpass, 2e5, 5e6, "max")
+    assert freq == 5e6 and value == pytest.approx(-0.17, abs=0.02)
+
+
+# fundamental of a transient
+
+def uneven_time(stop, count, seed):
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, count)
+    return np.concatenate(([0.0], np.cumsum(steps) * stop / steps.sum()))
+
+
+@pytest.mark.parametrize("amplitude, phase_deg", [(0.25, 30.0), (0.25, -30.0), (1.5, 150.0), (0.01, -120.0)])
+def test_fundamental_known(amplitude, phase_deg):
+    freq = 3.5e9
+    time = uneven_time(20e-9, 4000, seed=7)
+    phase = np.radians(phase_deg)
+    signal = (
+        0.6
+        + amplitude * np.cos(2 * np.pi * freq * time + phase)
+        + 0.3 * amplitude * np.cos(2 * np.pi * 2 * freq * time + 1.0)
+        + 0.1 * amplitude * np.cos(2 * np.pi * 3 * freq * time - 0.5)
+    )
+
+    start = 5e-9
+    stop = start + 40 / freq
+    result = measure.fundamental(time, signal, freq, start, stop)
+    assert abs(result) == pytest.approx(amplitude, rel=0.01)
+    assert np.degrees(np.angle(result)) == pytest.approx(phase_deg, abs=1.0)
+
+
+def test_fundamental_of_the_rc_lowpass(cases):
+    tran = raw.plot(cases / "rc_lowpass.raw", "Transient")
+    source = measure.fundamental(tran.scale, tran["v(in)"], 1e6, 1e-6, 3e-6)
+    output = measure.fundamental(tran.scale, tran["v(out)"], 1e6, 1e-6, 3e-6)
+
+    # the source is sin(), a cosine lagging by 90 degrees
+    assert abs(source) == pytest.approx(1.0, rel=0.01)
+    assert np.degrees(np.angle(source)) == pytest.approx(-90.0, abs=1.0)
+    gain, phase = measure.gain_phase(output, source)
+    assert gain == pytest.approx(-3.0103, abs=0.05)
+    assert phase == pytest.approx(-45.0, abs=0.5)
+
+
+def test_fundamental_refuses():
+    freq = 1e9
+    time = np.linspace(0, 10e-9, 2001)
+    signal = np.cos(2 * np.pi * freq * time)
+
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.fundamental(time, signal, freq, 2e-9, 7.5e-9)
+    with pytest.raises(MeasureError, match="cover"):
+        measure.fundamental(time, signal, freq, 6e-9, 11e-9)
+    with pytest.raises(MeasureError, match="cover"):
+        measure.fundamental(time + 1e-9, signal, freq, 0.0, 5e-9)
+    with pytest.raises(MeasureError, match="per period"):
+        measure.fundamental(time[::40], signal[::40], freq, 0.0, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.fundamental(time, np.where(time > 8e-9, np.nan, signal), freq, 2e-9, 7e-9)
+    with pytest.raises(MeasureError):
+        measure.fundamental(time[::-1], signal, freq, 2e-9, 7e-9)
+    with pytest.raises(MeasureError):
+        measure.fundamental(time, signal[:-1], freq, 2e-9, 7e-9)
+
+
+# compression
+
+def third_order(pin_dbm, knee):
+    peak = measure.available_dbm_to_peak(pin_dbm, 50) / 2
+    return 20 * np.log10(10 * (1 - knee * peak**2))
+
+
+@pytest.mark.parametrize("drop_db", [1.0, 3.0])
+def test_compression_of_a_third_order_curve(drop_db):
+    knee = 40.0
+    pin = np.arange(-50.0, -7.99, 0.5)
+    gain = third_order(pin, knee)
+
+    peak = np.sqrt((1 - 10 ** (-drop_db / 20)) / knee)
+    expected = measure.dbm_from_peak(peak, 50)
+    result = measure.compression_point(pin, gain, drop_db)
+    assert result == pytest.approx(expected, abs=0.2)
+    assert 10 ** (result / 10) == pytest.approx(10 ** (expected / 10), rel=0.1)
+
+
+def test_compression_of_a_tanh_curve():
+    scale = 2.0
+    pin = np.arange(-40.0, 10.01, 1.0)
+    peak = measure.available_dbm_to_peak(pin, 50) / 2
+    gain = 20 * np.log10(np.tanh(scale * peak) / peak)
+
+    low, high = 1e-3, 2.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if np.tanh(middle) / middle > 10 ** (-1 / 20):
+            low = middle
+        else:
+            high = middle
+    expected = measure.dbm_from_peak(low / scale, 50)
+    assert measure.compression_point(pin, gain) == pytest.approx(expected, abs=0.2)
+
+
+def test_compression_after_gain_expansion():
+    pin = np.arange(-40.0, 0.01, 1.0)
+    gain = np.full(pin.size, 15.0)
+    gain[pin >= -20] += 0.5
+    gain[pin >= -10] = 15.0 - (pin[pin >= -10] + 10) * 0.4
+
+    assert measure.compression_point(pin, gain) == pytest.approx(-7.5)
+
+
+def test_compression_small_signal_gain_is_the_flat_start():
+    pin = np.array([-40.0, -35.0, -30.0, -25.0, -20.0, -15.0])
+    gain = np.array([15.0, 15.08, 15.04, 14.8, 14.0, 13.0])
+
+    assert measure.compression_point(pin, gain) == pytest.approx(-25.0 + 5 * (14.8 - 14.04) / 0.8)
+
+
+@pytest.mark.parametrize(
+    "pin, gain",
+    [
+        (np.arange(-40.0, 0.0, 1.0), np.linspace(15.0, 14.2, 40)),
+        (np.arange(-40.0, 0.0, 1.0)[::-1], np.linspace(15.0, 10.0, 40)),
+        (np.array([-30.0, -20.0, -20.0, -10.0]), np.array([15.0, 15.0, 14.0, 13.0])),
+        (np.arange(-40.0, 0.0, 1.0), np.linspace(15.0, 10.0, 39)),
+        (np.arange(-40.0, 0.0, 1.0), np.where(np.arange(40) == 30, np.nan, np.linspace(15.0, 10.0, 40))),
+        (np.array([-30.0]), np.array([15.0])),
+    ],
+)
+def test_compression_refuses(pin, gain):
+    with pytest.raises(MeasureError):
+        measure.compression_point(pin, gain)
+
+
+# power levels
+
+def test_dbm_helpers():
+    assert measure.dbm_from_peak(1.0) == pytest.approx(10.0)
+    assert measure.dbm_from_peak(np.sqrt(0.1)) == pytest.approx(0.0)
+    assert measure.dbm_from_peak(1.0, 100) == pytest.approx(10 * np.log10(5.0))
+    assert measure.dbm_from_peak(-1j) == pytest.approx(10.0)
+    assert measure.available_dbm_to_peak(0.0, 50) == pytest.approx(np.sqrt(0.4))
+    assert measure.available_dbm_to_peak(-40.0, 51) == pytest.approx(np.sqrt(8 * 51 * 1e-7))
+
+
+def test_available_power_reaches_a_matched_load():
+    for p_dbm, r_source in ((-40.0, 51.0), (-20.0, 38.0), (5.0, 64.0)):
+        open_circuit = measure.available_dbm_to_peak(p_dbm, r_source)
+        assert measure.dbm_from_peak(open_circuit / 2, r_source) == pytest.approx(p_dbm)
+
+
+def test_dbm_refuses():
+    with pytest.raises(MeasureError):
+        measure.dbm_from_peak(0.0)
+    with pytest.raises(MeasureError):
+        measure.dbm_from_peak(np.nan)
+    with pytest.raises(MeasureError):
+        measure.available_dbm_to_peak(0.0, 0.0)
+
+
+# printed figures
+
+def test_emit_prints_one_line(capsys):
+    report.emit("gain_min_db", np.float64(14.123456789))
+    report.emit("k_min", 3, digits=3)
+    report.emit("p1db_dbm", np.array(-18.25))
+
+    assert capsys.readouterr().out == "gain_min_db = 14.1235\nk_min = 3\np1db_dbm = -18.25\n"
+
+
+@pytest.mark.parametrize("value", [float("nan"), np.inf, -np.inf, "14.0", 1 + 2j, None, True, np.array([1.0, 2.0])])
+def test_emit_refuses_non_figures(capsys, value):
+    with pytest.raises(report.ReportError):
+        report.emit("gain_min_db", value)
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("name", ["", "gain min", "gain=1", "1gain", None])
+def test_emit_refuses_bad_names(name):
+    with pytest.raises(report.ReportError):
+        report.emit(name, 1.0)
