@@ -13,4 +13,4 @@ output = measure.fundamental(plot.scale, plot["v(outp)"] - plot["v(outn)"], FREQ
 pin = measure.fundamental(plot.scale, plot["v(rfin)"], FREQ, start, stop)
 report.emit("tran_gain_db", float(measure.db(output / pin)))
 report.emit("out_dbm", measure.dbm_from_peak(abs(output), 50))
-report.emit("pin_dbm", measure.dbm_from_peak(abs(pin), 50))
+report.emit("pin_peak_mv", 1e3 * abs(pin))

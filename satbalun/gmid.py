@@ -1,10 +1,3 @@
-"""gm/ID sizing tables of the SG13G2 low-voltage MOSFETs.
-
-The tables are built from ngspice dc sweeps of sg13_lv_nmos and sg13_lv_pmos
-and are read back by lookup(), which returns the operating point of a device
-at a given gm/ID or current density.
-"""
-
 import argparse
 import concurrent.futures
 import functools
