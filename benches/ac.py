@@ -19,4 +19,4 @@ _, out_phase = measure.gain_phase(plot["v(outp)"], plot["v(outn)"])
 for label, freq in (("2g", 2e9), ("3g5", 3.5e9), ("5g", 5e9)):
     report.emit(f"cp_phase_{label}_deg", np.interp(freq, plot.scale, cp_phase))
     report.emit(f"cn_phase_{label}_deg", np.interp(freq, plot.scale, cn_phase))
-    report.emit(f"phase_err_{label}_deg", 180 - abs(np.interp(freq, plot.scale, np.abs(out_phase))))
+    report.emit(f"phase_err_{label}_deg", 180 - np.interp(freq, plot.scale, np.abs(out_phase)))

@@ -24,7 +24,7 @@ for step in range(STEPS):
     source_peak = float(np.interp(middle, plot.scale, np.real(plot["v(env)"])))
     pin_dbm.append(10 * np.log10(source_peak**2 / (8 * SOURCE_OHM) / 1e-3))
     amplitude = abs(measure.fundamental(plot.scale, output, FREQ, start, stop))
-    gain_db.append(20 * np.log10(amplitude / source_peak))
+    gain_db.append(float(measure.db(amplitude / source_peak)))
 
 print(" ".join(f"{p:.0f}:{g:.2f}" for p, g in zip(pin_dbm, gain_db)))
 report.emit("p1db_dbm", measure.compression_point(np.array(pin_dbm), np.array(gain_db)))
