@@ -458,7 +458,7 @@ def format_result(result):
 
 
 def parse_arguments(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m satbalun.gmid", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 -m satbalun.gmid", description="gm/ID tables of the sg13_lv devices")
     commands = parser.add_subparsers(dest="command", required=True)
 
     build_parser = commands.add_parser("build", help="run the ngspice sweeps and write the tables")
