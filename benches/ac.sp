@@ -1,13 +1,7 @@
 * satbalun ac gain and bias margins
-.include ../ip/satbalun.sp
-.include sensor.sp
+.include testbench.sp
 
-vdd vdd 0 {vdd}
-iref vdd iref 100u
 xsensor rfin sensor_ac r={rsens}
-xdut vdd 0 rfin iref outp outn satbalun
-cloadp outp 0 100f
-cloadn outn 0 100f
 
 .control
 set filetype=ascii

@@ -1,13 +1,7 @@
 * satbalun output balance, run once for each mismatch sample
-.include ../ip/satbalun.sp
-.include sensor.sp
+.include testbench.sp
 
-vdd vdd 0 {vdd}
-iref vdd iref 100u
 xsensor rfin sensor_ac r=51
-xdut vdd 0 rfin iref outp outn satbalun
-cloadp outp 0 100f
-cloadn outn 0 100f
 
 .control
 set filetype=ascii

@@ -1,13 +1,7 @@
 * satbalun whole chain with the swinging sensor at 3.5 ghz
-.include ../ip/satbalun.sp
-.include sensor.sp
+.include testbench.sp
 
-vdd vdd 0 {vdd}
-iref vdd iref 100u
 xsensor rfin sensor_sto f=3.5g
-xdut vdd 0 rfin iref outp outn satbalun
-cloadp outp 0 100f
-cloadn outn 0 100f
 
 * 26 periods, the last 20 measured
 .control

@@ -1,13 +1,7 @@
 * satbalun noise figure, with a check that the poly resistors are noisy
-.include ../ip/satbalun.sp
-.include sensor.sp
+.include testbench.sp
 
-vdd vdd 0 {vdd}
-iref vdd iref 100u
 xsensor rfin sensor_ac r=51
-xdut vdd 0 rfin iref outp outn satbalun
-cloadp outp 0 100f
-cloadn outn 0 100f
 
 * lone resistors of the kinds used in the ip, carrying 1 ua so that the op gives their value
 iprobeppd 0 nppd dc 1u ac 1

@@ -1,6 +1,5 @@
 * satbalun input compression at 3.5 ghz over a stepped available power
-.include ../ip/satbalun.sp
-.include sensor.sp
+.include testbench.sp
 
 * 19 steps of 10 periods, from -36 to 0 dbm available in 2 db steps, each held at
 * the open-circuit peak sqrt(8 r p) of a 51 ohm source
@@ -9,12 +8,7 @@
 .param pstep=2
 benvelope env 0 v='sqrt(8 * 51 * 1e-3 * pwr(10, (pstart + pstep * floor(time / (10 * period) + 1e-6)) / 10))'
 
-vdd vdd 0 {vdd}
-iref vdd iref 100u
 xsensor rfin env sensor_step f=3.5g
-xdut vdd 0 rfin iref outp outn satbalun
-cloadp outp 0 100f
-cloadn outn 0 100f
 
 .control
 set filetype=ascii

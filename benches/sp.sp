@@ -1,12 +1,7 @@
 * satbalun s-parameters, stability and port bias check
-.include ../ip/satbalun.sp
+.include testbench.sp
 
 * ported copy, each port behind a testbench dc block so that z0 does not load the bias
-vdd vdd 0 {vdd}
-iref vdd iref 100u
-xdut vdd 0 rfin iref outp outn satbalun
-cloadp outp 0 100f
-cloadn outn 0 100f
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 51
 cblock1 port1 rfin 1u
 vport2 port2 0 dc 0 ac 0 portnum 2 z0 51
@@ -20,8 +15,7 @@ irefref vddref irefref 100u
 xref vddref 0 rfinref irefref outpref outnref satbalun
 cloadpref outpref 0 100f
 cloadnref outnref 0 100f
-ccoupleref senseref rfinref 20p
-rsenseref senseref 0 51
+xsensorref rfinref sensor_ac r=51
 
 .control
 set filetype=ascii
