@@ -1,9 +1,11 @@
 * sensor models and the bias tee's coupling capacitor
 
-* thevenin source for ac and noise, its resistor held at 290 k so that nf is referred to t0
+* thevenin source for ac and noise
+* the source resistor is noiseless and the noise testbench adds its 4 k t0 r, because
+* ngspice-45 gives a resistor with an instance temp the noise of 27 c above it
 .subckt sensor_ac OUT r=51
 vsig src 0 dc 0 ac 1
-rsrc src node {r} temp=16.85
+rsrc src node {r} noisy=0
 ccouple node OUT 20p
 .ends sensor_ac
 

@@ -61,10 +61,11 @@ locked limits, and a row that is not met yet stands in signoff/pending.
      - serious
      - The noise budget undercounted the loads, the followers and the attenuation by R_B, so
        the noise figure at slow_hot exceeds 5.5 dB.
-     - The noise testbench holds the source resistor at 290 K and first checks that lone
-       rppd and rhigh resistors give 4kTR. The noise figure is 5.1 dB at tt and 6.5 dB at
+     - The noise testbench refers the noise figure to a noiseless 51 ohm source at 290 K. It
+       first checks that lone rppd and rhigh resistors give 4kTR and that a resistive pad
+       reads its closed-form noise figure. The noise figure is 4.97 dB at tt and 6.40 dB at
        slow_hot.
-     - rows nf, rppd_noise and rhigh_noise, every corner
+     - rows nf, rppd_noise, rhigh_noise and pad_nf_error, every corner
    * - DR7
      - minor
      - With the follower gates 0.15 V below VDD the sinks keep about 0.17 V at the slow_cold

@@ -1,5 +1,8 @@
 import numpy as np
 
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
 
 class MeasureError(ValueError):
     pass
@@ -149,3 +152,27 @@ def available_dbm_to_peak(p_dbm, r_source):
     if not r_source > 0:
         raise MeasureError("r_source must be positive")
     return np.sqrt(8 * r_source * 1e-3 * 10 ** (p_dbm / 10))
+
+
+def noise_figure_db(inoise, source_ohm):
+    """Noise figure of a circuit whose source resistor is noiseless, from its input-referred noise in V/rtHz."""
+    inoise = np.asarray(inoise)
+    if np.iscomplexobj(inoise):
+        raise MeasureError("inoise must be real")
+    inoise = _finite("inoise", inoise.astype(float))
+    if np.any(inoise < 0):
+        raise MeasureError("inoise is a magnitude and cannot be negative")
+    if not source_ohm > 0:
+        raise MeasureError("source_ohm must be positive")
+    return 10 * np.log10(1 + inoise**2 / (4 * BOLTZMANN * T0 * source_ohm))
+
+
+def pad_noise_factor(source_ohm, series_ohm, shunt_ohm, kelvin, series_reactance=0.0):
+    """Noise factor of a series and shunt resistor pad at kelvin, with any reactance in series with the source."""
+    if not source_ohm > 0 or not shunt_ohm > 0 or not kelvin > 0:
+        raise MeasureError("source_ohm, shunt_ohm and kelvin must be positive")
+    if not series_ohm >= 0:
+        raise MeasureError("series_ohm cannot be negative")
+    reactance = _finite("series_reactance", np.asarray(series_reactance, dtype=float))
+    loop = (source_ohm + series_ohm) ** 2 + reactance**2
+    return 1 + kelvin / T0 * (series_ohm / source_ohm + loop / (shunt_ohm * source_ohm))

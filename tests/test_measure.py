@@ -293,6 +293,85 @@ def test_dbm_refuses():
         measure.available_dbm_to_peak(0.0, 0.0)
 
 
+# noise figure
+
+def thermal_noise(ohm, kelvin=290.0):
+    return np.sqrt(4 * 1.380649e-23 * kelvin * ohm)
+
+
+def available_gain(source, series, shunt):
+    thevenin = shunt / (source + series + shunt)
+    output_ohm = 1 / (1 / (source + series) + 1 / shunt)
+    return thevenin**2 * source / output_ohm
+
+
+@pytest.mark.parametrize("ohm", [51.0, 200.0])
+def test_noise_figure_known(ohm):
+    excess = np.array([0.0, 1.0, 3.0, 9.0])
+
+    nf_db = measure.noise_figure_db(thermal_noise(ohm) * np.sqrt(excess), ohm)
+    np.testing.assert_allclose(nf_db, [0.0, 3.0103, 6.0206, 10.0], atol=1e-4)
+
+
+def test_noise_figure_is_referred_to_the_given_source():
+    assert measure.noise_figure_db(thermal_noise(51.0), 102.0) == pytest.approx(10 * np.log10(1.5))
+    assert measure.noise_figure_db(thermal_noise(51.0, 317.0), 51.0) == pytest.approx(10 * np.log10(1 + 317 / 290))
+
+
+@pytest.mark.parametrize("series, shunt", [(20.0, 100.0), (50.0, 100.0), (0.0, 51.0), (120.0, 30.0)])
+def test_pad_at_t0_is_its_loss(series, shunt):
+    assert measure.pad_noise_factor(51.0, series, shunt, 290.0) == pytest.approx(1 / available_gain(51.0, series, shunt))
+
+
+def test_pad_known():
+    assert measure.pad_noise_factor(50.0, 50.0, 100.0, 290.0) == pytest.approx(4.0)
+    assert measure.pad_noise_factor(50.0, 0.0, 50.0, 290.0) == pytest.approx(2.0)
+    assert measure.pad_noise_factor(50.0, 0.0, 50.0, 580.0) == pytest.approx(3.0)
+    np.testing.assert_allclose(measure.pad_noise_factor(50.0, 0.0, 50.0, 290.0, [-50.0, 0.0, 50.0]), [3.0, 2.0, 3.0])
+
+
+def test_pad_from_ngspice(cases):
+    noise = raw.plot(cases / "pad_noise.raw", "Noise")
+    reactance = -1 / (2 * np.pi * noise.scale * 2e-12)
+
+    expected = 10 * np.log10(measure.pad_noise_factor(51.0, 20.0, 100.0, 358.15, reactance))
+    nf_db = measure.noise_figure_db(noise["inoise_spectrum"], 51.0)
+    np.testing.assert_allclose(nf_db, expected, atol=0.01)
+    assert nf_db[0] == pytest.approx(6.272, abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "inoise, ohm",
+    [
+        (np.array([1e-9, np.nan]), 51.0),
+        (np.array([1e-9, -1e-9]), 51.0),
+        (np.array([1e-9 + 0j]), 51.0),
+        (np.array([]), 51.0),
+        (np.array([1e-9]), 0.0),
+        (np.array([1e-9]), np.nan),
+    ],
+)
+def test_noise_figure_refuses(inoise, ohm):
+    with pytest.raises(MeasureError):
+        measure.noise_figure_db(inoise, ohm)
+
+
+@pytest.mark.parametrize(
+    "source, series, shunt, kelvin, reactance",
+    [
+        (0.0, 20.0, 100.0, 300.0, 0.0),
+        (51.0, -1.0, 100.0, 300.0, 0.0),
+        (51.0, 20.0, 0.0, 300.0, 0.0),
+        (51.0, 20.0, 100.0, 0.0, 0.0),
+        (51.0, np.nan, 100.0, 300.0, 0.0),
+        (51.0, 20.0, 100.0, 300.0, [1.0, np.nan]),
+    ],
+)
+def test_pad_refuses(source, series, shunt, kelvin, reactance):
+    with pytest.raises(MeasureError):
+        measure.pad_noise_factor(source, series, shunt, kelvin, reactance)
+
+
 # printed figures
 
 def test_emit_prints_one_line(capsys):

@@ -31,7 +31,7 @@ Schematic with estimated wire loads, tt, 1.2 V, 27 C. Every figure comes from
 | voltage gain, worst 2 to 5 GHz, rsens 38, 51 and 64 ohm | 14.6 dB | 14 dB min | ac |
 | voltage gain, worst 2 to 6 GHz (stretch) | 13.8 dB | 14 dB min | ac |
 | S11, worst 2 to 5 GHz | -9.4 dB | -8 dB max | sp |
-| noise figure, worst 2 to 5 GHz | 5.1 dB | 5.5 dB max | noise |
+| noise figure, worst 2 to 5 GHz | 5.0 dB | 5.5 dB max | noise |
 | gain imbalance, worst of 20 mismatch samples | 0.79 dB | 1 dB max | balance |
 | phase error, worst of 20 mismatch samples | 6.2 deg | 10 deg max | balance |
 | input 1 dB compression at 3.5 GHz | -8.9 dBm | -20 dBm min | p1db |
