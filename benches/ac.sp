@@ -1,30 +1,46 @@
-* satbalun ac gain and bias margins
+* satbalun ac gain, bias margins and supply sensitivity
 .include testbench.sp
 
 xsensor rfin sensor_ac r={rsens}
 
 .control
 set filetype=ascii
-save v(vdd) v(rfin) v(outp) v(outn) v(xdut.cp) v(xdut.ibcg) v(xdut.xcore.x)
+save v(vdd) v(rfin) v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.ibcg) v(xdut.xcore.x)
 + @n.xdut.xcore.xmcg.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmcs.nsg13_lv_nmos[vdss]
-+ @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
++ @n.xdut.xcore.xmcas.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
 op
 
 * bias margins, the cascode gate shares the cg gate node
 let vdd_gcg = v(vdd) - v(xdut.ibcg)
 let cg_margin = v(xdut.cp) - v(rfin) - @n.xdut.xcore.xmcg.nsg13_lv_nmos[vdss]
 let cs_margin = v(xdut.xcore.x) - @n.xdut.xcore.xmcs.nsg13_lv_nmos[vdss]
+let cas_margin = v(xdut.cn) - v(xdut.xcore.x) - @n.xdut.xcore.xmcas.nsg13_lv_nmos[vdss]
 let mirror_margin = vdd_gcg - @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
 let sink_vds = min(v(outp), v(outn))
 echo "vdd_gcg_v = $&vdd_gcg"
 echo "vdd_cas_v = $&vdd_gcg"
 echo "cg_vds_margin_v = $&cg_margin"
 echo "cs_vds_margin_v = $&cs_margin"
+echo "cas_vds_margin_v = $&cas_margin"
 echo "gcg_mirror_margin_v = $&mirror_margin"
 echo "sink_vds_v = $&sink_vds"
+
+* 0.9 of the corner's supply, for the rerun at the end
+let supply_low = 0.9 * v(vdd)
+set supply_low = "$&supply_low"
 
 save v(rfin) v(outp) v(outn) v(xdut.cp) v(xdut.cn)
 ac lin 81 2e9 6e9
 write ac.raw v(rfin) v(outp) v(outn) v(xdut.cp) v(xdut.cn)
+
+* operating point and gain at the lowered supply, 2 to 5 ghz only
+set appendwrite
+alter vdd dc = $supply_low
+op
+let supply = v(vdd)
+settype notype supply
+write ac.raw supply
+ac lin 61 2e9 5e9
+write ac.raw v(rfin) v(outp) v(outn)
 .endc
 .end

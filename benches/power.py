@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -14,5 +13,5 @@ supply = -np.real(plot["i(vdd)"])
 # mean over the last half, by the trapezoid rule because the time steps are uneven
 settled = time >= time[-1] / 2
 mean_current = np.trapezoid(supply[settled], time[settled]) / (time[settled][-1] - time[settled][0])
-report.emit("power_mw", 1e3 * float(os.environ["SIGNOFF_VDD"]) * mean_current)
+report.emit("power_mw", 1e3 * bench.supply_volts() * mean_current)
 report.emit("supply_ma", 1e3 * mean_current)

@@ -20,3 +20,11 @@ def temperature_kelvin():
         return float(os.environ["SIGNOFF_TEMP"]) + 273.15
     except KeyError:
         raise SystemExit("SIGNOFF_TEMP is not set") from None
+
+
+def supply_volts():
+    """The corner's supply, as the sign-off tool sets it for post scripts."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except KeyError:
+        raise SystemExit("SIGNOFF_VDD is not set") from None

@@ -37,3 +37,18 @@ def test_temperature_missing(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     with pytest.raises(SystemExit):
         bench.temperature_kelvin()
+
+
+@pytest.mark.parametrize("text, volts", [("1.2", 1.2), ("1.08", 1.08), ("1.32", 1.32)])
+def test_supply(monkeypatch, text, volts):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    assert bench.supply_volts() == volts
+
+
+def test_supply_missing_or_garbled(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(SystemExit):
+        bench.supply_volts()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2 V")
+    with pytest.raises(ValueError):
+        bench.supply_volts()

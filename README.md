@@ -53,9 +53,26 @@ not met yet. signoff/pending lists each with its worst figure.
 | ip/bias.sp | bias | VDD VSS IREF IBCS IBCG IBBUF |
 | ip/buffer.sp | buffer | VDD VSS INP INN OUTP OUTN IBBUF |
 
-The testbench supplies VDD, the 100 uA reference into IREF, the sensor with its 20 pF
-coupling capacitor, and the 100 fF loads. The testbenches are plain ngspice decks in
-benches/, with Python post scripts that use the measurement code in satbalun/.
+## Testbenches
+
+The testbenches are plain ngspice decks in benches/, with Python post scripts that use the
+measurement code in satbalun/. Every deck of the chain includes benches/testbench.sp, which
+holds VDD, the 100 uA reference into IREF, the chip as xdut and the 100 fF loads, and adds
+one sensor from benches/sensor.sp behind its 20 pF coupling capacitor. The AC sensor is a
+Thevenin source whose resistor is noiseless, so that the noise figure is referred to 290 K
+by the post script.
+
+| bench | sensor | analyses | figures |
+|---|---|---|---|
+| ac | AC, rsens of 38, 51 and 64 ohm | operating point and AC, then both again at 0.9 of the corner's supply | gain, bias margins of M_CG, M_CS, M_CAS, the mirror and the sinks, phase budget, gain_supply_move_db |
+| sp | none (ports behind 1 uF DC blocks, with a second copy on the AC sensor for its operating point) | S-parameters from 10 MHz to 31.7 GHz | S11, K, Sds21, operating-point shift |
+| noise | AC, 51 ohm | noise of the chain, of lone rppd and rhigh resistors, and of a resistive pad on the same sensor | noise figure, resistor noise over 4kTR, pad noise figure error |
+| balance | AC, 51 ohm | AC under mismatch | imbalance, phase error |
+| p1db | stepped power at 3.5 GHz | transient | input 1 dB compression |
+| power | AC, 51 ohm | transient of the idle chain | power and supply current |
+| chain | swinging junction at 3.5 GHz | transient | gain and output level |
+| loads | none (buffer and clamp alone) | AC at 3.5 GHz | input capacitance of the buffer and the clamp |
+
 satbalun/gmid.py builds the gm/ID tables that the devices are sized from.
 
 ## Use
