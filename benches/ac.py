@@ -13,7 +13,7 @@ gain_min = measure.worst(plot.scale, gain, 2e9, 5e9, "min")[0]
 report.emit("gain_min_db", gain_min)
 report.emit("gain_min6_db", measure.worst(plot.scale, gain, 2e9, 6e9, "min")[0])
 
-# supply sensitivity, the gain's fall at 0.9 of the corner's supply
+# gain fall at 0.9 of the corner's supply
 supply = float(lowered_point["supply"][0])
 if abs(supply - 0.9 * bench.supply_volts()) > 1e-6:
     raise SystemExit(f"the rerun ran at {supply:g} V, not 0.9 of the corner's {bench.supply_volts():g} V")

@@ -37,6 +37,7 @@ write ac.raw v(rfin) v(outp) v(outn) v(xdut.cp) v(xdut.cn)
 set appendwrite
 alter vdd dc = $supply_low
 op
+* untyped, or write names it v(supply)
 let supply = v(vdd)
 settype notype supply
 write ac.raw supply
