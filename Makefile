@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain check test signoff gmid clean
+.PHONY: all chain check test signoff layout picture gmid clean
 
 all: chain
 
@@ -16,11 +16,17 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the open items print even when one fails
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+layout:
+	$(PYTHON) layout/balun_core.py
+
+picture: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
 gmid:
 	$(PYTHON) -m satbalun.gmid build --out build/gmid

@@ -1,0 +1,512 @@
+#!/usr/bin/env python3
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+# sizes in um, as in ip/balun_core.sp
+MOS = {
+    "xmcg": dict(w=110, l=0.13, ng=44),
+    "xmcgr": dict(w=7.5, l=0.13, ng=3),
+    "xmcs": dict(w=160, l=0.13, ng=40),
+    "xmcsr": dict(w=4.6, l=0.13, ng=1),
+    "xmcas": dict(w=140, l=0.13, ng=40),
+    "xmcasr": dict(w=4, l=0.13, ng=1),
+}
+RESISTORS = {
+    "load": ("rppd", 4, 1.96),
+    "xrb": ("rppd", 4, 2.92),
+    "xrbr": ("rppd", 1, 11.48),
+    "xrbcs": ("rhigh", 0.5, 10),
+    "xrfil": ("rhigh", 0.5, 2),
+}
+CAPACITORS = {
+    "xccs": (54, 54),
+    "xcgcg": (40, 40),
+    "xcbcs": (20, 20),
+}
+CG_UNITS = 2  # load units in series in R_CG
+CS_UNITS = 1  # load units in parallel in R_CS
+DUMMIES = 1  # shorted load units at each end of the array
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "layout"
+KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+M1, M2, M3, M4, M5, TM1 = 1, 2, 3, 4, 5, 6
+METAL = {M1: 8, M2: 10, M3: 30, M4: 50, M5: 67, TM1: 126}
+VIA = {M1: 19, M2: 29, M3: 49, M4: 66, M5: 125}
+ACTIV, GATPOLY, CONT = 1, 5, 6
+GRID = 0.005
+
+top = gdstk.Cell("balun_core")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def draw_pcell(name, pcell, params):
+    """Draws one SG13_dev PCell in KLayout and returns it as a flat gdstk cell."""
+    cells = OUT / "pcells"
+    cells.mkdir(parents=True, exist_ok=True)
+    gds = cells / f"{name}.gds"
+    script = cells / f"{name}.py"
+    text = (
+        "import pya\n"
+        "layout = pya.Layout()\n"
+        "layout.technology_name = 'sg13g2'\n"
+        f"device = layout.create_cell({pcell!r}, 'SG13_dev', {params!r})\n"
+        "if device is None:\n"
+        f"    raise RuntimeError('no PCell {pcell} in SG13_dev')\n"
+        f"cell = layout.create_cell({name!r})\n"
+        "cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))\n"
+        "cell.flatten(-1, True)\n"
+        "if cell.bbox().empty():\n"
+        f"    raise RuntimeError('PCell {pcell} drew nothing')\n"
+        "options = pya.SaveLayoutOptions()\n"
+        "options.write_context_info = False\n"
+        "options.select_cell(cell.cell_index())\n"
+        f"layout.write({str(gds)!r}, options)\n"
+    )
+    # a cell drawn before from the same script is reused
+    if not (gds.exists() and script.exists() and script.read_text() == text):
+        script.write_text(text)
+        gds.unlink(missing_ok=True)
+        env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+        result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=env, capture_output=True, text=True)
+        if result.returncode != 0 or not gds.exists():
+            sys.exit(f"klayout failed on {name} ({pcell}):\n{result.stdout}{result.stderr}")
+    return {c.name: c for c in gdstk.read_gds(str(gds)).cells}[name]
+
+
+def shapes(cell, layer, datatype=0):
+    boxes = [p.bounding_box() for p in cell.polygons if p.layer == layer and p.datatype == datatype]
+    return [(x0, y0, x1, y1) for (x0, y0), (x1, y1) in boxes]
+
+
+def box(cell, layer, x0, y0, x1, y1, datatype=0):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+    return (x0, y0, x1, y1)
+
+
+def metal(level, x0, y0, x1, y1, cell=top):
+    return box(cell, METAL[level], x0, y0, x1, y1)
+
+
+def via_array(cell, layer, x0, y0, x1, y1, size, space):
+    columns = max(1, int((x1 - x0 + space) // (size + space)))
+    rows = max(1, int((y1 - y0 + space) // (size + space)))
+    if x1 - x0 < size - 1e-9 or y1 - y0 < size - 1e-9:
+        sys.exit(f"no room for a via on layer {layer} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
+    pitch = size + space
+    left = (x0 + x1 - (columns * pitch - space)) / 2
+    bottom = (y0 + y1 - (rows * pitch - space)) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = snap(left + i * pitch), snap(bottom + j * pitch)
+            box(cell, layer, x, y, x + size, y + size)
+
+
+def stack(rect, low, high):
+    """Vias from metal `low` up to metal `high` (at most Metal5) over rect, with a pad on every metal above `low`."""
+    x0, y0, x1, y1 = rect
+    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    width, height = max(x1 - x0, 0.4), max(y1 - y0, 0.4)
+    for level in range(low, high):
+        via_array(top, VIA[level], x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, 0.19, 0.22)
+        metal(level + 1, cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
+
+
+def node(x, y, low, high):
+    """A square via stack centred on (x, y), with its pads from metal `low` to metal `high`."""
+    pads = {M1: 0.4, M2: 0.4, M3: 0.4, M4: 0.4, M5: 0.62, TM1: 1.64}
+    for level in range(low, high + 1):
+        half = pads[level] / 2
+        metal(level, x - half, y - half, x + half, y + half)
+    for level in range(low, high):
+        half = 0.21 if level == M5 else 0.095
+        box(top, VIA[level], x - half, y - half, x + half, y + half)
+
+
+class Part:
+    def __init__(self, cell, ports, size):
+        self.cell, self.ports, self.size = cell, ports, size
+
+
+class Placed:
+    def __init__(self, part, x, y, turned):
+        self.part, self.x, self.y, self.turned = part, x, y, turned
+
+    def __getitem__(self, port):
+        x0, y0, x1, y1 = self.part.ports[port]
+        if self.turned:
+            return (self.x - x1, self.y - y1, self.x - x0, self.y - y0)
+        return (self.x + x0, self.y + y0, self.x + x1, self.y + y1)
+
+
+def place(part, x, y, turned=False):
+    """Places a part with its drawn area from (x, y); turned parts are rotated by 180 degrees."""
+    width, height = part.size
+    if turned:
+        x, y = x + width, y + height
+    top.add(gdstk.Reference(part.cell, (snap(x), snap(y)), rotation=math.pi if turned else 0))
+    return Placed(part, snap(x), snap(y), turned)
+
+
+def mos(name):
+    """nmos PCell with a gate strap and a gate bus on top, a source bus below and a drain bus above on Metal2."""
+    size = MOS[name]
+    finger = size["w"] / size["ng"]
+    if finger < 0.3 - 1e-9 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+        # the PCell draws no contacts on such a finger, and KLayout goes on
+        sys.exit(f"{name}: finger width {finger:g} um is under 0.3 um or off the 10 nm grid")
+    device = draw_pcell(name, "nmos", {"w": um(size["w"]), "l": um(size["l"]), "ng": str(size["ng"])})
+    if not shapes(device, CONT):
+        sys.exit(f"{name}: the PCell drew no contacts")
+
+    cell = gdstk.Cell(name + "_wired")
+    cell.add(gdstk.Reference(device))
+    strips = sorted(b for b in shapes(device, METAL[M1]) if b[3] - b[1] > 0.2)
+    gates = sorted(shapes(device, GATPOLY))
+    if len(strips) != size["ng"] + 1 or len(gates) != size["ng"]:
+        sys.exit(f"{name}: expected {size['ng']} fingers, found {len(gates)} gates and {len(strips)} strips")
+    height = strips[0][3] - strips[0][1]
+    width = max(b[2] for b in shapes(device, ACTIV))
+
+    # gate strap and bus, since the PCell leaves the gates without contacts
+    left = min(gates[0][0], (gates[0][0] + gates[0][2]) / 2 - 0.15)
+    right = max(gates[-1][2], (gates[-1][0] + gates[-1][2]) / 2 + 0.15)
+    box(cell, GATPOLY, left, height + 0.16, right, height + 0.50)
+    for gate in gates:
+        center = (gate[0] + gate[2]) / 2
+        box(cell, CONT, center - 0.08, height + 0.25, center + 0.08, height + 0.41)
+    gate_bus = metal(M1, 0, height + 0.20, width, height + 0.46, cell)
+
+    # sources down on Metal1
+    for strip in strips[0::2]:
+        center = (strip[0] + strip[2]) / 2
+        metal(M1, center - 0.08, -0.30, center + 0.08, 0, cell)
+    source_bus = metal(M1, 0, -0.75, width, -0.30, cell)
+
+    # drains up on Metal2 from their gate ends, to keep the drain strips away from the sources
+    for strip in strips[1::2]:
+        center = (strip[0] + strip[2]) / 2
+        metal(M1, center - 0.105, height - 0.34, center + 0.105, height, cell)
+        box(cell, VIA[M1], center - 0.095, height - 0.24, center + 0.095, height - 0.05)
+        metal(M2, center - 0.105, height - 0.29, center + 0.105, height + 0.70, cell)
+    drains = strips[1::2]
+    drain_bus = metal(M2, min(0, drains[0][0]), height + 0.70, max(width, drains[-1][2]), height + 1.20, cell)
+    return Part(cell, {"g": gate_bus, "s": source_bus, "d": drain_bus}, (width, height))
+
+
+def resistor(name):
+    kind, width, length = RESISTORS[name]
+    device = draw_pcell(name, kind, {"w": um(width), "l": um(length)})
+    heads = sorted(shapes(device, METAL[M1]), key=lambda b: b[1])
+    if len(heads) != 2:
+        sys.exit(f"{name}: expected two heads on Metal1, found {len(heads)}")
+    return Part(device, {"a": heads[0], "b": heads[1]}, (width, length))
+
+
+def capacitor(name):
+    width, length = CAPACITORS[name]
+    device = draw_pcell(name, "cmim", {"w": um(width), "l": um(length)})
+    (plate,) = shapes(device, METAL[TM1])
+    (bottom,) = shapes(device, METAL[M5])
+    return Part(device, {"top": plate, "bot": bottom}, (width, length))
+
+
+def ptap(name, width, length):
+    device = draw_pcell(name, "ptap1", {"w": um(width), "l": um(length)})
+    return Part(device, {}, (width, length))
+
+
+def label(level, text, rect):
+    x0, y0, x1, y1 = rect
+    box(top, METAL[level], x0, y0, x1, y1, datatype=2)
+    top.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=METAL[level], texttype=2))
+
+
+def main():
+    # a failed build leaves no older GDS behind for sign-off to read
+    (OUT / "balun_core.gds").unlink(missing_ok=True)
+    parts = {name: mos(name) for name in MOS}
+    parts.update({name: resistor(name) for name in RESISTORS})
+    parts.update({name: capacitor(name) for name in CAPACITORS})
+    layout(parts)
+    library = gdstk.Library("balun_core", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    library.write_gds(str(OUT / "balun_core.gds"))
+
+
+def load_pattern():
+    """The load array from left to right: R_CS units spread evenly among the R_CG units, dummies at the ends."""
+    total = CG_UNITS + CS_UNITS
+    slots = {round((i + 0.5) * total / CS_UNITS - 0.5) for i in range(CS_UNITS)}
+    inner = ["cs" if i in slots else "cg" for i in range(total)]
+    if inner[-1] != "cg":
+        sys.exit(f"load array {inner}: the last unit must belong to R_CG, which feeds CP on the right")
+    return ["dummy"] * DUMMIES + inner + ["dummy"] * DUMMIES
+
+
+def center(rect):
+    return ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
+
+
+def layout(parts):
+    lane_vbcs = (0.2, 0.6)  # Metal3
+    lane_ibcg = (0.9, 1.3)  # Metal4
+    pitch = parts["load"].size[0] + 1.0
+    gcs_drops = []
+
+    # common-source stack and its replica stack
+    cs, cas = parts["xmcs"], parts["xmcas"]
+    csr, casr = parts["xmcsr"], parts["xmcasr"]
+    x_cs, y_cs = 2.5, 2.4
+    mcs = place(cs, x_cs, y_cs)
+    mcas = place(cas, x_cs, y_cs + cs.size[1] + 1.45)
+    x_r = x_cs + max(cs.size[0], cas.size[0]) + 1.0
+    mcsr = place(csr, x_r, y_cs)
+    mcasr = place(casr, x_r, y_cs + csr.size[1] + 1.45)
+
+    # x: drains of the cs devices into the sources of the cascodes
+    for lower, upper in ((mcs, mcas), (mcsr, mcasr)):
+        d, s = lower["d"], upper["s"]
+        x0, x1 = max(d[0], s[0]), min(d[2], s[2])
+        y0, y1 = max(d[1], s[1]), min(d[3], s[3])
+        via_array(top, VIA[M1], x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, 0.19, 0.22)
+
+    # vss from the sources down to the ring
+    vss_straps = []
+    for device in (mcs, mcsr):
+        s = device["s"]
+        count = max(1, int((s[2] - s[0]) // 5))
+        for i in range(count):
+            x = s[0] + (i + 0.5) * (s[2] - s[0]) / count
+            vss_straps.append((x - 0.2, s[1], x + 0.2))
+
+    # gcs from the left end of the cs gate bus up to the bottom plate of xccs
+    g = mcs["g"]
+    metal(M1, x_cs - 1.5, g[1], g[0], g[3])
+    gcs_x = x_cs - 1.1
+    node(gcs_x, center(g)[1], M1, M5)
+    gcs_drops.append((gcs_x, center(g)[1]))
+
+    # ibcg: cascode gate bus into the replica cascode's gate, then down to its lane
+    x_ibcs = x_r + max(csr.size[0], casr.size[0]) + 0.6
+    x_ibcg = x_ibcs + 0.8
+    g, gr = mcas["g"], mcasr["g"]
+    jog = g[2] + 0.35
+    metal(M1, g[0], g[1], jog + 0.26, g[3])
+    metal(M1, jog, g[1], jog + 0.26, gr[3])
+    metal(M1, jog, gr[1], x_ibcg + 0.2, gr[3])
+    node(x_ibcg, center(gr)[1], M1, M3)
+    metal(M3, x_ibcg - 0.15, center(gr)[1], x_ibcg + 0.15, sum(lane_ibcg) / 2)
+    node(x_ibcg, sum(lane_ibcg) / 2, M3, M4)
+
+    # ibcs: replica cascode drain, replica cs gate and the filter resistor
+    rfil, rbcs = parts["xrfil"], parts["xrbcs"]
+    x_rfil = x_ibcg + 0.7
+    gate = mcsr["g"]
+    head = rfil.ports["b"]
+    res_fil = place(rfil, x_rfil, center(gate)[1] - center(head)[1])
+    ibcs_bus = metal(M1, gate[0], gate[1], res_fil["b"][2], gate[3])
+    d = mcasr["d"]
+    metal(M2, d[0], d[1], x_ibcs + 0.15, d[3])
+    metal(M2, x_ibcs - 0.15, center(gate)[1], x_ibcs + 0.15, d[3])
+    node(x_ibcs, center(gate)[1], M1, M2)
+
+    # vbcs: both rhigh ends down to their lane
+    res_bcs = place(rbcs, x_rfil + 1.4, 2.0)
+    a_fil, a_bcs = res_fil["a"], res_bcs["a"]
+    x_vbcs = center(a_fil)[0]
+    metal(M1, x_vbcs - 0.2, sum(lane_vbcs) / 2, x_vbcs + 0.2, a_fil[3])
+    metal(M1, x_vbcs - 0.2, a_bcs[1], a_bcs[2], a_bcs[3])
+    node(x_vbcs, sum(lane_vbcs) / 2, M1, M3)
+
+    # gcs at the other end of xrbcs
+    b = res_bcs["b"]
+    node(center(b)[0], center(b)[1], M1, M5)
+    gcs_drops.append(center(b))
+
+    # common-gate device, turned so that its drain bus faces the loads and its source bus faces xccs
+    cg, cgr = parts["xmcg"], parts["xmcgr"]
+    y_cg = 9.9
+    units = load_pattern()
+    x_arr = x_rfil + 1.4 + rbcs.size[0] + 1.5
+    x_rb = x_arr + (len(units) - 1) * pitch + parts["load"].size[0] + 1.0
+    rb = parts["xrb"]
+    x_cg = x_rb + rb.size[0] + 1.0
+    mcg = place(cg, x_cg, y_cg, turned=True)
+    x_cgr = x_cg + cg.size[0] + 1.0
+    mcgr = place(cgr, x_cgr, y_cg, turned=True)
+
+    # loads
+    unit = parts["load"]
+    y_load = y_cg + 0.08
+    placed = [place(unit, x_arr + i * pitch, y_load) for i in range(len(units))]
+    cg_units = [p for p, kind in zip(placed, units) if kind == "cg"]
+    cs_units = [p for p, kind in zip(placed, units) if kind == "cs"]
+    dummies = [p for p, kind in zip(placed, units) if kind == "dummy"]
+
+    # vdd on Metal4 over the bottom heads
+    vdd_heads = [p["a"] for p in cs_units + dummies] + [cg_units[0]["a"]]
+    for head in vdd_heads:
+        stack(head, M1, M4)
+    head = vdd_heads[0]
+    vdd_bus = metal(M4, min(h[0] for h in vdd_heads), head[1] - 0.15, max(h[2] for h in vdd_heads), head[3] + 0.15)
+
+    # dummies shorted end to end
+    for p in dummies:
+        stack(p["b"], M1, M2)
+        x, _ = center(p["a"])
+        metal(M2, x - 0.5, p["a"][1], x + 0.5, p["b"][3])
+
+    # r_cg in series, linked alternately over the top and the bottom heads
+    cp_route = mcg["d"][1], mcg["d"][3]
+    for k in range(len(cg_units) - 1):
+        left, right = cg_units[k], cg_units[k + 1]
+        side = "b" if k % 2 == 0 else "a"
+        stack(left[side], M1, M3)
+        stack(right[side], M1, M3)
+        if side == "b":
+            metal(M3, left[side][0], left[side][1], right[side][2], left[side][3])
+        else:
+            for head in (left[side], right[side]):
+                metal(M3, head[0], cp_route[0], head[2], head[3])
+            metal(M3, left[side][0], cp_route[0], right[side][2], cp_route[1])
+
+    # cp from the free end of r_cg into the cg drain bus
+    last = cg_units[-1]
+    drain = mcg["d"]
+    if len(cg_units) % 2 == 0:
+        head = last["a"]
+        stack(head, M1, M2)
+        x, _ = center(head)
+        metal(M2, x - 0.15, cp_route[0], x + 0.15, head[3])
+        metal(M2, x - 0.15, cp_route[0], drain[0] + 0.5, cp_route[1])
+    else:
+        head = last["b"]
+        stack(head, M1, M2)
+        x, _ = center(head)
+        turn = placed[-1]["b"][2] + 0.45
+        metal(M2, x - 0.15, head[1], x + 0.15, head[3] + 0.73)
+        metal(M2, x - 0.15, head[3] + 0.33, turn + 0.15, head[3] + 0.73)
+        metal(M2, turn - 0.15, cp_route[0], turn + 0.15, head[3] + 0.73)
+        metal(M2, turn - 0.15, cp_route[0], drain[0] + 0.5, cp_route[1])
+
+    # cn from the top heads of r_cs over the replicas into the cascode drain bus
+    cn_low = max(mcas["d"][3], mcasr["d"][3], res_bcs["b"][3], max(p["b"][3] for p in placed)) + 0.35
+    cn_route = (cn_low, cn_low + 0.4)
+    drain = mcas["d"]
+    drop = drain[2] - 2.0
+    for p in cs_units:
+        stack(p["b"], M1, M2)
+        x, _ = center(p["b"])
+        metal(M2, x - 0.15, p["b"][1], x + 0.15, cn_route[1])
+    metal(M2, drop - 0.15, drain[1], drop + 0.15, cn_route[1])
+    metal(M2, drop - 0.15, cn_route[0], center(cs_units[-1]["b"])[0] + 0.15, cn_route[1])
+
+    # r_b from the cg source bus down to the ring
+    res_b = place(rb, x_rb, center(mcg["s"])[1] - center(rb.ports["b"])[1])
+    source = mcg["s"]
+    metal(M1, center(res_b["b"])[0], source[1], source[0] + 0.5, source[3])
+    a = res_b["a"]
+    vss_straps.append((center(a)[0] - 0.5, a[1], center(a)[0] + 0.5))
+
+    # in up to the top plate of xccs
+    x_in, y_in = center(res_b["b"])
+    stack(res_b["b"], M1, M2)
+    node(x_in, y_in, M2, TM1)
+
+    # ibcg: cg gate bus into the replica, whose drain and gate take the lane and go up to xcgcg
+    gate, gate_r = mcg["g"], mcgr["g"]
+    metal(M1, gate[2] - 0.5, gate[1], gate_r[0] + 0.5, gate[3])
+    x_ibcg_cg = mcgr["d"][2] + 0.7
+    metal(M1, gate_r[0], gate_r[1], x_ibcg_cg + 0.2, gate_r[3])
+    d = mcgr["d"]
+    metal(M2, d[0], d[1], x_ibcg_cg + 0.2, d[3])
+    metal(M2, x_ibcg_cg - 0.2, d[1], x_ibcg_cg + 0.2, center(gate_r)[1] + 0.2)
+    node(x_ibcg_cg, center(gate_r)[1], M1, M4)
+    metal(M4, x_ibcg - 0.2, lane_ibcg[0], x_ibcg_cg + 0.2, lane_ibcg[1])
+
+    # sr: replica source into xrbr, whose other end goes to the ring
+    rbr = parts["xrbr"]
+    source = mcgr["s"]
+    res_br = place(rbr, x_ibcg_cg + 1.0, center(source)[1] - center(rbr.ports["b"])[1])
+    metal(M1, source[0], source[1], res_br["b"][2], source[3])
+    a = res_br["a"]
+    vss_straps.append((a[0], a[1], a[2]))
+
+    # capacitors above the band, with the stacks to their top plates just under them
+    band_top = top.bounding_box()[1][1]
+    y_node = band_top - 0.3
+    mim_y = band_top + 1.2
+    for x, y in gcs_drops:
+        metal(M5, x - 0.25, y, x + 0.25, mim_y + 1.0)
+    metal(M4, x_ibcg_cg - 0.2, lane_ibcg[0], x_ibcg_cg + 0.2, y_node)
+    node(x_ibcg_cg, y_node, M4, TM1)
+    ccs, cgcg, cbcs = parts["xccs"], parts["xcgcg"], parts["xcbcs"]
+    cap_cs = place(ccs, 0.6, mim_y + 0.6)
+    cap_gcg = place(cgcg, max(cap_cs["bot"][2], x_in + 0.82) + 2.5, mim_y + 0.6)
+    cap_bcs = place(cbcs, cap_gcg["bot"][2] + 2.0 + 0.6, mim_y + 0.6)
+
+    # vbcs lane to xcbcs
+    x_vbcs_cap = cap_bcs["bot"][0] + 1.5
+    metal(M3, x_vbcs - 0.2, lane_vbcs[0], x_vbcs_cap + 0.2, lane_vbcs[1])
+    metal(M3, x_vbcs_cap - 0.2, lane_vbcs[0], x_vbcs_cap + 0.2, y_node)
+    node(x_vbcs_cap, y_node, M3, TM1)
+
+    # top plates
+    for x, y, rect in ((x_in, y_in, cap_cs["top"]), (x_ibcg_cg, y_node, cap_gcg["top"]), (x_vbcs_cap, y_node, cap_bcs["top"])):
+        metal(TM1, x - 0.82, y - 0.82, x + 0.82, rect[1] + 1.64)
+        metal(TM1, min(x - 0.82, rect[2] - 2.0), rect[1], max(x + 0.82, rect[0] + 2.0), rect[1] + 1.64)
+
+    # tap ring, its sides apart at the corners so that the contacts of two cells never meet
+    (x0, y0), (x1, y1) = top.bounding_box()
+    rx0, ry0 = math.floor(x0) - 1.0, math.floor(y0) - 1.0
+    rx1, ry1 = math.ceil(x1) + 1.0, math.ceil(y1) + 1.0
+    side = ptap("tap_side", 1.0, ry1 - ry0 + 2.0)
+    across = ptap("tap_across", rx1 - rx0 - 0.8, 1.0)
+    place(side, rx0 - 1.0, ry0 - 1.0)
+    place(side, rx1, ry0 - 1.0)
+    place(across, rx0 + 0.4, ry0 - 1.0)
+    place(across, rx0 + 0.4, ry1)
+    for rect in ((rx0 - 0.92, ry0 - 0.92, rx0 - 0.08, ry1 + 0.92), (rx1 + 0.08, ry0 - 0.92, rx1 + 0.92, ry1 + 0.92),
+                 (rx0 - 0.92, ry0 - 0.92, rx1 + 0.92, ry0 - 0.08), (rx0 - 0.92, ry1 + 0.08, rx1 + 0.92, ry1 + 0.92)):
+        metal(M1, *rect)
+    for x0, y, x1 in vss_straps:
+        metal(M1, x0, ry0 - 0.5, x1, y + 0.2)
+
+    # bottom plates of the decoupling capacitors to the ring
+    plate = cap_gcg["bot"]
+    x, _ = center(plate)
+    metal(M5, x - 1.0, plate[3] - 0.5, x + 1.0, ry1 + 0.9)
+    stack((x - 1.0, ry1 + 0.1, x + 1.0, ry1 + 0.9), M1, M5)
+    plate = cap_bcs["bot"]
+    _, y = center(plate)
+    metal(M5, plate[2] - 0.5, y - 1.0, rx1 + 0.9, y + 1.0)
+    stack((rx1 + 0.1, y - 1.0, rx1 + 0.9, y + 1.0), M1, M5)
+
+    # ports
+    label(M4, "VDD", vdd_bus)
+    label(M1, "VSS", (rx0 - 0.92, ry0, rx0 - 0.08, ry0 + 2.0))
+    label(M1, "IN", mcg["s"])
+    label(M2, "CP", mcg["d"])
+    label(M2, "CN", mcas["d"])
+    label(M1, "IBCS", ibcs_bus)
+    label(M1, "IBCG", mcg["g"])
+
+
+if __name__ == "__main__":
+    main()
