@@ -9,17 +9,27 @@ xdut vdd 0 rfin iref outp outn satbalun
 cloadp outp 0 100f
 cloadn outn 0 100f
 
+* one-finger copies of the cg and cs devices, outside the chain and held at their bias, give
+* the saturation voltages, because an extracted core renames its devices
+ecgd pcgd 0 xdut.cp 0 1
+ecgg pcgg 0 xdut.ibcg 0 1
+ecgs pcgs 0 rfin 0 1
+xpcg pcgd pcgg pcgs 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
+ecsd pcsd 0 xdut.xcore.x 0 1
+ecsg pcsg 0 xdut.xcore.gcs 0 1
+xpcs pcsd pcsg 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+
 .control
 set filetype=ascii
 save v(vdd) v(rfin) v(outp) v(outn) v(xdut.cp) v(xdut.ibcg) v(xdut.xcore.x)
-+ @n.xdut.xcore.xmcg.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmcs.nsg13_lv_nmos[vdss]
++ @n.xpcg.nsg13_lv_nmos[vdss] @n.xpcs.nsg13_lv_nmos[vdss]
 + @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
 op
 
 * bias margins, the cascode gate shares the cg gate node
 let vdd_gcg = v(vdd) - v(xdut.ibcg)
-let cg_margin = v(xdut.cp) - v(rfin) - @n.xdut.xcore.xmcg.nsg13_lv_nmos[vdss]
-let cs_margin = v(xdut.xcore.x) - @n.xdut.xcore.xmcs.nsg13_lv_nmos[vdss]
+let cg_margin = v(xdut.cp) - v(rfin) - @n.xpcg.nsg13_lv_nmos[vdss]
+let cs_margin = v(xdut.xcore.x) - @n.xpcs.nsg13_lv_nmos[vdss]
 let mirror_margin = vdd_gcg - @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
 let sink_vds = min(v(outp), v(outn))
 echo "vdd_gcg_v = $&vdd_gcg"

@@ -34,11 +34,4 @@ xrfil IBCS VBCS VSS rhigh w=0.5u l=2u
 * decoupling of the gate rails
 xcgcg IBCG VSS cap_cmim w=40u l=40u
 xcbcs VBCS VSS cap_cmim w=20u l=20u
-
-* wire loads and the bottom plate of xccs, removed once the core is extracted
-xwin IN VSS cparasitic c=10f
-xwcp CP VSS cparasitic c=10f
-xwcn CN VSS cparasitic c=10f
-xwx X VSS cparasitic c=5f
-xwgcs GCS VSS cparasitic c=23f
 .ends balun_core

@@ -22,26 +22,29 @@ common-gate device's channel noise cancels at the differential output.
 
 ## Results at the typical corner
 
-Schematic with estimated wire loads, tt, 1.2 V, 27 C. Every figure comes from
-`signoff sim signoff/satbalun.toml BENCH --corner tt` with the bench named in the table
-(the imbalance and phase rows from its 20 mismatch samples).
+The balun core extracted from its layout and the other blocks from their schematics, tt,
+1.2 V, 27 C. Every figure comes from `signoff sim signoff/satbalun.toml BENCH --corner tt`
+with the bench named in the table (the imbalance and phase rows from its 20 mismatch
+samples).
 
 | figure | value | limit | bench |
 |---|---|---|---|
-| voltage gain, worst 2 to 5 GHz, rsens 38, 51 and 64 ohm | 14.6 dB | 14 dB min | ac |
-| voltage gain, worst 2 to 6 GHz (stretch) | 13.8 dB | 14 dB min | ac |
-| S11, worst 2 to 5 GHz | -9.4 dB | -8 dB max | sp |
-| noise figure, worst 2 to 5 GHz | 5.1 dB | 5.5 dB max | noise |
-| gain imbalance, worst of 20 mismatch samples | 0.79 dB | 1 dB max | balance |
-| phase error, worst of 20 mismatch samples | 6.2 deg | 10 deg max | balance |
-| input 1 dB compression at 3.5 GHz | -8.9 dBm | -20 dBm min | p1db |
-| stability factor K, 10 MHz to 30 GHz | 82 | above 1 | sp |
+| voltage gain, worst 2 to 5 GHz, rsens 38, 51 and 64 ohm | 14.2 dB | 14 dB min | ac |
+| voltage gain, worst 2 to 6 GHz (stretch) | 13.3 dB | 14 dB min | ac |
+| S11, worst 2 to 5 GHz | -9.2 dB | -8 dB max | sp |
+| noise figure, worst 2 to 5 GHz | 5.2 dB | 5.5 dB max | noise |
+| gain imbalance, worst of 20 mismatch samples | 1.06 dB | 1 dB max | balance |
+| phase error, worst of 20 mismatch samples | 7.0 deg | 10 deg max | balance |
+| input 1 dB compression at 3.5 GHz | -8.8 dBm | -20 dBm min | p1db |
+| stability factor K, 10 MHz to 30 GHz | 86 | above 1 | sp |
 | power, supply and reference | 11.6 mW | 20 mW max | power |
-| chain transient gain, -40 dBm swinging sensor at 3.5 GHz | 15.7 dB | 14 dB min | chain |
-| chain output level, referred to 50 ohm | -25.0 dBm | -30 dBm min | chain |
+| chain transient gain, -40 dBm swinging sensor at 3.5 GHz | 15.5 dB | 14 dB min | chain |
+| chain output level, referred to 50 ohm | -25.2 dBm | -30 dBm min | chain |
 
-At the slow and fast corners the gain, noise figure, imbalance and some bias margins are
-not met yet. signoff/pending lists each with its worst figure.
+Since the core was drawn the imbalance is missed at tt too, mostly because of the coupling
+between CP and IN inside the common-gate device. At the slow and fast corners the gain,
+noise figure, imbalance and some bias margins are not met yet. signoff/pending lists each
+with its worst figure.
 
 ## Blocks
 
@@ -63,12 +66,14 @@ satbalun/gmid.py builds the gm/ID tables that the devices are sized from.
 | command | what it does |
 |---|---|
 | `make` | the whole chain in transient at tt, and its table of results |
-| `make check` | the test command: pytest, then `signoff run` on every configuration in signoff/, then the open items |
+| `make check` | the test command: pytest, the core's layout, then `signoff run` on every configuration in signoff/, then the open items |
+| `make layout` | the balun core's GDS in build/layout, drawn by layout/balun_core.py |
+| `make picture` | doc/layout.png from that GDS |
 | `make gmid` | gm/ID, fT, current density and gds tables of sg13_lv_nmos and sg13_lv_pmos in build/gmid |
 | `signoff sim signoff/satbalun.toml BENCH --corner tt` | one testbench at one corner |
 
-The project needs ngspice, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with the packages
-of requirements.txt, and `signoff`, the sign-off tool that judges every row of the
+The project needs ngspice, KLayout, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with the
+packages of requirements.txt, and `signoff`, the sign-off tool that judges every row of the
 specification over the corners. Its last line is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the list of open items in
 signoff/pending, and SIGNOFF FAIL or ERROR fails the check.
