@@ -23,8 +23,13 @@ report.emit("gain_supply_move_db", gain_min - measure.worst(lowered.scale, lower
 # phase budget: lag of each core output behind its ideal 0 or 180 degrees, and the error at the outputs
 _, cp_phase = measure.gain_phase(plot["v(xdut.cp)"], pin)
 _, cn_phase = measure.gain_phase(-plot["v(xdut.cn)"], pin)
-_, out_phase = measure.gain_phase(plot["v(outp)"], plot["v(outn)"])
+out_ratio_db, out_phase = measure.gain_phase(plot["v(outp)"], plot["v(outn)"])
 for label, freq in (("2g", 2e9), ("3g5", 3.5e9), ("5g", 5e9)):
     report.emit(f"cp_phase_{label}_deg", np.interp(freq, plot.scale, cp_phase))
     report.emit(f"cn_phase_{label}_deg", np.interp(freq, plot.scale, cn_phase))
     report.emit(f"phase_err_{label}_deg", 180 - np.interp(freq, plot.scale, np.abs(out_phase)))
+    report.emit(f"imbalance_{label}_db", np.interp(freq, plot.scale, out_ratio_db))
+
+# share of the input signal on the joined cg and cascode gates, which the gate tie must keep small
+gate_ratio = np.abs(plot["v(xdut.ibcg)"] / pin)
+report.emit("cg_gate_ratio", measure.worst(plot.scale, gate_ratio, 2e9, 5e9, "max")[0])

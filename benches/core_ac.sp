@@ -5,10 +5,11 @@
 
 vdd vdd 0 {vdd}
 ibcg vdd ibcg 100u
-ibcs vdd ibcs 100u
+ibcs vdd ibcs 300u
+ibcas vdd ibcas 100u
 ibbuf vdd ibbuf 100u
 xsensor in sensor_ac r=51
-xdut vdd 0 in cp cn ibcs ibcg balun_core
+xdut vdd 0 in cp cn ibcs ibcg ibcas balun_core
 xbuf vdd 0 cp cn outp outn ibbuf buffer
 cloadp outp 0 100f
 cloadn outn 0 100f

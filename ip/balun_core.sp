@@ -1,37 +1,48 @@
-.subckt balun_core VDD VSS IN CP CN IBCS IBCG
+.subckt balun_core VDD VSS IN CP CN IBCS IBCG IBCAS
 
 * common-gate stage
-* 13 ua/um, gm/id 11.4 at vsb 0.3: gm + gmb near 18 ms for the match, and a gate low
-* enough for the replica's pmos feed at 1.08 v
-xmcg CP IBCG IN VSS sg13_lv_nmos w=110u l=0.13u ng=44
-* source dc path, 207 ohm: in at 0.3 v and rs / r_b = 0.25 of noise
-xrb IN VSS VSS rppd w=4u l=2.92u
+* l = 0.22 um: 50 mv less threshold than 0.13 um at the same 14 ua/um, which keeps the
+* cg gate 0.2 v under vdd at slow_cold; gm/id 10.5, gm + gmb near 20 ms for the match
+xmcg CP IBCG IN VSS sg13_lv_nmos w=112.5u l=0.22u ng=45
+* source dc path, 153 ohm, so that in sits near 0.24 v
+xrb IN VSS VSS rppd w=4u l=2.09u
 
-* cg load, two units in series so that it is exactly twice the cs load
-xrcg1 VDD CPM VSS rppd w=4u l=1.96u
-xrcg2 CPM CP VSS rppd w=4u l=1.96u
+* loads from one 156 ohm unit, r_cg two in series and r_cs one
+xrcg1 VDD CPM VSS rppd w=4u l=2.14u
+xrcg2 CPM CP VSS rppd w=4u l=2.14u
+xrcs VDD CN VSS rppd w=4u l=2.14u
 
 * common-source stage
-* 4.3 pf against about 250 ff of gate, under 0.3 db of divider; high-pass near 2 mhz with rbcs
-xccs IN GCS cap_cmim w=54u l=54u
+* 7.3 pf against about 0.25 pf of gate, corner near 3 mhz with rbcs
+xccs IN GCS cap_cmim w=70u l=70u
 xrbcs GCS VBCS VSS rhigh w=0.5u l=10u
-* 23 ua/um, gm/id 10: gm near 35 ms balances the cg path against the 2:1 loads
-xmcs X GCS VSS VSS sg13_lv_nmos w=160u l=0.13u ng=40
-* cascode on the cg gate node, 26 ua/um so that x sits 0.2 v up, just above vdsat of xmcs
-xmcas CN IBCG X VSS sg13_lv_nmos w=140u l=0.13u ng=40
-xrcs VDD CN VSS rppd w=4u l=1.96u
+* 15 ua/um, gm/id 11: gm_cs r_cs balances gm_cg r_cg through the ccs divider
+xmcs X GCS VSS VSS sg13_lv_nmos w=192.5u l=0.13u ng=55
+* l = 0.19 um for a lower gate when cold; the gate has its own bias, so that x keeps
+* vdsat + 30 mv of the cs device at slow_hot
+xmcas CN IBCAS X VSS sg13_lv_nmos w=151.2u l=0.19u ng=56
+* balance trim, slows cn toward the pole of cp
+xccn CN VSS cap_cmim w=3u l=3u
 
-* cg replica, 1/14.7 of xmcg and 14.7 times xrb, fed 100 ua: sets in near the replica's source
-xmcgr IBCG IBCG SR VSS sg13_lv_nmos w=7.5u l=0.13u ng=3
-xrbr SR VSS VSS rppd w=1u l=11.48u
+* cg replica, 1/15 of xmcg over 15 r_b, fed 100 ua
+xmcgr IBCG IBCG SR VSS sg13_lv_nmos w=7.5u l=0.22u ng=3
+xrbr SR VSS VSS rppd w=1u l=8.63u
 
-* cs replica, cascoded like xmcs so that its drain sits at the level of x
-* 1/35 of xmcs with 100 ua; the ratio also trims the balance of the two paths
-xmcasr IBCS IBCG XR VSS sg13_lv_nmos w=4u l=0.13u ng=1
-xmcsr XR IBCS VSS VSS sg13_lv_nmos w=4.6u l=0.13u ng=1
+* cs replica, 1/9.17 of xmcs and 1/9.33 of xmcas, fed 300 ua to keep its mismatch small;
+* its drain sits at the level of x, and the ratio centres the balance over the band
+xmcasr IBCS IBCAS XR VSS sg13_lv_nmos w=16.2u l=0.19u ng=6
+xmcsr XR IBCS VSS VSS sg13_lv_nmos w=21u l=0.13u ng=6
 xrfil IBCS VBCS VSS rhigh w=0.5u l=2u
 
-* decoupling of the gate rails
-xcgcg IBCG VSS cap_cmim w=40u l=40u
+* cascode gate: a replica of xmcas at its current density standing on 2.42 kohm, whose
+* drop sets x
+xmcasb IBCAS IBCAS YB VSS sg13_lv_nmos w=5.4u l=0.19u ng=2
+xrcasb YB VSS VSS rppd w=1u l=9.09u
+
+* gate rails
+* the cascode gate and the cg gate are one node for ac, so that the overlap currents
+* from cp and cn, which are in antiphase, cancel there instead of moving the cg gate
+xctie IBCAS IBCG cap_cmim w=40u l=40u
+xcgcg IBCG VSS cap_cmim w=20u l=20u
 xcbcs VBCS VSS cap_cmim w=20u l=20u
 .ends balun_core

@@ -1,20 +1,27 @@
 .subckt buffer VDD VSS INP INN OUTP OUTN IBBUF
 
-* sink reference, 1/20 of each sink
-xmref IBBUF IBBUF VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1
+* sink reference, 1/41 of a sink with 41 times its degeneration
+xmref IBBUF IBBUF SR VSS sg13_lv_nmos w=2.8u l=0.13u ng=1
+xrref SR VSS VSS rppd w=0.5u l=1.32u
 
-* followers at 44 ua/um (gm near 14 ms); ac coupled with their gates at vdd, because a
-* dc-coupled gate 0.6 v below cp leaves the sinks no room when cold
-* sinks at l = 0.3 um, 50 ua/um, with 0.33 v of vds at the slow corner
-xccp INP GP cap_cmim w=26u l=26u
+* followers at 63 ua/um, gm near 28 ms, bodies at their sources in an isolbox each
+* ac coupled with their gates at vdd, because a dc-coupled gate 0.6 v below cp leaves
+* the sinks no room when cold
+* sinks on 20 ohm, which lowers their noise and raises their output resistance within
+* the room that the output leaves at slow_cold
+xccp INP GP cap_cmim w=40u l=40u
 xrgp VDD GP VSS rhigh w=0.5u l=10u
-xmfp VDD GP OUTP VSS sg13_lv_nmos w=45u l=0.13u ng=18
-xmsp OUTP IBBUF VSS VSS sg13_lv_nmos w=40u l=0.3u ng=20
+xmfp VDD GP OUTP OUTP sg13_lv_nmos w=65.1u l=0.13u ng=7
+xisop OUTP VDD VSS isolbox w=9u l=14.2u
+xmsp OUTP IBBUF SP VSS sg13_lv_nmos w=114.8u l=0.13u ng=41
+xrsp SP VSS VSS rppd w=12u l=0.65u
 
-xccn INN GN cap_cmim w=26u l=26u
+xccn INN GN cap_cmim w=40u l=40u
 xrgn VDD GN VSS rhigh w=0.5u l=10u
-xmfn VDD GN OUTN VSS sg13_lv_nmos w=45u l=0.13u ng=18
-xmsn OUTN IBBUF VSS VSS sg13_lv_nmos w=40u l=0.3u ng=20
+xmfn VDD GN OUTN OUTN sg13_lv_nmos w=65.1u l=0.13u ng=7
+xison OUTN VDD VSS isolbox w=9u l=14.2u
+xmsn OUTN IBBUF SN VSS sg13_lv_nmos w=114.8u l=0.13u ng=41
+xrsn SN VSS VSS rppd w=12u l=0.65u
 
 * routes from the core with the coupling plates, and routes to the converter
 * kept while the buffer stays a schematic, since no extraction covers them

@@ -5,7 +5,7 @@
 
 .subckt satbalun VDD VSS RFIN IREF OUTP OUTN
 xclamp VDD VSS RFIN clamp
-xcore VDD VSS RFIN CP CN IBCS IBCG balun_core
-xbias VDD VSS IREF IBCS IBCG IBBUF bias
+xcore VDD VSS RFIN CP CN IBCS IBCG IBCAS balun_core
+xbias VDD VSS IREF IBCS IBCG IBCAS IBBUF bias
 xbuf VDD VSS CP CN OUTP OUTN IBBUF buffer
 .ends satbalun
