@@ -42,5 +42,10 @@ write noise.raw onoise_spectrum
 noise v(padout) v.xpadsensor.vsig lin 31 2e9 5e9
 setplot previous
 write noise.raw inoise_spectrum
+
+* contribution of every noise source at 5 ghz
+noise v(outp,outn) v.xsensor.vsig lin 1 5e9 5e9 1
+* with a summary count the spectral plot stays the current one
+write noise.raw all
 .endc
 .end

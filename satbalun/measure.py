@@ -176,3 +176,35 @@ def pad_noise_factor(source_ohm, series_ohm, shunt_ohm, kelvin, series_reactance
     reactance = _finite("series_reactance", np.asarray(series_reactance, dtype=float))
     loop = (source_ohm + series_ohm) ** 2 + reactance**2
     return 1 + kelvin / T0 * (series_ohm / source_ohm + loop / (shunt_ohm * source_ohm))
+
+
+def noise_shares(contributions, inoise, onoise, source_ohm, depth=3):
+    """Each noise source's part of F - 1, summed over instances cut to `depth` path levels.
+
+    contributions maps ngspice's summary names (onoise_<kind>.<path>) to V/rtHz at the
+    output. A name that extends another by "_..." is a part of that source and is skipped.
+    """
+    if not contributions:
+        raise MeasureError("no noise contributions")
+    for name, value in (("inoise", inoise), ("onoise", onoise)):
+        if not (np.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} must be a positive number, not {value!r}")
+    if not source_ohm > 0:
+        raise MeasureError("source_ohm must be positive")
+    source_at_output = 4 * BOLTZMANN * T0 * source_ohm * (onoise / inoise) ** 2
+
+    names = set(contributions)
+    shares = {}
+    for name, value in contributions.items():
+        if not name.startswith("onoise_") or name == "onoise_":
+            raise MeasureError(f"{name!r} is not a noise contribution")
+        if not (np.isfinite(value) and value >= 0):
+            raise MeasureError(f"{name}: {value!r} is not a noise density")
+        stem = name.split("_")
+        if any("_".join(stem[:cut]) in names for cut in range(2, len(stem))):
+            continue
+        # onoise_<kind>.<path>.<model> for devices in subcircuits, onoise_<instance> at the top
+        path = name.split(".")[1:-1][:depth]
+        group = ".".join(path) if path else name.removeprefix("onoise_")
+        shares[group] = shares.get(group, 0.0) + value**2 / source_at_output
+    return shares

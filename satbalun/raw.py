@@ -48,8 +48,14 @@ class Plot:
         return f"Plot({self.name!r}, {len(self.scale)} points, {list(self.vectors)})"
 
 
-def read(path):
-    """Every plot in an ngspice ASCII raw file, in file order."""
+def read(path, repeated="refuse"):
+    """Every plot in an ngspice ASCII raw file, in file order.
+
+    ngspice's noise summary lists some parts of a source under one name more than once;
+    repeated="first" keeps the first vector of such a name instead of refusing the file.
+    """
+    if repeated not in ("refuse", "first"):
+        raise ValueError(f"repeated must be 'refuse' or 'first', not {repeated!r}")
     path = Path(path)
     try:
         text = path.read_text(encoding="ascii")
@@ -74,7 +80,7 @@ def read(path):
         position = _skip_blank(lines, position)
         if position == len(lines):
             break
-        plot, position = _read_plot(path, lines, position)
+        plot, position = _read_plot(path, lines, position, repeated)
         plots.append(plot)
     return plots
 
@@ -105,7 +111,7 @@ def _is_header(line):
     return bool(colon) and key.strip().lower() in _FIELDS
 
 
-def _read_plot(path, lines, position):
+def _read_plot(path, lines, position, repeated="refuse"):
     header, position = _read_header(path, lines, position)
     where = f"{path}: plot {header['plotname']!r}"
 
@@ -126,7 +132,7 @@ def _read_plot(path, lines, position):
             raise RawError(f"{where}: line {position + 1}: bad variable line {lines[position]!r}")
         names.append(fields[1].lower())
         position += 1
-    if len(set(names)) != len(names):
+    if len(set(names)) != len(names) and repeated == "refuse":
         raise RawError(f"{where}: a vector name is listed twice")
 
     if position == len(lines):
@@ -167,7 +173,9 @@ def _read_plot(path, lines, position):
     if position < len(lines) and not lines[position].lower().startswith("title:"):
         raise RawError(f"{where}: line {position + 1}: unexpected {lines[position]!r} after the last point")
 
-    vectors = Vectors((name, data[:, column].copy()) for column, name in enumerate(names))
+    vectors = Vectors()
+    for column, name in enumerate(names):
+        vectors.setdefault(name, data[:, column].copy())
     return Plot(header["title"], header["plotname"], complex_data, vectors), position
 
 

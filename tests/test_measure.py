@@ -393,3 +393,54 @@ def test_emit_refuses_non_figures(capsys, value):
 def test_emit_refuses_bad_names(name):
     with pytest.raises(report.ReportError):
         report.emit(name, 1.0)
+
+
+# noise shares
+
+def _source_density(onoise, inoise, source_ohm=51.0):
+    return 4 * measure.BOLTZMANN * measure.T0 * source_ohm * (onoise / inoise) ** 2
+
+
+def test_noise_shares_known_parts():
+    inoise, onoise = 1e-9, 3e-9
+    unit = _source_density(onoise, inoise) ** 0.5
+    contributions = {
+        "onoise_n.xdut.xcore.xmcs.nsg13_lv_nmos": unit * 0.5**0.5,
+        "onoise_n.xdut.xcore.xmcs.nsg13_lv_nmos_idid": unit * 10,
+        "onoise_n.xdut.xcore.xrb.nr1": unit * 0.25**0.5,
+        "onoise_n.xdut.xcore.xrb.nr1_end": unit * 10,
+        "onoise_d.xdut.xbuf.xiso.xdpwdnw.dinner": unit * 0.04**0.5,
+        "onoise_rpad": unit * 0.01**0.5,
+    }
+    shares = measure.noise_shares(contributions, inoise, onoise, 51.0)
+    assert shares == pytest.approx(
+        {"xdut.xcore.xmcs": 0.5, "xdut.xcore.xrb": 0.25, "xdut.xbuf.xiso": 0.04, "rpad": 0.01}
+    )
+
+
+def test_noise_shares_add_fingers_of_one_instance_cut_by_depth():
+    inoise, onoise = 2e-9, 4e-9
+    unit = _source_density(onoise, inoise) ** 0.5
+    contributions = {
+        "onoise_n.xdut.xcore.x7.nsg13_lv_nmos": unit * 0.1**0.5,
+        "onoise_n.xdut.xcore.x8.nsg13_lv_nmos": unit * 0.3**0.5,
+    }
+    assert measure.noise_shares(contributions, inoise, onoise, 51.0, depth=2) == pytest.approx({"xdut.xcore": 0.4})
+    assert measure.noise_shares(contributions, inoise, onoise, 51.0) == pytest.approx(
+        {"xdut.xcore.x7": 0.1, "xdut.xcore.x8": 0.3}
+    )
+
+
+@pytest.mark.parametrize(
+    "contributions, inoise, onoise",
+    [
+        ({}, 1e-9, 3e-9),
+        ({"onoise_n.x1.nr1": 1e-9}, 0.0, 3e-9),
+        ({"onoise_n.x1.nr1": 1e-9}, 1e-9, float("nan")),
+        ({"onoise_n.x1.nr1": -1e-9}, 1e-9, 3e-9),
+        ({"inoise_spectrum": 1e-9}, 1e-9, 3e-9),
+    ],
+)
+def test_noise_shares_refuse_bad_input(contributions, inoise, onoise):
+    with pytest.raises(measure.MeasureError):
+        measure.noise_shares(contributions, inoise, onoise, 51.0)

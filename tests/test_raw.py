@@ -264,3 +264,39 @@ def test_not_a_number_is_read_as_written(cases, tmp_path):
     sp = raw.plot(write(tmp_path, lines))
     assert np.isnan(sp["s_1_2"][0])
     assert np.isfinite(sp["s_1_2"][1:]).all()
+
+
+# repeated vector names, as in ngspice's noise summary
+
+REPEATED = [
+    "Title: noise summary",
+    "Plotname: Noise Spectral Density Curves",
+    "Flags: real",
+    "No. Variables: 3",
+    "No. Points: 1",
+    "Variables:",
+    "\t0\tfrequency\tfrequency",
+    "\t1\tonoise_n.x1.nr1_end\tvoltage-density",
+    "\t2\tonoise_n.x1.nr1_end\tvoltage-density",
+    "Values:",
+    " 0\t5e9",
+    "\t2e-9",
+    "\t7e-9",
+    "",
+]
+
+
+def test_repeated_name_is_refused_by_default(tmp_path):
+    with pytest.raises(RawError, match="twice"):
+        raw.read(write(tmp_path, REPEATED))
+
+
+def test_repeated_name_keeps_the_first_when_asked(tmp_path):
+    (plot,) = raw.read(write(tmp_path, REPEATED), repeated="first")
+    assert plot["onoise_n.x1.nr1_end"][0] == pytest.approx(2e-9)
+    assert list(plot.vectors) == ["frequency", "onoise_n.x1.nr1_end"]
+
+
+def test_unknown_repeated_policy(tmp_path):
+    with pytest.raises(ValueError):
+        raw.read(write(tmp_path, REPEATED), repeated="last")
