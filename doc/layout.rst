@@ -16,11 +16,12 @@ the built GDS.
 Floorplan
 ---------
 
-The block is 129 um by 75 um inside one VSS tap ring of ptap1 cells. The transistors and
-resistors lie in a band 14 um high along the bottom edge, so that every transistor stays
-within 20 um of the ring (latch-up rule LU.b). The three MIM capacitors sit above the band,
-each over the devices that it serves. From left to right the band holds:
+The block is 128 um by 91 um inside one VSS tap ring of ptap1 cells. The transistors and
+resistors lie in a band 15 um high along the bottom edge, so that every transistor stays
+within 20 um of the ring (latch-up rule LU.b). The MIM capacitors sit above the band. From
+left to right the band holds:
 
+- xrcasb, with the cascode-gate replica xmcasb beside its upper end;
 - the common-source device M_CS with its cascode M_CAS stacked on it;
 - the replicas xmcsr and xmcasr, stacked the same way beside them;
 - the rhigh resistors xrfil and xrbcs;
@@ -29,23 +30,88 @@ each over the devices that it serves. From left to right the band holds:
   the source bus faces Ccs;
 - xrbr.
 
-Ccs (IN on its top plate, GCS on its bottom plate) spans the left half. The IBCG and VBCS
-decoupling capacitors follow to the right. IBCG and VBCS reach them through two lanes along
-the bottom edge, on Metal4 and Metal3, away from CP and CN.
+Ccs takes the left part of the block above the band, with IN on its top plate and GCS on its
+bottom plate. GCS reaches the bottom plate on Metal5 from the left end of the gate bus of
+M_CS and from the top of xrbcs, and IN reaches the top plate on TopMetal1 from the top of
+R_B. xctie sits to the right of Ccs over M_CG, with IBCAS on its top plate and IBCG on its
+bottom plate, and the decoupling capacitors xcgcg and xcbcs lie side by side above it. The
+balance trim xccn sits over the right end of M_CAS, on the point where CN leaves the drain
+bus, and its bottom plate is taken down to the source bus of M_CS.
 
 Every transistor has a poly strap and a Metal1 gate bus on one side, its sources taken to a
 Metal1 bus on the other side, and its drains taken up on Metal2 from the gate end of each
 strip into a drain bus. The drain bus of each CS device lies on the source bus of its
-cascode, which keeps the cascode node short.
+cascode, which keeps the cascode node X short.
+
+Routing
+-------
+
+CP runs on Metal2 from the free end of R_CG into the drain bus of M_CG. CN runs on Metal2
+from the head of R_CS, over the replicas, into the drain bus of M_CAS. The Metal3 link
+between the two R_CG units runs above the load heads, so that it crosses CN once instead of
+lying along the head of R_CS.
+
+The three cascodes share one gate line on Metal1, from xmcasb through M_CAS to xmcasr.
+IBCAS leaves it on a Metal4 lane along the bottom edge and rises beyond xrbr to the top
+plate of xctie. VBCS runs on a Metal3 lane beside it and rises past the right edge of xctie
+to xcbcs. IBCG leaves the gate bus of M_CG through xmcgr and rises on Metal4 into the bottom
+plate of xctie, whose upper edge takes it on to the top plate of xcgcg. Both gate rails stay
+clear of CP and CN.
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - drawn as
+   * - xmcg (M_CG)
+     - sg13_lv_nmos 112.5 um / 0.22 um in 45 fingers of 2.5 um, turned over
+   * - xmcgr
+     - sg13_lv_nmos 7.5 um / 0.22 um in 3 fingers of 2.5 um, turned over
+   * - xmcs (M_CS)
+     - sg13_lv_nmos 192.5 um / 0.13 um in 55 fingers of 3.5 um
+   * - xmcsr
+     - sg13_lv_nmos 21 um / 0.13 um in 6 fingers of 3.5 um
+   * - xmcas (M_CAS)
+     - sg13_lv_nmos 151.2 um / 0.19 um in 56 fingers of 2.7 um
+   * - xmcasr
+     - sg13_lv_nmos 16.2 um / 0.19 um in 6 fingers of 2.7 um
+   * - xmcasb
+     - sg13_lv_nmos 5.4 um / 0.19 um in 2 fingers of 2.7 um
+   * - xrcg1, xrcg2 (R_CG)
+     - two load units in series
+   * - xrcs (R_CS)
+     - one load unit
+   * - xrb (R_B)
+     - rppd 4 um by 2.09 um
+   * - xrbr
+     - rppd 1 um by 8.63 um
+   * - xrcasb
+     - rppd 1 um by 9.09 um
+   * - xrbcs
+     - rhigh 0.5 um by 10 um
+   * - xrfil
+     - rhigh 0.5 um by 2 um
+   * - xccs (Ccs)
+     - cmim 70 um by 70 um
+   * - xctie
+     - cmim 40 um by 40 um
+   * - xcgcg, xcbcs
+     - cmim 20 um by 20 um each
+   * - xccn
+     - cmim 3 um by 3 um
 
 Matching
 --------
 
-R_CG and R_CS are made of one rppd unit (4 um by 1.96 um). R_CG is ``CG_UNITS`` units in
+R_CG and R_CS are made of one rppd unit (4 um by 2.14 um). R_CG is ``CG_UNITS`` units in
 series and R_CS is ``CS_UNITS`` units in parallel, interleaved in one row with the R_CS units
 spread evenly among the R_CG units (dummy, R_CG, R_CS, R_CG, dummy today). The dummies have
 both ends on VDD, so LVS drops them. Each replica sits beside the device that it mirrors, in
-the same row and orientation. The CG pair has the same finger width (2.5 um).
+the same row and orientation and with the same finger width: xmcgr beside M_CG, xmcsr beside
+M_CS, and xmcasr and xmcasb on either side of M_CAS.
 
 Ports
 -----
@@ -79,47 +145,50 @@ Every port is labelled on its metal in the top cell.
    * - IBCG
      - Metal1
      - gate bus of M_CG and xmcgr
+   * - IBCAS
+     - Metal1
+     - gate line of xmcasb, M_CAS and xmcasr
 
 Extracted capacitance
 ---------------------
 
 Magic extracts capacitance only. The table gives the wiring capacitance of the signal nets
-from ``signoff extract signoff/balun_core.toml`` next to the wire loads that the schematic
-carried before the core was drawn.
+and the gate rails from ``signoff extract signoff/balun_core.toml``.
 
 .. list-table::
    :header-rows: 1
 
    * - net
      - extracted (fF)
-     - estimate (fF)
-     - largest part
+     - largest parts
    * - CP
-     - 19.6
-     - 10
-     - 12.2 fF to IN
+     - 18.4
+     - 9.9 fF to IN, 3.7 fF to IBCG, 3.4 fF to VSS
    * - CN
-     - 23.3
-     - 10
-     - 15.6 fF to X
-   * - IN
-     - 29.2
-     - 10
-     - 12.2 fF to CP, 9.9 fF to VSS
+     - 26.1
+     - 14.7 fF to X, 5.0 fF to VSS, 4.3 fF to IBCAS
    * - X
-     - 42.7
-     - 5
-     - 18.5 fF to VSS, 15.6 fF to CN
+     - 49.7
+     - 23.0 fF to VSS, 14.7 fF to CN, 8.2 fF to GCS
+   * - IN
+     - 31.8
+     - 13.1 fF to VSS, 9.9 fF to CP, 4.7 fF to GCS
    * - GCS
-     - 46.8
-     - 23
-     - 36.1 fF to VSS, mostly the bottom plate of Ccs
+     - 68.9
+     - 54.1 fF to VSS, mostly the bottom plate of Ccs
+   * - IBCG
+     - 40.4
+     - 27.6 fF to VSS, mostly the bottom plate of xctie
+   * - IBCAS
+     - 36.4
+     - 20.5 fF to VSS, 4.3 fF to CN, 3.5 fF to X
 
 Most of it is drawn by the PCells themselves. Their source and drain strips on Metal1 run
-side by side at 0.35 um over the whole finger, about 0.11 fF for each micrometre of device
-width, so M_CG puts 12 fF between CP and IN and the CS stack puts 34 fF on X. The routes add
-a few fF. Note that CP is the sensitive net: each fF on CP costs about 0.026 dB of balance at
-5 GHz in the chain, and the CP to IN coupling alone lowers CP 0.3 dB further below CN there.
+side by side over the whole finger, so M_CG puts 9.9 fF between CP and IN, M_CAS puts
+14.7 fF between CN and X, and M_CS puts most of the 23 fF between X and VSS. The gate bus
+and the drain strips of each output device add about 4 fF between the output and its gate
+rail. The routes add a few fF. CN carries 7.7 fF more than CP, because M_CAS is wider than
+M_CG and the route from R_CS to M_CAS is about 24 um long.
 
 The core alone into the buffer inputs (testbench core_ac, 51 ohm source) gives:
 
@@ -127,17 +196,25 @@ The core alone into the buffer inputs (testbench core_ac, 51 ohm source) gives:
    :header-rows: 1
 
    * - corner
-     - schematic with estimated wire loads (dB)
+     - schematic (dB)
      - extracted (dB)
    * - tt
-     - 16.58
-     - 16.18
+     - 16.48
+     - 15.53
    * - slow_hot
-     - 15.27
-     - 14.90
+     - 14.99
+     - 14.07
    * - slow_cold
-     - 17.17
-     - 16.77
+     - 16.95
+     - 15.97
    * - fast_cold
-     - 17.49
-     - 17.05
+     - 17.44
+     - 16.45
+
+The extracted core loses about 0.95 dB at every corner. With every wiring capacitance deleted
+from the extracted netlist, 0.3 dB of it remains, which comes from the extracted devices
+themselves, written finger by finger with their drawn junction areas. The wiring takes the
+rest, and the 18.4 fF on CP alone costs 0.3 dB. Note that the wiring on CN and X slows the
+CS path more than the wiring on CP slows the CG path. In the chain at tt (ac testbench,
+rsens 51 ohm) the phase error at 5 GHz rises from 7.5 degrees on the schematic to
+9.0 degrees on the extracted core, and the gain falls from 15.42 to 14.52 dB.

@@ -9,24 +9,28 @@ import gdstk
 
 # sizes in um, as in ip/balun_core.sp
 MOS = {
-    "xmcg": dict(w=110, l=0.13, ng=44),
-    "xmcgr": dict(w=7.5, l=0.13, ng=3),
-    "xmcs": dict(w=160, l=0.13, ng=40),
-    "xmcsr": dict(w=4.6, l=0.13, ng=1),
-    "xmcas": dict(w=140, l=0.13, ng=40),
-    "xmcasr": dict(w=4, l=0.13, ng=1),
+    "xmcg": dict(w=112.5, l=0.22, ng=45),
+    "xmcgr": dict(w=7.5, l=0.22, ng=3),
+    "xmcs": dict(w=192.5, l=0.13, ng=55),
+    "xmcsr": dict(w=21, l=0.13, ng=6),
+    "xmcas": dict(w=151.2, l=0.19, ng=56),
+    "xmcasr": dict(w=16.2, l=0.19, ng=6),
+    "xmcasb": dict(w=5.4, l=0.19, ng=2),
 }
 RESISTORS = {
-    "load": ("rppd", 4, 1.96),
-    "xrb": ("rppd", 4, 2.92),
-    "xrbr": ("rppd", 1, 11.48),
+    "load": ("rppd", 4, 2.14),
+    "xrb": ("rppd", 4, 2.09),
+    "xrbr": ("rppd", 1, 8.63),
+    "xrcasb": ("rppd", 1, 9.09),
     "xrbcs": ("rhigh", 0.5, 10),
     "xrfil": ("rhigh", 0.5, 2),
 }
 CAPACITORS = {
-    "xccs": (54, 54),
-    "xcgcg": (40, 40),
+    "xccs": (70, 70),
+    "xctie": (40, 40),
+    "xcgcg": (20, 20),
     "xcbcs": (20, 20),
+    "xccn": (3, 3),
 }
 CG_UNITS = 2  # load units in series in R_CG
 CS_UNITS = 1  # load units in parallel in R_CS
@@ -265,16 +269,23 @@ def center(rect):
 
 def layout(parts):
     lane_vbcs = (0.2, 0.6)  # Metal3
-    lane_ibcg = (0.9, 1.3)  # Metal4
+    lane_ibcas = (0.9, 1.3)  # Metal4
     pitch = parts["load"].size[0] + 1.0
     gcs_drops = []
 
-    # common-source stack and its replica stack
+    # cs stack and its replica stack, with xmcasb on xrcasb to the left
+    rcasb, casb = parts["xrcasb"], parts["xmcasb"]
     cs, cas = parts["xmcs"], parts["xmcas"]
     csr, casr = parts["xmcsr"], parts["xmcasr"]
-    x_cs, y_cs = 2.5, 2.4
+    y_cs = 2.4
+    y_cas = y_cs + cs.size[1] + 1.45
+    x_rcasb = 0.6
+    x_casb = x_rcasb + rcasb.size[0] + 1.4
+    x_cs = x_casb + casb.size[0] + 1.6
+    res_casb = place(rcasb, x_rcasb, y_cs - 0.3)
+    mcasb = place(casb, x_casb, y_cas)
     mcs = place(cs, x_cs, y_cs)
-    mcas = place(cas, x_cs, y_cs + cs.size[1] + 1.45)
+    mcas = place(cas, x_cs, y_cas)
     x_r = x_cs + max(cs.size[0], cas.size[0]) + 1.0
     mcsr = place(csr, x_r, y_cs)
     mcasr = place(casr, x_r, y_cs + csr.size[1] + 1.45)
@@ -295,28 +306,40 @@ def layout(parts):
             x = s[0] + (i + 0.5) * (s[2] - s[0]) / count
             vss_straps.append((x - 0.2, s[1], x + 0.2))
 
+    # yb from xrcasb into xmcasb
+    head, source = res_casb["b"], mcasb["s"]
+    x_yb = x_casb - 1.0
+    metal(M1, head[0], head[1], x_yb + 0.15, head[3])
+    metal(M1, x_yb - 0.15, source[1], x_yb + 0.15, head[3])
+    metal(M1, x_yb - 0.15, source[1], source[0] + 0.5, source[3])
+    a = res_casb["a"]
+    vss_straps.append((a[0], a[1], a[2]))
+
+    # ibcas through the three cascode gates
+    gate, drain = mcasb["g"], mcasb["d"]
+    x_diode = x_casb - 0.4
+    node(x_diode, center(gate)[1], M1, M2)
+    metal(M1, x_diode, gate[1], gate[0] + 0.1, gate[3])
+    metal(M2, x_diode - 0.2, center(gate)[1], x_diode + 0.2, drain[3])
+    metal(M2, x_diode - 0.2, drain[1], drain[0] + 0.3, drain[3])
+    x_ibcs = x_r + max(csr.size[0], casr.size[0]) + 0.6
+    x_ibcas = x_ibcs + 0.8
+    metal(M1, gate[2] - 0.1, gate[1], x_ibcas + 0.2, gate[3])
+    y_gate = center(mcasr["g"])[1]
+    node(x_ibcas, y_gate, M1, M3)
+    metal(M3, x_ibcas - 0.15, sum(lane_ibcas) / 2, x_ibcas + 0.15, y_gate)
+    node(x_ibcas, sum(lane_ibcas) / 2, M3, M4)
+
     # gcs from the left end of the cs gate bus up to the bottom plate of xccs
     g = mcs["g"]
-    metal(M1, x_cs - 1.5, g[1], g[0], g[3])
-    gcs_x = x_cs - 1.1
+    gcs_x = x_cs - 0.8
+    metal(M1, gcs_x - 0.2, g[1], g[0], g[3])
     node(gcs_x, center(g)[1], M1, M5)
     gcs_drops.append((gcs_x, center(g)[1]))
 
-    # ibcg: cascode gate bus into the replica cascode's gate, then down to its lane
-    x_ibcs = x_r + max(csr.size[0], casr.size[0]) + 0.6
-    x_ibcg = x_ibcs + 0.8
-    g, gr = mcas["g"], mcasr["g"]
-    jog = g[2] + 0.35
-    metal(M1, g[0], g[1], jog + 0.26, g[3])
-    metal(M1, jog, g[1], jog + 0.26, gr[3])
-    metal(M1, jog, gr[1], x_ibcg + 0.2, gr[3])
-    node(x_ibcg, center(gr)[1], M1, M3)
-    metal(M3, x_ibcg - 0.15, center(gr)[1], x_ibcg + 0.15, sum(lane_ibcg) / 2)
-    node(x_ibcg, sum(lane_ibcg) / 2, M3, M4)
-
     # ibcs: replica cascode drain, replica cs gate and the filter resistor
     rfil, rbcs = parts["xrfil"], parts["xrbcs"]
-    x_rfil = x_ibcg + 0.7
+    x_rfil = x_ibcas + 0.7
     gate = mcsr["g"]
     head = rfil.ports["b"]
     res_fil = place(rfil, x_rfil, center(gate)[1] - center(head)[1])
@@ -373,14 +396,20 @@ def layout(parts):
         metal(M2, x - 0.5, p["a"][1], x + 0.5, p["b"][3])
 
     # r_cg in series, linked alternately over the top and the bottom heads
+    # the top links run above the heads, so that they cross the r_cs head of cn instead of lying on it
     cp_route = mcg["d"][1], mcg["d"][3]
+    heads_top = max(p["b"][3] for p in placed)
+    link = (heads_top + 0.3, heads_top + 0.7)
     for k in range(len(cg_units) - 1):
         left, right = cg_units[k], cg_units[k + 1]
         side = "b" if k % 2 == 0 else "a"
         stack(left[side], M1, M3)
         stack(right[side], M1, M3)
         if side == "b":
-            metal(M3, left[side][0], left[side][1], right[side][2], left[side][3])
+            for head in (left[side], right[side]):
+                x, _ = center(head)
+                metal(M3, x - 0.5, head[1], x + 0.5, link[1])
+            metal(M3, center(left[side])[0] - 0.5, link[0], center(right[side])[0] + 0.5, link[1])
         else:
             for head in (left[side], right[side]):
                 metal(M3, head[0], cp_route[0], head[2], head[3])
@@ -406,7 +435,7 @@ def layout(parts):
         metal(M2, turn - 0.15, cp_route[0], drain[0] + 0.5, cp_route[1])
 
     # cn from the top heads of r_cs over the replicas into the cascode drain bus
-    cn_low = max(mcas["d"][3], mcasr["d"][3], res_bcs["b"][3], max(p["b"][3] for p in placed)) + 0.35
+    cn_low = max(mcas["d"][3], mcasr["d"][3], res_bcs["b"][3], link[1]) + 0.35
     cn_route = (cn_low, cn_low + 0.4)
     drain = mcas["d"]
     drop = drain[2] - 2.0
@@ -416,6 +445,18 @@ def layout(parts):
         metal(M2, x - 0.15, p["b"][1], x + 0.15, cn_route[1])
     metal(M2, drop - 0.15, drain[1], drop + 0.15, cn_route[1])
     metal(M2, drop - 0.15, cn_route[0], center(cs_units[-1]["b"])[0] + 0.15, cn_route[1])
+
+    # xccn over the end of the cascode
+    # it sits on the drop so that cn needs no route of its own, and takes vss from the cs source bus below
+    ccn = parts["xccn"]
+    y_cn = center(drain)[1]
+    cap_cn = place(ccn, drop - 4.3, y_cn - ccn.size[1] / 2)
+    node(drop, y_cn, M2, TM1)
+    metal(TM1, cap_cn["top"][2] - 1.0, y_cn - 0.82, drop + 0.82, y_cn + 0.82)
+    plate, source = cap_cn["bot"], mcs["s"]
+    x = center(plate)[0]
+    metal(M5, x - 0.5, source[1], x + 0.5, plate[1] + 0.5)
+    stack((x - 0.5, source[1], x + 0.5, source[3]), M1, M5)
 
     # r_b from the cg source bus down to the ring
     res_b = place(rb, x_rb, center(mcg["s"])[1] - center(rb.ports["b"])[1])
@@ -429,46 +470,63 @@ def layout(parts):
     stack(res_b["b"], M1, M2)
     node(x_in, y_in, M2, TM1)
 
-    # ibcg: cg gate bus into the replica, whose drain and gate take the lane and go up to xcgcg
+    # ibcg: cg gate bus into the replica, whose drain and gate meet beside it
     gate, gate_r = mcg["g"], mcgr["g"]
     metal(M1, gate[2] - 0.5, gate[1], gate_r[0] + 0.5, gate[3])
-    x_ibcg_cg = mcgr["d"][2] + 0.7
-    metal(M1, gate_r[0], gate_r[1], x_ibcg_cg + 0.2, gate_r[3])
+    x_ibcg = mcgr["d"][2] + 0.7
+    metal(M1, gate_r[0], gate_r[1], x_ibcg + 0.2, gate_r[3])
     d = mcgr["d"]
-    metal(M2, d[0], d[1], x_ibcg_cg + 0.2, d[3])
-    metal(M2, x_ibcg_cg - 0.2, d[1], x_ibcg_cg + 0.2, center(gate_r)[1] + 0.2)
-    node(x_ibcg_cg, center(gate_r)[1], M1, M4)
-    metal(M4, x_ibcg - 0.2, lane_ibcg[0], x_ibcg_cg + 0.2, lane_ibcg[1])
+    metal(M2, d[0], d[1], x_ibcg + 0.2, d[3])
+    metal(M2, x_ibcg - 0.2, d[1], x_ibcg + 0.2, center(gate_r)[1] + 0.2)
+    node(x_ibcg, center(gate_r)[1], M1, M4)
 
     # sr: replica source into xrbr, whose other end goes to the ring
     rbr = parts["xrbr"]
     source = mcgr["s"]
-    res_br = place(rbr, x_ibcg_cg + 1.0, center(source)[1] - center(rbr.ports["b"])[1])
+    res_br = place(rbr, x_ibcg + 1.0, center(source)[1] - center(rbr.ports["b"])[1])
     metal(M1, source[0], source[1], res_br["b"][2], source[3])
     a = res_br["a"]
     vss_straps.append((a[0], a[1], a[2]))
 
-    # capacitors above the band, with the stacks to their top plates just under them
+    # ibcas lane from the cascode gates to the far side of xrbr
+    x_ibcas_up = res_br["b"][2] + 1.0
+    metal(M4, x_ibcas - 0.2, lane_ibcas[0], x_ibcas_up + 0.2, lane_ibcas[1])
+
+    # capacitors above the band, with the stacks to their plates just under them
     band_top = top.bounding_box()[1][1]
     y_node = band_top - 0.3
     mim_y = band_top + 1.2
     for x, y in gcs_drops:
         metal(M5, x - 0.25, y, x + 0.25, mim_y + 1.0)
-    metal(M4, x_ibcg_cg - 0.2, lane_ibcg[0], x_ibcg_cg + 0.2, y_node)
-    node(x_ibcg_cg, y_node, M4, TM1)
-    ccs, cgcg, cbcs = parts["xccs"], parts["xcgcg"], parts["xcbcs"]
+    ccs, ctie, cgcg, cbcs = parts["xccs"], parts["xctie"], parts["xcgcg"], parts["xcbcs"]
     cap_cs = place(ccs, 0.6, mim_y + 0.6)
-    cap_gcg = place(cgcg, max(cap_cs["bot"][2], x_in + 0.82) + 2.5, mim_y + 0.6)
-    cap_bcs = place(cbcs, cap_gcg["bot"][2] + 2.0 + 0.6, mim_y + 0.6)
+    x_caps = max(cap_cs["bot"][2] + 2.0, x_in + 3.3) + 0.6
+    cap_tie = place(ctie, x_caps, mim_y + 0.6)
+    gap = cap_tie["bot"][3]
+    cap_gcg = place(cgcg, x_caps, gap + 4.6)
+    cap_bcs = place(cbcs, cap_gcg["bot"][2] + 2.6, gap + 4.6)
 
-    # vbcs lane to xcbcs
-    x_vbcs_cap = cap_bcs["bot"][0] + 1.5
-    metal(M3, x_vbcs - 0.2, lane_vbcs[0], x_vbcs_cap + 0.2, lane_vbcs[1])
-    metal(M3, x_vbcs_cap - 0.2, lane_vbcs[0], x_vbcs_cap + 0.2, y_node)
-    node(x_vbcs_cap, y_node, M3, TM1)
+    # ibcg into the bottom plate of xctie and on to the top plate of xcgcg
+    metal(M4, x_ibcg - 0.2, center(gate_r)[1], x_ibcg + 0.2, y_node)
+    node(x_ibcg, y_node, M4, M5)
+    metal(M5, x_ibcg - 0.25, y_node, x_ibcg + 0.25, mim_y + 1.0)
+    x_gcg, y_gap = center(cap_gcg["top"])[0], gap + 1.6
+    metal(M5, x_gcg - 0.31, gap - 1.0, x_gcg + 0.31, y_gap)
+    node(x_gcg, y_gap, M5, TM1)
+
+    # ibcas up to the top plate of xctie
+    metal(M4, x_ibcas_up - 0.2, lane_ibcas[0], x_ibcas_up + 0.2, y_node)
+    node(x_ibcas_up, y_node, M4, TM1)
+
+    # vbcs lane to xcbcs, past xctie
+    x_vbcs_up = cap_tie["bot"][2] + 1.0
+    metal(M3, x_vbcs - 0.2, lane_vbcs[0], x_vbcs_up + 0.2, lane_vbcs[1])
+    metal(M3, x_vbcs_up - 0.2, lane_vbcs[0], x_vbcs_up + 0.2, y_gap)
+    node(x_vbcs_up, y_gap, M3, TM1)
 
     # top plates
-    for x, y, rect in ((x_in, y_in, cap_cs["top"]), (x_ibcg_cg, y_node, cap_gcg["top"]), (x_vbcs_cap, y_node, cap_bcs["top"])):
+    for x, y, rect in ((x_in, y_in, cap_cs["top"]), (x_ibcas_up, y_node, cap_tie["top"]),
+                       (x_gcg, y_gap, cap_gcg["top"]), (x_vbcs_up, y_gap, cap_bcs["top"])):
         metal(TM1, x - 0.82, y - 0.82, x + 0.82, rect[1] + 1.64)
         metal(TM1, min(x - 0.82, rect[2] - 2.0), rect[1], max(x + 0.82, rect[0] + 2.0), rect[1] + 1.64)
 
@@ -489,14 +547,11 @@ def layout(parts):
         metal(M1, x0, ry0 - 0.5, x1, y + 0.2)
 
     # bottom plates of the decoupling capacitors to the ring
-    plate = cap_gcg["bot"]
-    x, _ = center(plate)
-    metal(M5, x - 1.0, plate[3] - 0.5, x + 1.0, ry1 + 0.9)
-    stack((x - 1.0, ry1 + 0.1, x + 1.0, ry1 + 0.9), M1, M5)
-    plate = cap_bcs["bot"]
-    _, y = center(plate)
-    metal(M5, plate[2] - 0.5, y - 1.0, rx1 + 0.9, y + 1.0)
-    stack((rx1 + 0.1, y - 1.0, rx1 + 0.9, y + 1.0), M1, M5)
+    for cap in (cap_gcg, cap_bcs):
+        plate = cap["bot"]
+        x, _ = center(plate)
+        metal(M5, x - 1.0, plate[3] - 0.5, x + 1.0, ry1 + 0.9)
+        stack((x - 1.0, ry1 + 0.1, x + 1.0, ry1 + 0.9), M1, M5)
 
     # ports
     label(M4, "VDD", vdd_bus)
@@ -506,6 +561,7 @@ def layout(parts):
     label(M2, "CN", mcas["d"])
     label(M1, "IBCS", ibcs_bus)
     label(M1, "IBCG", mcg["g"])
+    label(M1, "IBCAS", mcas["g"])
 
 
 if __name__ == "__main__":
