@@ -82,3 +82,103 @@ locked limits, and a row that is not met yet stands in signoff/pending.
      - The buffer keeps 20 fF on INP and INN and the clamp keeps 10 fF on PAD for good. Only
        the core's own estimates go once it is extracted.
      - rows buffer_input_load and clamp_load, every corner
+   * - R3.1
+     - serious
+     - At slow_hot the load drop R_CS I_CS is largest, and with the cascode gate on the
+       common-gate gate node the cascode node X sat at M_CS's saturation voltage (M_CS
+       4 mV into triode). Loads raised by 20 % put it 9 mV into triode.
+     - The cascode gate has a bias of its own (a replica of M_CAS at its current density,
+       standing on an rppd whose drop sets X). The common-source stack is sized from
+       slow_hot, and the loads are raised no further than it allows.
+     - rows cs_drain_margin and cas_drain_margin (M_CAS Vds - Vdsat against the 0.17 V peak
+       swing), gain and p1db, every corner
+   * - R3.2
+     - serious
+     - At slow_hot the common-source channel and R_B account for only part of F - 1, so the
+       levers of the revision leave the noise figure near 6 dB.
+     - The noise testbench prints each instance's part of F - 1 at 5 GHz, and the noise
+       breakdown is kept with the corner record. The row stays open with its best figure.
+     - row nf, every corner; the noise_share figures of the noise testbench
+   * - R3.3
+     - serious
+     - One pole on CP against two on CN leaves CN high at 5 GHz, and with the replica spread
+       the worst of 20 samples reaches about 1.1 dB.
+     - The low-frequency balance is offset toward OUTP by the common-source replica ratio, a
+       small MIM on CN slows CN toward the pole of CP, and the common-source replica is fed
+       300 uA at a ninth of M_CS, which halves its spread.
+     - rows imbalance and phase, 20 mismatch samples at every corner; imbalance_2g_db,
+       imbalance_3g5_db and imbalance_5g_db of the ac testbench
+   * - R3.4
+     - serious
+     - A replica that forces gm against an rppd forms a constant-gm loop with a zero-current
+       state, whose start-up and stability would need showing, and makes gm_CG follow the
+       rppd corner.
+     - The bias stays open loop with IREF as its only reference. Every replica is a diode or
+       a cascoded diode fed from a PMOS mirror output.
+     - row gain at slow_hot
+   * - R3.5
+     - minor
+     - The isolbox puts its isolated p-well on each follower output, 45 to 70 fF, and moves
+       the follower pole down.
+     - The isolbox is in the buffer's schematic at the size that its follower needs (see
+       R4.8).
+     - rows gain and stability, every corner
+   * - R4.1
+     - serious
+     - With 120 ohm of sink degeneration the reference of the sink mirror stands above VDD at
+       slow_cold and the sinks are in triode at both slow corners.
+     - The degeneration is 20 ohm (rppd 12 um x 0.65 um) under 115 um sinks, and the
+       reference is 1/41 of a sink with 41 times the resistance. The sinks keep
+       Vds - Vdsat of at least 0.05 V at every corner.
+     - rows sink_saturation, sink_headroom and p1db, every corner
+   * - R4.2
+     - serious
+     - A 1/30 common-source replica of 0.78 um2 gives a sigma of 0.24 to 0.37 dB of
+       imbalance, so the worst of 20 samples can pass 1 dB at slow_cold. The two PMOS
+       outputs feeding the replicas sit at different drain voltages and shift the ratio at
+       slow_cold.
+     - The common-source replica is 1/9.2 of M_CS, fed 300 uA from three mirror outputs. The
+       PMOS mirror is 320 um / 1 um, which holds the ratio against the drain voltage.
+     - rows imbalance and phase, 20 mismatch samples at every corner
+   * - R4.3
+     - serious
+     - The gain and noise figure rows are still missed at slow_hot, and the lower R_B adds
+       uncancelled noise.
+     - Three attempts at each are recorded with the corner record. The rows stay open with
+       their best figures, because the per-side gain-bandwidth at slow_hot bounds the gain
+       whatever the headroom (see the corner record).
+     - rows gain and nf, every corner
+   * - R4.4
+     - minor
+     - M_CAS's drain margin has no rule and falls as the rppd sheet resistance rises.
+     - M_CAS's Vds - Vdsat is held against the 0.17 V peak swing by its own row.
+     - row cas_drain_margin, every corner
+   * - R4.5
+     - minor
+     - A cascode-gate replica at a higher current density than M_CAS puts X above the rppd
+       drop and pushes the cascode gate toward VDD at slow_cold.
+     - The replica xmcasb is two 2.7 um fingers of M_CAS's own finger width and length at
+       M_CAS's current density, so X equals the rppd drop.
+     - rows cascode_headroom, cas_mirror_saturation and cs_drain_margin, every corner
+   * - R4.6
+     - minor
+     - The capacitive tie between the common-gate gate and the cascode gate leaves the joined
+       node carrying a difference of two large coupling currents, and it closes a loop
+       through both stages.
+     - The share of v(RFIN) on the joined gates is printed by the ac testbench at every
+       corner, and on the extracted core. The loop is negative and K is held by its row.
+     - figure cg_gate_ratio of the ac testbench; rows stability, gain and imbalance, every
+       corner
+   * - R4.7
+     - minor
+     - Replica ratios that are not whole fingers give systematic current offsets.
+     - Each replica has its device's finger width and length, in whole fingers: 3 of 45 for
+       M_CG, 6 of 55 for M_CS, 6 and 2 of 56 for M_CAS.
+     - LVS of the drawn core; rows imbalance and cs_drain_margin
+   * - R4.8
+     - minor
+     - An isolbox of 7.4 um x 12.7 um leaves no room for the body tap of a nine-finger
+       follower.
+     - The followers are seven fingers of 9.3 um in an isolbox of 9 um x 14.2 um, which
+       holds the device with its tap ring.
+     - rows gain and stability, every corner

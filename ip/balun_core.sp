@@ -4,8 +4,8 @@
 * l = 0.22 um: 50 mv less threshold than 0.13 um at the same 14 ua/um, which keeps the
 * cg gate 0.2 v under vdd at slow_cold; gm/id 10.5, gm + gmb near 20 ms for the match
 xmcg CP IBCG IN VSS sg13_lv_nmos w=112.5u l=0.22u ng=45
-* source dc path, 153 ohm, so that in sits near 0.24 v
-xrb IN VSS VSS rppd w=4u l=2.09u
+* source dc path, 175 ohm, so that in sits near 0.27 v
+xrb IN VSS VSS rppd w=4u l=2.43u
 
 * loads from one 156 ohm unit, r_cg two in series and r_cs one
 xrcg1 VDD CPM VSS rppd w=4u l=2.14u
@@ -17,18 +17,16 @@ xrcs VDD CN VSS rppd w=4u l=2.14u
 xccs IN GCS cap_cmim w=70u l=70u
 xrbcs GCS VBCS VSS rhigh w=0.5u l=10u
 * 15 ua/um, gm/id 11: gm_cs r_cs balances gm_cg r_cg through the ccs divider
-xmcs X GCS VSS VSS sg13_lv_nmos w=192.5u l=0.13u ng=55
+xmcs X GCS VSS VSS sg13_lv_nmos w=189u l=0.13u ng=54
 * l = 0.19 um for a lower gate when cold; the gate has its own bias, so that x keeps
 * vdsat + 30 mv of the cs device at slow_hot
 xmcas CN IBCAS X VSS sg13_lv_nmos w=151.2u l=0.19u ng=56
-* balance trim, slows cn toward the pole of cp
-xccn CN VSS cap_cmim w=3u l=3u
 
 * cg replica, 1/15 of xmcg over 15 r_b, fed 100 ua
 xmcgr IBCG IBCG SR VSS sg13_lv_nmos w=7.5u l=0.22u ng=3
-xrbr SR VSS VSS rppd w=1u l=8.63u
+xrbr SR VSS VSS rppd w=1u l=9.9u
 
-* cs replica, 1/9.17 of xmcs and 1/9.33 of xmcas, fed 300 ua to keep its mismatch small;
+* cs replica, 1/9 of xmcs and 1/9.33 of xmcas, fed 300 ua to keep its mismatch small;
 * its drain sits at the level of x, and the ratio centres the balance over the band
 xmcasr IBCS IBCAS XR VSS sg13_lv_nmos w=16.2u l=0.19u ng=6
 xmcsr XR IBCS VSS VSS sg13_lv_nmos w=21u l=0.13u ng=6
@@ -41,8 +39,10 @@ xrcasb YB VSS VSS rppd w=1u l=9.09u
 
 * gate rails
 * the cascode gate and the cg gate are one node for ac, so that the overlap currents
-* from cp and cn, which are in antiphase, cancel there instead of moving the cg gate
+* from cp and cn, which are in antiphase, cancel there instead of moving the cg gate;
+* the small decoupling leaves the node a little of cn's antiphase, which pulls the two
+* paths' phases together at 5 ghz
 xctie IBCAS IBCG cap_cmim w=40u l=40u
-xcgcg IBCG VSS cap_cmim w=20u l=20u
+xcgcg IBCG VSS cap_cmim w=10u l=10u
 xcbcs VBCS VSS cap_cmim w=20u l=20u
 .ends balun_core

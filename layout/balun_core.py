@@ -11,7 +11,7 @@ import gdstk
 MOS = {
     "xmcg": dict(w=112.5, l=0.22, ng=45),
     "xmcgr": dict(w=7.5, l=0.22, ng=3),
-    "xmcs": dict(w=192.5, l=0.13, ng=55),
+    "xmcs": dict(w=189, l=0.13, ng=54),
     "xmcsr": dict(w=21, l=0.13, ng=6),
     "xmcas": dict(w=151.2, l=0.19, ng=56),
     "xmcasr": dict(w=16.2, l=0.19, ng=6),
@@ -19,8 +19,8 @@ MOS = {
 }
 RESISTORS = {
     "load": ("rppd", 4, 2.14),
-    "xrb": ("rppd", 4, 2.09),
-    "xrbr": ("rppd", 1, 8.63),
+    "xrb": ("rppd", 4, 2.43),
+    "xrbr": ("rppd", 1, 9.9),
     "xrcasb": ("rppd", 1, 9.09),
     "xrbcs": ("rhigh", 0.5, 10),
     "xrfil": ("rhigh", 0.5, 2),
@@ -28,9 +28,8 @@ RESISTORS = {
 CAPACITORS = {
     "xccs": (70, 70),
     "xctie": (40, 40),
-    "xcgcg": (20, 20),
+    "xcgcg": (10, 10),
     "xcbcs": (20, 20),
-    "xccn": (3, 3),
 }
 CG_UNITS = 2  # load units in series in R_CG
 CS_UNITS = 1  # load units in parallel in R_CS
@@ -445,18 +444,6 @@ def layout(parts):
         metal(M2, x - 0.15, p["b"][1], x + 0.15, cn_route[1])
     metal(M2, drop - 0.15, drain[1], drop + 0.15, cn_route[1])
     metal(M2, drop - 0.15, cn_route[0], center(cs_units[-1]["b"])[0] + 0.15, cn_route[1])
-
-    # xccn over the end of the cascode
-    # it sits on the drop so that cn needs no route of its own, and takes vss from the cs source bus below
-    ccn = parts["xccn"]
-    y_cn = center(drain)[1]
-    cap_cn = place(ccn, drop - 4.3, y_cn - ccn.size[1] / 2)
-    node(drop, y_cn, M2, TM1)
-    metal(TM1, cap_cn["top"][2] - 1.0, y_cn - 0.82, drop + 0.82, y_cn + 0.82)
-    plate, source = cap_cn["bot"], mcs["s"]
-    x = center(plate)[0]
-    metal(M5, x - 0.5, source[1], x + 0.5, plate[1] + 0.5)
-    stack((x - 0.5, source[1], x + 0.5, source[3]), M1, M5)
 
     # r_b from the cg source bus down to the ring
     res_b = place(rb, x_rb, center(mcg["s"])[1] - center(rb.ports["b"])[1])
