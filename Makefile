@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain check test signoff layout picture gmid clean
+.PHONY: all chain check test signoff layout picture gmid crossings clean
 
 all: chain
 
@@ -30,6 +30,15 @@ picture: layout
 
 gmid:
 	$(PYTHON) -m satbalun.gmid build --out build/gmid
+
+CROSSINGS := slow_cold_high fast_hot_low slow_res_low fast_res_high
+
+# outside ci; the rows print as met or missed, and a run that cannot finish stops the target
+crossings: layout
+	@for corner in $(CROSSINGS); do \
+	  for bench in loads ac; do $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || exit 1; done; \
+	  $(SIGNOFF) sim benches/crossings_core.toml core_ac --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

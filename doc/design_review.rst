@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second review of the plan followed. Each
+The plan was reviewed before design work, and a second review of the plan followed (DR and
+R2 rows). Revision 1, written after the first cut was measured, was reviewed before it was
+built (R3 rows), and so was Revision 2, the changes that close the corners (R4 rows). Each
 finding below gives the case that fails, its severity, what the design does about it, and
 the row or run that covers it. Rows named here are rows of signoff/satbalun.toml or of the
 locked limits, and a row that is not met yet stands in signoff/pending.
@@ -28,20 +30,20 @@ locked limits, and a row that is not met yet stands in signoff/pending.
      - serious
      - At slow_cold and 1.08 V the common-gate gate and the cascode gate rise to VDD, the
        PMOS mirror output feeding the replica drops into triode and the path currents fall.
-     - RFIN sits near 0.3 V and the common-gate device runs at 13 uA/um. The mirror outputs
-       run in weak inversion (0.6 uA/um) so that they need little voltage. The 0.2 V rule is
-       still missed at slow_cold (0.14 V), and the mirror output is at the edge of saturation
-       there.
+     - RFIN sits near 0.27 V, M_CG is 112.5 um at L = 0.22 um,
+       where the threshold is about 50 mV lower than at 0.13 um, and the PMOS mirror
+       outputs run in weak inversion. The cascode gate has a bias of its own. VDD - V_GCG
+       is 0.218 V and VDD - V_CAS 0.204 V at slow_cold.
      - rows gcg_headroom, cascode_headroom, gcg_mirror_saturation, cg_drain_margin,
        cs_drain_margin and sink_headroom, every corner
    * - DR3
      - serious
      - At slow_hot and 5 GHz the chain falls below 14 dB: the low-frequency gain is too small
        for the roll-off and the losses of the corner.
-     - The common-gate load is 290 ohm. The budget of 60 fF on CP does not close on this PDK,
-       because the common-gate device alone puts about 70 fF of overlap and junction there
-       (see the failure note on the CP capacitance). The gain is 14.6 dB at tt and 12.5 dB at
-       slow_hot.
+     - R_CG is 312 ohm, the followers have no body effect and the headroom rows are met. The
+       60 fF CP budget does not close on this PDK (see the failure note on the CP
+       capacitance). On the extracted core the gain is 14.60 dB at tt and 12.48 dB at
+       slow_hot, and the row stays open after three recorded attempts (corner record).
      - row gain, every corner and rsens of 38, 51 and 64 ohm
    * - DR4
      - serious
@@ -54,8 +56,9 @@ locked limits, and a row that is not met yet stands in signoff/pending.
      - serious
      - A 2 pF Ccs against about 250 fF of gate divides the common-source gain by 1 dB and
        leaves the outputs unbalanced before any mismatch.
-     - Ccs is 4.3 pF. The common-source current, set by the replica ratio, makes up the
-       remaining divider loss, because the loads are fixed at exactly 2:1.
+     - Ccs is 7.3 pF. The common-source current, set by the replica ratio, makes up the
+       remaining divider loss and sets the balance toward OUTP at low frequency, because
+       the loads are fixed at exactly 2:1.
      - row imbalance, 20 mismatch samples at every corner
    * - DR6
      - serious
@@ -63,15 +66,16 @@ locked limits, and a row that is not met yet stands in signoff/pending.
        the noise figure at slow_hot exceeds 5.5 dB.
      - The noise testbench refers the noise figure to a noiseless 51 ohm source at 290 K. It
        first checks that lone rppd and rhigh resistors give 4kTR and that a resistive pad
-       reads its closed-form noise figure. The noise figure is 4.97 dB at tt and 6.40 dB at
-       slow_hot.
+       reads its closed-form noise figure, and it prints each instance's part of F - 1 at
+       5 GHz. On the extracted core the noise figure is 5.43 dB at tt and 6.89 dB at
+       slow_hot, and the row stays open after three recorded attempts (corner record).
      - rows nf, rppd_noise, rhigh_noise and pad_nf_error, every corner
    * - DR7
      - minor
      - With the follower gates 0.15 V below VDD the sinks keep about 0.17 V at the slow_cold
        trough and compress early.
-     - The follower gates are biased at VDD through rhigh. The sinks keep 0.33 V at
-       slow_cold.
+     - The follower gates are biased at VDD through rhigh. The sinks keep 0.35 V at slow_cold,
+       0.069 V over their saturation voltage.
      - rows sink_headroom and p1db, every corner
    * - R2.1
      - serious

@@ -2,14 +2,16 @@ Phase budget
 ============
 
 The two paths are matched in delay rather than in poles. The common-source path carries the
-cascode node and the Ccs high-pass on top of its output pole, so CN lags its ideal 180
-degrees by a few degrees more than CP lags its ideal 0 degrees. The table gives the lag of
-each core output behind its ideal phase, referred to RFIN, and the error of the phase
-difference at OUTP and OUTN, which also holds the followers.
+cascode node and the Ccs high-pass on top of its output pole, and on the drawn core CN and X
+carry more wiring than CP, so CN lags its ideal 180 degrees by more than CP lags its ideal 0
+degrees. The joined gate node of M_CG and M_CAS, decoupled by only 0.15 pF, carries part of
+CN's antiphase signal into the common-gate gate, which adds lead on CP and gain at the top of
+the band. The table gives the lag of each core output behind its ideal phase, referred to
+RFIN, the error of the phase difference at OUTP and OUTN, which also holds the followers, and
+the imbalance of the outputs.
 
-The figures are printed by the ac testbench (rsens 51 ohm), from
-``signoff sim signoff/satbalun.toml ac --corner tt`` and ``--corner slow_hot``, on the
-schematic with its estimated wire loads and no mismatch.
+The figures are printed by the ac testbench (rsens 51 ohm, no mismatch) in
+``signoff run signoff/satbalun.toml`` on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -19,37 +21,46 @@ schematic with its estimated wire loads and no mismatch.
      - CP lag (deg)
      - CN lag (deg)
      - output phase error (deg)
+     - imbalance (dB)
    * - tt
      - 2 GHz
-     - 19.8
-     - 21.3
-     - 1.4
+     - 27.9
+     - 29.0
+     - 1.0
+     - 0.56
    * - tt
      - 3.5 GHz
-     - 33.1
-     - 36.3
-     - 3.0
+     - 46.1
+     - 48.9
+     - 2.4
+     - 0.18
    * - tt
      - 5 GHz
-     - 44.3
-     - 50.0
-     - 5.2
+     - 60.4
+     - 66.4
+     - 5.1
+     - -0.30
    * - slow_hot
      - 2 GHz
-     - 18.9
-     - 20.8
-     - 1.8
+     - 27.1
+     - 28.9
+     - 1.6
+     - 0.62
    * - slow_hot
      - 3.5 GHz
-     - 31.8
-     - 35.7
-     - 3.7
+     - 44.9
+     - 49.0
+     - 3.6
+     - 0.24
    * - slow_hot
      - 5 GHz
-     - 42.8
-     - 49.4
-     - 6.2
+     - 59.0
+     - 66.9
+     - 6.7
+     - -0.25
 
-The common-source path is the slower one, so any further capacitance on CN, or on the
-cascode node, moves the error up. Under mismatch the worst sample reaches 7.2 degrees at
-slow_hot against the 10 degree limit (balance testbench, 20 samples).
+The common-source path is the slower one, so any further capacitance on CN or on the cascode
+node moves the error up: a 13 fF MIM on CN, tried for the amplitude roll-off, raised the
+worst phase error under mismatch to 11.6 degrees at slow_hot on the extracted core. Under
+mismatch the worst sample reaches 7.56 degrees at slow_hot against the 10 degree limit
+(balance testbench, 20 samples).

@@ -17,34 +17,39 @@ common-gate device's channel noise cancels at the differential output.
  38..64 ohm --||-- RFIN --+-- clamp
                           +-- balun_core --CP--> buffer --> OUTP --| 100 fF
                           |   (CG, CS + cascode)  --CN-->        --> OUTN --| 100 fF
- IREF 100 uA ---------------- bias --> IBCG, IBCS (core replicas), IBBUF (follower sinks)
+ IREF 100 uA ---------------- bias --> IBCG, IBCS, IBCAS (core replicas), IBBUF (follower sinks)
 ```
 
-## Results at the typical corner
+The common-gate gate and the cascode gate have biases of their own, set by replicas fed from
+the bias block, and are joined for AC by a MIM. The followers sit in isolboxes with their
+bodies at their sources.
 
-The balun core extracted from its layout and the other blocks from their schematics, tt,
-1.2 V, 27 C. Every figure comes from `signoff sim signoff/satbalun.toml BENCH --corner tt`
-with the bench named in the table (the imbalance and phase rows from its 20 mismatch
-samples).
+## Results
 
-| figure | value | limit | bench |
-|---|---|---|---|
-| voltage gain, worst 2 to 5 GHz, rsens 38, 51 and 64 ohm | 14.2 dB | 14 dB min | ac |
-| voltage gain, worst 2 to 6 GHz (stretch) | 13.3 dB | 14 dB min | ac |
-| S11, worst 2 to 5 GHz | -9.2 dB | -8 dB max | sp |
-| noise figure, worst 2 to 5 GHz | 5.2 dB | 5.5 dB max | noise |
-| gain imbalance, worst of 20 mismatch samples | 1.06 dB | 1 dB max | balance |
-| phase error, worst of 20 mismatch samples | 7.0 deg | 10 deg max | balance |
-| input 1 dB compression at 3.5 GHz | -8.8 dBm | -20 dBm min | p1db |
-| stability factor K, 10 MHz to 30 GHz | 86 | above 1 | sp |
-| power, supply and reference | 11.6 mW | 20 mW max | power |
-| chain transient gain, -40 dBm swinging sensor at 3.5 GHz | 15.5 dB | 14 dB min | chain |
-| chain output level, referred to 50 ohm | -25.2 dBm | -30 dBm min | chain |
+The balun core is extracted from its layout (capacitance only) and the other blocks are
+simulated from their schematics with estimated route loads. Every figure comes from
+`signoff run signoff/satbalun.toml` (the imbalance and phase rows from 20 mismatch samples
+at each corner).
 
-Since the core was drawn the imbalance is missed at tt too, mostly because of the coupling
-between CP and IN inside the common-gate device. At the slow and fast corners the gain,
-noise figure, imbalance and some bias margins are not met yet. signoff/pending lists each
-with its worst figure.
+| figure | tt | worst corner | limit | bench |
+|---|---|---|---|---|
+| voltage gain, worst 2 to 5 GHz, rsens 38, 51 and 64 ohm | 14.60 dB | 12.48 dB, slow_hot | 14 dB min | ac |
+| voltage gain, worst 2 to 6 GHz (stretch) | 13.35 dB | 11.19 dB, slow_hot | 14 dB min | ac |
+| S11, worst 2 to 5 GHz | -8.39 dB | -8.27 dB, fast_cold | -8 dB max | sp |
+| noise figure, worst 2 to 5 GHz | 5.43 dB | 6.89 dB, slow_hot | 5.5 dB max | noise |
+| gain imbalance, worst of 20 mismatch samples | 0.70 dB | 0.88 dB, slow_cold | 1 dB max | balance |
+| phase error, worst of 20 mismatch samples | 5.96 deg | 7.56 deg, slow_hot | 10 deg max | balance |
+| input 1 dB compression at 3.5 GHz | -8.06 dBm | -11.25 dBm, slow_cold | -20 dBm min | p1db |
+| stability factor K, 10 MHz to 30 GHz | 60 | 49, fast_cold | above 1 | sp |
+| power, supply and reference | 16.15 mW | | 20 mW max, tt | power |
+| chain transient gain, -40 dBm swinging sensor at 3.5 GHz | 16.29 dB | | 14 dB min, tt | chain |
+| chain output level, referred to 50 ohm | -24.87 dBm | -26.62 dBm, slow_hot | -30 dBm min | chain |
+
+The gain and the noise figure miss their rows at slow_hot, and stay open in signoff/pending
+with these figures. doc/corner_record.rst keeps the figures of every corner, the attempts at
+these two rows and why they are out of reach, the noise breakdown and the runs at the
+crossings of the specification's ranges. doc/design_review.rst keeps the review findings
+and the rows that cover them, and doc/failures/ a note on each design failure met.
 
 ## Blocks
 
@@ -52,13 +57,36 @@ with its worst figure.
 |---|---|---|
 | ip/satbalun.sp | satbalun | VDD VSS RFIN IREF OUTP OUTN |
 | ip/clamp.sp | clamp | VDD VSS PAD |
-| ip/balun_core.sp | balun_core | VDD VSS IN CP CN IBCS IBCG |
-| ip/bias.sp | bias | VDD VSS IREF IBCS IBCG IBBUF |
+| ip/balun_core.sp | balun_core | VDD VSS IN CP CN IBCS IBCG IBCAS |
+| ip/bias.sp | bias | VDD VSS IREF IBCS IBCG IBCAS IBBUF |
 | ip/buffer.sp | buffer | VDD VSS INP INN OUTP OUTN IBBUF |
 
-The testbench supplies VDD, the 100 uA reference into IREF, the sensor with its 20 pF
-coupling capacitor, and the 100 fF loads. The testbenches are plain ngspice decks in
-benches/, with Python post scripts that use the measurement code in satbalun/.
+The balun core is the only drawn block: layout/balun_core.py draws it from the PDK's
+SG13_dev PCells (doc/layout.rst), and signoff/balun_core.toml signs it off alone with DRC,
+LVS and one row from the core_ac testbench. The testbench supplies VDD, the 100 uA reference
+into IREF, the sensor with its 20 pF coupling capacitor, and the 100 fF loads.
+
+## Testbenches
+
+The testbenches are plain ngspice decks in benches/, with Python post scripts that use the
+measurement code in satbalun/. Every deck of the chain includes benches/testbench.sp, which
+holds VDD, the 100 uA reference into IREF, the chip as xdut and the 100 fF loads, and adds
+one sensor from benches/sensor.sp behind its 20 pF coupling capacitor. The AC sensor is a
+Thevenin source whose resistor is noiseless, so that the noise figure is referred to 290 K
+by the post script.
+
+| bench | sensor | analyses | figures |
+|---|---|---|---|
+| ac | AC, rsens of 38, 51 and 64 ohm | operating point and AC, then both again at 0.9 of the corner's supply | gain, bias margins of M_CG, M_CS, M_CAS, the mirror outputs and the sinks, phase budget, imbalance at 2, 3.5 and 5 GHz, gain_supply_move_db, cg_gate_ratio |
+| sp | none (ports behind 1 uF DC blocks, with a second copy on the AC sensor for its operating point) | S-parameters from 10 MHz to 31.7 GHz | S11, K, Sds21, operating-point shift |
+| noise | AC, 51 ohm | noise of the chain, of lone rppd and rhigh resistors, of a resistive pad on the same sensor, and each source's part at 5 GHz | noise figure, resistor noise over 4kTR, pad noise figure error, noise_share_* |
+| balance | AC, 51 ohm | AC under mismatch | imbalance, phase error |
+| p1db | stepped power at 3.5 GHz | transient | input 1 dB compression |
+| power | AC, 51 ohm | transient of the idle chain | power and supply current |
+| chain | swinging junction at 3.5 GHz | transient | gain and output level |
+| loads | none (buffer and clamp alone) | AC at 3.5 GHz | input capacitance of the buffer and the clamp |
+| core_ac | AC, 51 ohm, core alone into the buffer | AC | differential core gain |
+
 satbalun/gmid.py builds the gm/ID tables that the devices are sized from.
 
 ## Use
@@ -70,6 +98,7 @@ satbalun/gmid.py builds the gm/ID tables that the devices are sized from.
 | `make layout` | the balun core's GDS in build/layout, drawn by layout/balun_core.py |
 | `make picture` | doc/layout.png from that GDS |
 | `make gmid` | gm/ID, fT, current density and gds tables of sg13_lv_nmos and sg13_lv_pmos in build/gmid |
+| `make crossings` | the loads, ac and core_ac testbenches at the crossings outside the locked corners (benches/crossings.toml, benches/crossings_core.toml), outside CI |
 | `signoff sim signoff/satbalun.toml BENCH --corner tt` | one testbench at one corner |
 
 The project needs ngspice, KLayout, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with the
