@@ -155,7 +155,10 @@ Nominal figures from the ac testbench (rsens 51 ohm):
 The spread under mismatch comes mostly from the CS replica and the PMOS outputs that feed the
 replicas. The CS replica is fed 300 uA at a ninth of M_CS, and the PMOS mirror is
 320 um / 1 um, so that its outputs hold their ratio while their drains sit at different
-voltages.
+voltages. The standard deviation of the worst imbalance over the 20 samples is 0.074 dB at
+tt, 0.080 dB at slow_hot, 0.092 dB at slow_cold and 0.058 dB at fast_cold (``signoff sim
+signoff/satbalun.toml balance --corner NAME``), so the worst sample is set mostly by the
+nominal curve, which reaches -0.65 dB at 5 GHz at slow_cold.
 
 Attempts at the gain and the noise figure at slow_hot
 -----------------------------------------------------
