@@ -46,10 +46,14 @@ cascode, which keeps the cascode node X short.
 Routing
 -------
 
-CP runs on Metal2 from the free end of R_CG into the drain bus of M_CG. CN runs on Metal2
-from the head of R_CS, over the replicas, into the drain bus of M_CAS. The Metal3 link
-between the two R_CG units runs above the load heads, so that it crosses CN once instead of
-lying along the head of R_CS.
+Each output runs on Metal2 from the end of its load into the drain bus of its device. CP
+takes a lane level with the drain bus of M_CG, just under the load heads. CN takes a lane
+above the band, passes over the replicas and drops onto the drain bus of M_CAS. A load end
+that faces away from its lane turns into the gap beside its unit on the side of the device,
+because a straight run would cross the other head of the same unit. With the loads as
+designed no end turns, since the free end of R_CG is a bottom head and R_CS feeds CN from
+its top head. The Metal3 link between the two R_CG units runs above the load heads, so that
+it crosses CN once instead of lying along the head of R_CS.
 
 The three cascodes share one gate line on Metal1, from xmcasb through M_CAS to xmcasr.
 IBCAS leaves it on a Metal4 lane along the bottom edge and rises beyond xrbr to the top
@@ -107,11 +111,15 @@ Matching
 --------
 
 R_CG and R_CS are made of one rppd unit (4 um by 2.14 um). R_CG is ``CG_UNITS`` units in
-series and R_CS is ``CS_UNITS`` units in parallel, interleaved in one row with the R_CS units
-spread evenly among the R_CG units (dummy, R_CG, R_CS, R_CG, dummy today). The dummies have
-both ends on VDD, so LVS drops them. Each replica sits beside the device that it mirrors, in
-the same row and orientation and with the same finger width: xmcgr beside M_CG, xmcsr beside
-M_CS, and xmcasr and xmcasb on either side of M_CAS.
+series and R_CS is ``CS_UNITS`` units in parallel, interleaved in one row with the R_CS
+units spread evenly among the R_CG units (dummy, R_CG, R_CS, R_CG, dummy today). The dummies
+have both ends on VDD, so LVS drops them. ``LOAD_NETS`` names the output that each load
+feeds (R_CG on CP and R_CS on CN). The series string starts on VDD at its unit farthest from
+the device that it feeds, so that its free end is the unit nearest that device. Exchanging
+the two entries draws R_CG on CN and R_CS on CP with the same code, and that layout matches
+a schematic whose loads are exchanged in the same way. Each replica sits beside the device
+that it mirrors, in the same row and orientation and with the same finger width: xmcgr
+beside M_CG, xmcsr beside M_CS, and xmcasr and xmcasb on either side of M_CAS.
 
 Ports
 -----

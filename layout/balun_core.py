@@ -34,6 +34,7 @@ CAPACITORS = {
 CG_UNITS = 2  # load units in series in R_CG
 CS_UNITS = 1  # load units in parallel in R_CS
 DUMMIES = 1  # shorted load units at each end of the array
+LOAD_NETS = {"cg": "CP", "cs": "CN"}  # output fed by R_CG's series string and by R_CS's parallel units
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "layout"
@@ -257,8 +258,6 @@ def load_pattern():
     total = CG_UNITS + CS_UNITS
     slots = {round((i + 0.5) * total / CS_UNITS - 0.5) for i in range(CS_UNITS)}
     inner = ["cs" if i in slots else "cg" for i in range(total)]
-    if inner[-1] != "cg":
-        sys.exit(f"load array {inner}: the last unit must belong to R_CG, which feeds CP on the right")
     return ["dummy"] * DUMMIES + inner + ["dummy"] * DUMMIES
 
 
@@ -377,12 +376,26 @@ def layout(parts):
     unit = parts["load"]
     y_load = y_cg + 0.08
     placed = [place(unit, x_arr + i * pitch, y_load) for i in range(len(units))]
-    cg_units = [p for p, kind in zip(placed, units) if kind == "cg"]
     cs_units = [p for p, kind in zip(placed, units) if kind == "cs"]
     dummies = [p for p, kind in zip(placed, units) if kind == "dummy"]
 
+    # lanes to the drain buses, cp under the heads and level with the cg drain bus, cn over the band
+    heads_bottom = min(p["a"][1] for p in placed)
+    heads_top = max(p["b"][3] for p in placed)
+    link = (heads_top + 0.3, heads_top + 0.7)
+    cn_low = max(mcas["d"][3], mcasr["d"][3], res_bcs["b"][3], link[1]) + 0.35
+    under = (mcg["d"][1], mcg["d"][3])
+    drains = {"CP": mcg["d"], "CN": mcas["d"]}
+    lanes = {"CP": under, "CN": (cn_low, cn_low + 0.4)}
+    middle = (placed[0]["a"][0] + placed[-1]["a"][2]) / 2
+    toward = {net: 1 if center(drain)[0] > middle else -1 for net, drain in drains.items()}
+
+    # r_cg from vdd, so that its free end is the unit nearest the device that it feeds
+    string = [p for p, kind in zip(placed, units) if kind == "cg"]
+    string.sort(key=lambda p: toward[LOAD_NETS["cg"]] * p.x)
+
     # vdd on Metal4 over the bottom heads
-    vdd_heads = [p["a"] for p in cs_units + dummies] + [cg_units[0]["a"]]
+    vdd_heads = [p["a"] for p in cs_units + dummies] + [string[0]["a"]]
     for head in vdd_heads:
         stack(head, M1, M4)
     head = vdd_heads[0]
@@ -396,11 +409,8 @@ def layout(parts):
 
     # r_cg in series, linked alternately over the top and the bottom heads
     # the top links run above the heads, so that they cross the r_cs head of cn instead of lying on it
-    cp_route = mcg["d"][1], mcg["d"][3]
-    heads_top = max(p["b"][3] for p in placed)
-    link = (heads_top + 0.3, heads_top + 0.7)
-    for k in range(len(cg_units) - 1):
-        left, right = cg_units[k], cg_units[k + 1]
+    for k in range(len(string) - 1):
+        left, right = sorted(string[k:k + 2], key=lambda p: p.x)
         side = "b" if k % 2 == 0 else "a"
         stack(left[side], M1, M3)
         stack(right[side], M1, M3)
@@ -411,39 +421,40 @@ def layout(parts):
             metal(M3, center(left[side])[0] - 0.5, link[0], center(right[side])[0] + 0.5, link[1])
         else:
             for head in (left[side], right[side]):
-                metal(M3, head[0], cp_route[0], head[2], head[3])
-            metal(M3, left[side][0], cp_route[0], right[side][2], cp_route[1])
+                metal(M3, head[0], under[0], head[2], head[3])
+            metal(M3, left[side][0], under[0], right[side][2], under[1])
 
-    # cp from the free end of r_cg into the cg drain bus
-    last = cg_units[-1]
-    drain = mcg["d"]
-    if len(cg_units) % 2 == 0:
-        head = last["a"]
-        stack(head, M1, M2)
-        x, _ = center(head)
-        metal(M2, x - 0.15, cp_route[0], x + 0.15, head[3])
-        metal(M2, x - 0.15, cp_route[0], drain[0] + 0.5, cp_route[1])
-    else:
-        head = last["b"]
-        stack(head, M1, M2)
-        x, _ = center(head)
-        turn = placed[-1]["b"][2] + 0.45
-        metal(M2, x - 0.15, head[1], x + 0.15, head[3] + 0.73)
-        metal(M2, x - 0.15, head[3] + 0.33, turn + 0.15, head[3] + 0.73)
-        metal(M2, turn - 0.15, cp_route[0], turn + 0.15, head[3] + 0.73)
-        metal(M2, turn - 0.15, cp_route[0], drain[0] + 0.5, cp_route[1])
-
-    # cn from the top heads of r_cs over the replicas into the cascode drain bus
-    cn_low = max(mcas["d"][3], mcasr["d"][3], res_bcs["b"][3], link[1]) + 0.35
-    cn_route = (cn_low, cn_low + 0.4)
-    drain = mcas["d"]
-    drop = drain[2] - 2.0
-    for p in cs_units:
-        stack(p["b"], M1, M2)
-        x, _ = center(p["b"])
-        metal(M2, x - 0.15, p["b"][1], x + 0.15, cn_route[1])
-    metal(M2, drop - 0.15, drain[1], drop + 0.15, cn_route[1])
-    metal(M2, drop - 0.15, cn_route[0], center(cs_units[-1]["b"])[0] + 0.15, cn_route[1])
+    # cp and cn from the ends of their loads into the drain buses
+    # an end that faces away from its lane turns into the gap beside its unit on the side of the
+    # device, because a straight run would cross the unit's other head
+    ends = {"cg": [(string[-1], "b" if len(string) % 2 else "a")], "cs": [(p, "b") for p in cs_units]}
+    gaps = {}
+    for load, net in LOAD_NETS.items():
+        drain, lane, step = drains[net], lanes[net], toward[net]
+        below = lane[1] < heads_bottom
+        runs = []
+        for p, side in ends[load]:
+            head = p[side]
+            stack(head, M1, M2)
+            x, _ = center(head)
+            if (side == "a") != below:
+                x = snap(x + step * pitch / 2)
+                if gaps.setdefault(x, net) != net:
+                    sys.exit(f"load array {units}: CP and CN would share the gap at x = {x:.3f}")
+                metal(M2, center(head)[0], head[1], x + 0.15 * step, head[3])
+            if below:
+                metal(M2, x - 0.15, lane[0], x + 0.15, head[3])
+            else:
+                metal(M2, x - 0.15, head[1], x + 0.15, lane[1])
+            runs.append(x)
+        far = min(runs) if step > 0 else max(runs)
+        near = drain[0] if step > 0 else drain[2]
+        if lane[1] < drain[1] or lane[0] > drain[3]:
+            drop = near + 2.0 * step
+            metal(M2, drop - 0.15, min(drain[1], lane[0]), drop + 0.15, max(drain[3], lane[1]))
+            metal(M2, far - 0.15 * step, lane[0], drop + 0.15 * step, lane[1])
+        else:
+            metal(M2, far - 0.15 * step, lane[0], near + 0.5 * step, lane[1])
 
     # r_b from the cg source bus down to the ring
     res_b = place(rb, x_rb, center(mcg["s"])[1] - center(rb.ports["b"])[1])
