@@ -34,9 +34,7 @@ Ccs takes the left part of the block above the band, with IN on its top plate an
 bottom plate. GCS reaches the bottom plate on Metal5 from the left end of the gate bus of
 M_CS and from the top of xrbcs, and IN reaches the top plate on TopMetal1 from the top of
 R_B. xctie sits to the right of Ccs over M_CG, with IBCAS on its top plate and IBCG on its
-bottom plate, and the decoupling capacitors xcgcg and xcbcs lie side by side above it. The
-balance trim xccn sits over the right end of M_CAS, on the point where CN leaves the drain
-bus, and its bottom plate is taken down to the source bus of M_CS.
+bottom plate, and the decoupling capacitors xcgcg and xcbcs lie side by side above it.
 
 Every transistor has a poly strap and a Metal1 gate bus on one side, its sources taken to a
 Metal1 bus on the other side, and its drains taken up on Metal2 from the gate end of each
@@ -75,7 +73,7 @@ Devices
    * - xmcgr
      - sg13_lv_nmos 7.5 um / 0.22 um in 3 fingers of 2.5 um, turned over
    * - xmcs (M_CS)
-     - sg13_lv_nmos 192.5 um / 0.13 um in 55 fingers of 3.5 um
+     - sg13_lv_nmos 189 um / 0.13 um in 54 fingers of 3.5 um
    * - xmcsr
      - sg13_lv_nmos 21 um / 0.13 um in 6 fingers of 3.5 um
    * - xmcas (M_CAS)
@@ -89,9 +87,9 @@ Devices
    * - xrcs (R_CS)
      - one load unit
    * - xrb (R_B)
-     - rppd 4 um by 2.09 um
+     - rppd 4 um by 2.43 um
    * - xrbr
-     - rppd 1 um by 8.63 um
+     - rppd 1 um by 9.9 um
    * - xrcasb
      - rppd 1 um by 9.09 um
    * - xrbcs
@@ -102,10 +100,10 @@ Devices
      - cmim 70 um by 70 um
    * - xctie
      - cmim 40 um by 40 um
-   * - xcgcg, xcbcs
-     - cmim 20 um by 20 um each
-   * - xccn
-     - cmim 3 um by 3 um
+   * - xcgcg
+     - cmim 10 um by 10 um
+   * - xcbcs
+     - cmim 20 um by 20 um
 
 Matching
 --------
@@ -173,32 +171,34 @@ and the gate rails from ``signoff extract signoff/balun_core.toml``.
      - 18.4
      - 9.9 fF to IN, 3.7 fF to IBCG, 3.4 fF to VSS
    * - CN
-     - 26.1
-     - 14.7 fF to X, 5.0 fF to VSS, 4.3 fF to IBCAS
+     - 24.9
+     - 14.7 fF to X, 4.3 fF to IBCAS, 4.0 fF to VSS
    * - X
-     - 49.7
-     - 23.0 fF to VSS, 14.7 fF to CN, 8.2 fF to GCS
+     - 48.8
+     - 22.3 fF to VSS, 14.7 fF to CN, 8.1 fF to GCS
    * - IN
      - 31.8
-     - 13.1 fF to VSS, 9.9 fF to CP, 4.7 fF to GCS
+     - 13.2 fF to VSS, 9.9 fF to CP, 4.7 fF to GCS
    * - GCS
-     - 68.9
-     - 54.1 fF to VSS, mostly the bottom plate of Ccs
+     - 68.6
+     - 53.9 fF to VSS, mostly the bottom plate of Ccs
    * - IBCG
-     - 40.4
-     - 27.6 fF to VSS, mostly the bottom plate of xctie
+     - 39.0
+     - 26.7 fF to VSS, mostly the bottom plate of xctie
    * - IBCAS
-     - 36.4
-     - 20.5 fF to VSS, 4.3 fF to CN, 3.5 fF to X
+     - 36.3
+     - 20.4 fF to VSS, 4.3 fF to CN, 3.5 fF to X
 
 Most of it is drawn by the PCells themselves. Their source and drain strips on Metal1 run
 side by side over the whole finger, so M_CG puts 9.9 fF between CP and IN, M_CAS puts
 14.7 fF between CN and X, and M_CS puts most of the 23 fF between X and VSS. The gate bus
 and the drain strips of each output device add about 4 fF between the output and its gate
-rail. The routes add a few fF. CN carries 7.7 fF more than CP, because M_CAS is wider than
+rail. The routes add a few fF. CN carries 6.5 fF more than CP, because M_CAS is wider than
 M_CG and the route from R_CS to M_CAS is about 24 um long.
 
-The core alone into the buffer inputs (testbench core_ac, 51 ohm source) gives:
+The core alone into the buffer inputs (testbench core_ac, 51 ohm source) gives the figures
+below, from ``signoff run signoff/balun_core.toml`` (extracted) and ``signoff sim
+signoff/balun_core.toml core_ac --corner NAME --schematic``:
 
 .. list-table::
    :header-rows: 1
@@ -207,22 +207,24 @@ The core alone into the buffer inputs (testbench core_ac, 51 ohm source) gives:
      - schematic (dB)
      - extracted (dB)
    * - tt
-     - 16.48
-     - 15.53
+     - 16.61
+     - 15.65
    * - slow_hot
-     - 14.99
-     - 14.07
+     - 15.10
+     - 14.17
    * - slow_cold
-     - 16.95
-     - 15.97
+     - 17.14
+     - 16.13
    * - fast_cold
-     - 17.44
-     - 16.45
+     - 17.57
+     - 16.58
 
-The extracted core loses about 0.95 dB at every corner. With every wiring capacitance deleted
+The extracted core loses about 0.95 dB at every corner, and the row (15.5 dB) stays open at
+slow_hot. With every wiring capacitance deleted
 from the extracted netlist, 0.3 dB of it remains, which comes from the extracted devices
 themselves, written finger by finger with their drawn junction areas. The wiring takes the
 rest, and the 18.4 fF on CP alone costs 0.3 dB. Note that the wiring on CN and X slows the
-CS path more than the wiring on CP slows the CG path. In the chain at tt (ac testbench,
-rsens 51 ohm) the phase error at 5 GHz rises from 7.5 degrees on the schematic to
-9.0 degrees on the extracted core, and the gain falls from 15.42 to 14.52 dB.
+CS path more than the wiring on CP slows the CG path, which the small decoupling of the
+joined gate node offsets (see the phase budget). In the chain at tt (ac testbench, rsens
+51 ohm, ``signoff run signoff/satbalun.toml``) the extracted core gives 14.60 dB of gain and
+5.1 degrees of phase error at 5 GHz.
