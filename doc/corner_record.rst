@@ -222,11 +222,15 @@ and 5.94 dB. So even a perfect buffer leaves the noise figure above 5.5 dB at sl
 real follower pair costs more than the 1.3 dB of margin that the core alone has on the gain
 row.
 
-The headroom rows at slow_cold are not what limits the gain at slow_hot: sizing searches on
-the schematic with the drawn core's capacitances as lumped loads found no sizing above about
-13.1 dB at slow_hot, even with the 0.2 V headroom rules relaxed to 0.12 V. Raising R_B for
-noise is bounded by VDD - V_GCG and by M_CG's drain margin at slow_cold, which both sit within
-10 mV of their rows. The rows stay open in signoff/pending with the figures of step 3.
+The headroom rows at slow_cold are not what limits the gain at slow_hot. Sizing searches
+outside the project's testbenches (ngspice on the schematic, with the drawn core's
+capacitances as lumped loads) found no sizing above about 13.1 dB at slow_hot, even with the
+0.2 V headroom rules relaxed to 0.12 V. Raising R_B for noise is bounded by VDD - V_GCG and
+by M_CG's drain margin at slow_cold, which sit 18 mV and 7 mV above their rows. The rows
+stay open in signoff/pending with the figures of step 3. The drawn core's own row (core_ac,
+15.5 dB, the chain's 14 dB plus the followers' 1.5 dB budget) misses at slow_hot for the
+same reason, with 14.17 dB from ``signoff run signoff/balun_core.toml``, and stays open with
+them.
 
 Noise breakdown at slow_hot, 5 GHz
 ----------------------------------
