@@ -220,10 +220,11 @@ signoff/balun_core.toml core_ac --corner NAME --schematic``:
      - 16.58
 
 The extracted core loses about 0.95 dB at every corner, and the row (15.5 dB) stays open at
-slow_hot. With every wiring capacitance deleted
-from the extracted netlist, 0.3 dB of it remains, which comes from the extracted devices
-themselves, written finger by finger with their drawn junction areas. The wiring takes the
-rest, and the 18.4 fF on CP alone costs 0.3 dB. Note that the wiring on CN and X slows the
+slow_hot. On the previous drawing of the same devices, a core_ac run on a copy of the
+extracted netlist with every wiring capacitance deleted kept 0.3 dB of that loss, which
+comes from the extracted devices themselves, written finger by finger with their drawn
+junction areas. The wiring took the rest, the 18.4 fF on CP alone about 0.3 dB. That run was
+not repeated on the present drawing. Note that the wiring on CN and X slows the
 CS path more than the wiring on CP slows the CG path, which the small decoupling of the
 joined gate node offsets (see the phase budget). In the chain at tt (ac testbench, rsens
 51 ohm, ``signoff run signoff/satbalun.toml``) the extracted core gives 14.60 dB of gain and

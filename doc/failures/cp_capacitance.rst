@@ -10,7 +10,8 @@ The device now runs at 14 uA/um and L = 0.22 um, 112.5 um wide. The longer gate 
 threshold by about 50 mV at the same current density, which pays for the headroom of the
 common-gate gate at slow_cold, and costs little drain capacitance per unit of gm. With the
 follower input, the coupling plate and the drawn wiring (18 fF, 10 fF of it to IN inside the
-device's own strips), each core output lags by about 60 degrees at 5 GHz (tt, extracted).
+device's own strips), each core output lags by about 60 degrees at 5 GHz (cp_phase_5g_deg at tt from
+``signoff run signoff/satbalun.toml``, extracted core).
 
 This is why the gain at slow_hot (12.48 dB on the extracted core) misses its row. It stays
 open in signoff/pending, and the corner record keeps the attempts.
