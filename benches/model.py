@@ -1,0 +1,235 @@
+import dataclasses
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from satbalun import fit, measure, netlist, raw, report
+from satbalun.model import Chain
+
+DECKS = ROOT / "benches" / "model"
+FREQ = 3.5e9
+PERIOD = 1 / FREQ
+STEPS = 19
+STEP_PERIODS = 10
+SOURCE_OHM = 51.0
+LOAD_F = 100e-15  # the converter's input, a side
+MOS_PARAMS = fit.MOS_PARAMS
+TOKEN = re.compile(r"\$([A-Z][A-Z_]*)")
+PRINTED = re.compile(r"^(\S+)\s+=\s+(\S+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def simulate(folder, deck, tokens):
+    """Fill a deck's $TOKENS, run it in the run folder, and return its log."""
+    text = (DECKS / f"{deck}.sp").read_text()
+
+    def fill(match):
+        if match.group(1) not in tokens:
+            raise BenchError(f"{deck}.sp: no value for ${match.group(1)}")
+        return tokens[match.group(1)]
+
+    path = folder / f"{deck}.sp"
+    path.write_text(TOKEN.sub(fill, text))
+    with open(folder / f"{deck}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{deck}.log").read_text()
+    failed = [line for line in text.splitlines() if re.search(r"\berror\b|simulation interrupted|no simulations run", line, re.I)]
+    if done.returncode != 0 or failed:
+        raise BenchError(f"{deck}: ngspice failed ({failed[0] if failed else 'exit ' + str(done.returncode)}), see {folder / (deck + '.log')}")
+    return text
+
+
+def printed(log, names):
+    values = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unreadable value in {line!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"the operating point did not print {', '.join(missing[:3])}")
+    return values
+
+
+def params(values):
+    return ".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items())
+
+
+def stepped_gains(plot, drive, output, reference):
+    """(peak drive, gain) of each step: the last six periods of ten."""
+    amplitudes, gains = [], []
+    for step in range(STEPS):
+        start = (step * STEP_PERIODS + 4) * PERIOD
+        stop = (step + 1) * STEP_PERIODS * PERIOD
+        level = abs(measure.fundamental(plot.scale, drive, FREQ, start, stop))
+        out = abs(measure.fundamental(plot.scale, output, FREQ, start, stop))
+        amplitudes.append(level)
+        gains.append(out / abs(measure.fundamental(plot.scale, reference, FREQ, start, stop)))
+    return np.array(amplitudes), np.array(gains)
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    cells_path = environment("SIGNOFF_NETLIST")
+    kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
+    cells = Path(cells_path).read_text()
+
+    # the top level without its includes, since the cells come from the sign-off's netlist
+    top = folder / "top.sp"
+    top.write_text("".join(line for line in (ROOT / "ip" / "satbalun.sp").read_text().splitlines(True) if not line.lower().startswith(".include")))
+    tokens = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": cells_path, "TOP": str(top), "SENSOR": str(ROOT / "benches" / "sensor.sp")}
+
+    # devices found by their nets, since an extracted core renames them finger by finger
+    core_cells = netlist.subckt(cells, "balun_core")
+    bias_cells = netlist.subckt(cells, "bias")
+    buffer_cells = netlist.subckt(cells, "buffer")
+    groups = {
+        "cg": ["xcore." + name for name in netlist.transistors(core_cells, "sg13_lv_nmos", "ibcg", ("cp", "in"))],
+        "cs": ["xcore." + name for name in netlist.transistors(core_cells, "sg13_lv_nmos", "gcs", ("x", "vss"))],
+        "cas": ["xcore." + name for name in netlist.transistors(core_cells, "sg13_lv_nmos", "ibcas", ("cn", "x"))],
+        "follower": ["xbuf." + name for name in netlist.transistors(buffer_cells, "sg13_lv_nmos", "gp", ("vdd", "outp"))],
+        "sink": ["xbuf." + name for name in netlist.transistors(buffer_cells, "sg13_lv_nmos", "ibbuf", ("outp", "sp"))],
+    }
+    mirrors = {
+        line: ["xbias." + name for name in netlist.transistors(bias_cells, "sg13_lv_pmos", "pd", ("vdd", line))]
+        for line in ("ibcg", "ibcs", "ibcas", "ibbuf")
+    }
+    ccs = "xcore." + netlist.two_terminal(core_cells, "cap_cmim", ("in", "gcs"))[0]
+    tie = "xcore." + netlist.two_terminal(core_cells, "cap_cmim", ("ibcg", "ibcas"))[0]
+    ccp = "xbuf." + netlist.two_terminal(buffer_cells, "cap_cmim", ("inp", "gp"))[0]
+
+    # operating point of the whole chain
+    lines = ("ibcg", "ibcs", "ibcas", "ibbuf")
+    wanted = ["v(vdd)", "v(rfin)", "v(xdut.cp)", "v(xdut.cn)", "v(xdut.xbuf.sp)"] + [f"v(xdut.{line})" for line in lines]
+    probes = []
+    for devices in groups.values():
+        for device in devices:
+            probes += [f"@n.xdut.{device}.nsg13_lv_nmos[{param}]" for param in MOS_PARAMS]
+    for devices in mirrors.values():
+        probes += [f"@n.xdut.{device}.nsg13_lv_pmos[ids]" for device in devices]
+    probes += [f"@c.xdut.{plate}.c1[capacitance]" for plate in (ccs, tie, ccp)]
+    log = simulate(folder, "op", tokens | {"PROBES": "\n".join(f"print {name}" for name in probes)})
+    op = printed(log, wanted + probes)
+
+    def device_op(devices):
+        return {f"{device}[{param}]": op[f"@n.xdut.{device}.nsg13_lv_nmos[{param}]"] for device in devices for param in MOS_PARAMS}
+
+    def plate(name):
+        return op[f"@c.xdut.{name}.c1[capacitance]"]
+
+    devices = {name: fit.mos(device_op(names), names) for name, names in groups.items()}
+    currents = {line: abs(sum(op[f"@n.xdut.{device}.nsg13_lv_pmos[ids]"] for device in names)) for line, names in mirrors.items()}
+    levels = {"vdd": op["v(vdd)"], "in": op["v(rfin)"], "cp": op["v(xdut.cp)"], "cn": op["v(xdut.cn)"], "sink_source": op["v(xdut.xbuf.sp)"]}
+
+    # buffer, then the core into the buffer's input load, then the clamp and the bias lines
+    buffer_tokens = tokens | {"PARAMS": params({"ibbuf": currents["ibbuf"], "v_cp": levels["cp"], "v_cn": levels["cn"]})}
+    simulate(folder, "buffer", buffer_tokens)
+    plot = raw.plot(folder / "buffer_ac.raw")
+    buffer_ac = {"in": plot["v(inp)"], "gate": plot["v(xbuf.gp)"], "out": plot["v(outp)"], "sink": plot["v(xbuf.sp)"]}
+    buffer = fit.buffer(levels, plot.scale, buffer_ac, -plot["i(vinp)"], devices["follower"], devices["sink"], plate(ccp), LOAD_F)
+    c_buffer = fit.port(plot.scale, -plot["i(vinp)"], plot["v(inp)"]).c
+
+    core_tokens = tokens | {"PARAMS": params({"ibcg": currents["ibcg"], "ibcs": currents["ibcs"], "ibcas": currents["ibcas"], "c_buffer": c_buffer})}
+    simulate(folder, "core", core_tokens)
+    plot = raw.plot(folder / "core_ac.raw")
+    names = {"in": "v(in)", "gcs": "v(xcore.gcs)", "cp": "v(cp)", "gcg": "v(ibcg)", "gcas": "v(ibcas)", "x": "v(xcore.x)", "cn": "v(cn)"}
+    core_ac = {node: plot[vector] for node, vector in names.items()}
+    source_current = (plot["v(src)"] - plot["v(node)"]) / SOURCE_OHM
+    core = fit.core(levels, plot.scale, core_ac, devices["cg"], devices["cs"], devices["cas"], plate(ccs), plate(tie), c_buffer, source_current)
+
+    simulate(folder, "clamp", tokens | {"PARAMS": params({"v_in": levels["in"]})})
+    plot = raw.plot(folder / "clamp_ac.raw")
+    clamp = fit.clamp(plot.scale, -plot["i(vpad)"], np.ones(len(plot)))
+
+    simulate(folder, "bias", tokens | {"PARAMS": params({f"v_{line}": op[f"v(xdut.{line})"] for line in lines})})
+    cg_line, cas_line = raw.read(folder / "bias_ac.raw")
+    bias = {
+        "gcg": fit.port(cg_line.scale, -cg_line["i(vcg)"], np.ones(len(cg_line))),
+        "gcas": fit.port(cas_line.scale, -cas_line["i(vcas)"], np.ones(len(cas_line))),
+    }
+
+    # compression of each stage on its own input
+    simulate(folder, "core_tran", core_tokens)
+    plot = raw.plot(folder / "core_tran.raw")
+    pin, core_gain = stepped_gains(plot, plot["v(in)"], plot["v(cp)"] - plot["v(cn)"], plot["v(in)"])
+    core_compression = fit.compression(pin, core_gain)
+    simulate(folder, "buffer_tran", buffer_tokens)
+    plot = raw.plot(folder / "buffer_tran.raw")
+    drive, buffer_gain = stepped_gains(plot, plot["v(inp)"], plot["v(outp)"] - plot["v(outn)"], plot["v(inp)"] - plot["v(inn)"])
+    buffer_compression = fit.compression(drive, buffer_gain, must_compress=False)
+
+    chain = Chain(core, buffer, clamp, kelvin, bias, core_compression=core_compression, buffer_compression=buffer_compression)
+
+    # transistors at the same corner
+    simulate(folder, "chain", tokens)
+    ac_plot, noise_plot = raw.read(folder / "chain.raw")
+    transistor = ac_plot["v(outp)"] - ac_plot["v(outn)"]
+    gain_db, phase = measure.gain_phase(transistor, ac_plot["v(rfin)"])
+    imbalance_db = measure.db(ac_plot["v(outp)"]) - measure.db(ac_plot["v(outn)"])
+    _, difference = measure.gain_phase(ac_plot["v(outp)"], ac_plot["v(outn)"])
+    nf_db = measure.noise_figure_db(noise_plot["inoise_spectrum"], SOURCE_OHM)
+
+    def at(values):
+        return float(np.interp(FREQ, ac_plot.scale, np.real(values)))
+
+    model_gain = float(chain.gain_db(FREQ))
+    report.emit("gain_err_db", abs(model_gain - at(gain_db)))
+    report.emit("model_gain_db", model_gain)
+    report.emit("transistor_gain_db", at(gain_db))
+    report.emit("model_nf_db", float(chain.nf_db(FREQ)))
+    report.emit("transistor_nf_db", at(nf_db))
+    report.emit("model_imbalance_db", float(chain.imbalance_db(FREQ)))
+    report.emit("transistor_imbalance_db", at(imbalance_db))
+    report.emit("model_phase_err_deg", float(chain.phase_error_deg(FREQ)))
+    report.emit("transistor_phase_err_deg", at(180 - np.abs(difference)))
+    report.emit("model_p1db_dbm", chain.input_p1db_dbm(FREQ))
+
+    # parameters and curves for the records, beside the transistors' own
+    (folder / "model.json").write_text(
+        json.dumps(
+            {
+                "corner": os.environ.get("SIGNOFF_CORNER", ""),
+                "kelvin": kelvin,
+                "parameters": dataclasses.asdict(chain),
+                "transistors": {
+                    "freq": ac_plot.scale.tolist(),
+                    "gain_db": np.real(gain_db).tolist(),
+                    "nf_db": np.real(nf_db).tolist(),
+                    "imbalance_db": np.real(imbalance_db).tolist(),
+                    "phase_err_deg": (180 - np.abs(difference)).tolist(),
+                },
+                "core_compression": {"pin_peak_v": pin.tolist(), "gain": core_gain.tolist()},
+                "buffer_compression": {"drive_peak_v": drive.tolist(), "gain": buffer_gain.tolist()},
+            },
+            indent=1,
+        )
+    )
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, fit.FitError, netlist.NetlistError, raw.RawError, measure.MeasureError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

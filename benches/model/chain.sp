@@ -1,0 +1,23 @@
+* satbalun on transistors from the 51 ohm sensor, gain and noise beside the model's
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $TOP
+.include $SENSOR
+
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+xsensor rfin sensor_ac r=51
+xdut vdd 0 rfin iref outp outn satbalun
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+.control
+set filetype=ascii
+set appendwrite
+ac lin 57 1e9 8e9
+write chain.raw v(rfin) v(outp) v(outn)
+noise v(outp,outn) v.xsensor.vsig lin 57 1e9 8e9
+setplot previous
+write chain.raw inoise_spectrum
+.endc
+.end

@@ -1,0 +1,19 @@
+* satbalun operating point, for the model's device parameters
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $TOP
+.include $SENSOR
+
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+xsensor rfin sensor_ac r=51
+xdut vdd 0 rfin iref outp outn satbalun
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+.control
+op
+print v(vdd) v(rfin) v(xdut.cp) v(xdut.cn) v(xdut.xbuf.sp) v(xdut.ibcg) v(xdut.ibcs) v(xdut.ibcas) v(xdut.ibbuf)
+$PROBES
+.endc
+.end
