@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain check test signoff layout picture gmid crossings clean
+.PHONY: all chain check test signoff layout picture gmid crossings records clean
 
 all: chain
 
@@ -39,6 +39,19 @@ crossings: layout
 	  for bench in loads ac; do $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || exit 1; done; \
 	  $(SIGNOFF) sim benches/crossings_core.toml core_ac --corner $$corner || exit 1; \
 	done
+
+MODEL_RUN := build/signoff/satbalun.sim.model/spec/model
+FAULT_COPY := build/fault/mirror_ratio
+
+# outside ci: the model at every corner, and again on a copy of the working tree with the
+# bias fault; a corner that fails is written into the record as a failure
+records: layout
+	-$(SIGNOFF) sim signoff/satbalun.toml model
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)/build
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(FAULT_COPY)
+	cp -r build/layout $(FAULT_COPY)/build/
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/mirror_ratio.patch && ($(SIGNOFF) sim signoff/satbalun.toml model || true)
+	$(PYTHON) -m satbalun.records $(MODEL_RUN) doc/model_record.rst --fault $(FAULT_COPY)/$(MODEL_RUN)
 
 clean:
 	rm -rf build
