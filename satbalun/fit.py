@@ -153,8 +153,8 @@ def compression(amplitude, gain, limit_db=3.0, must_compress=True):
     count = beyond[0] if beyond.size else relative.size
     if count < 4:
         raise FitError(f"only {count} points lie within {limit_db} dB of the small-signal gain")
-    if must_compress and 20 * np.log10(relative[count - 1]) > -1:
-        raise FitError("the sweep stops before the gain has fallen 1 dB")
+    if must_compress and 20 * np.log10(relative[:count].min()) > -1:
+        raise FitError("the gain never falls 1 dB within the sweep")
 
     # relative gain - 1 = c2 a^2 + c4 a^4, with the first point's own share taken out
     a = amplitude[:count]

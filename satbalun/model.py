@@ -65,8 +65,8 @@ class Mos:
 
     @property
     def c_drain(self):
-        """Drain to ground with the gate held: overlap, Miller-free gate part and junction."""
-        return self.cgd + self.cgdol + self.cjd
+        """Drain to ground with the other terminals held: intrinsic, overlap and junction."""
+        return self.cdd + self.cgdol + self.cjd
 
 
 @dataclass(frozen=True)
@@ -393,6 +393,8 @@ class Chain:
         if below.size == 0 or (reached.size and reached[0] < below[0]):
             raise ModelError("the gain does not fall 1 dB within the amplitudes that the stages were fitted on")
         index = below[0]
+        if index == 0:
+            raise ModelError(f"the gain is already 1 dB down at {low} dBm, the first power of the sweep")
         fraction = (drop[index - 1] + 1) / (drop[index - 1] - drop[index])
         return float(powers[index - 1] + fraction * step)
 

@@ -279,11 +279,6 @@ def test_compression_needs_one_db_when_the_stage_must_compress():
     assert fitted.a_max == amplitude[-1]
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="compression checks must_compress on the last kept point, relative[count - 1], not on the lowest, so a gain "
-    "that falls 1.5 dB within the sweep and recovers to 0.8 dB down is refused as never having fallen 1 dB",
-)
 def test_compression_accepts_a_gain_that_fell_one_db_and_recovered():
     # 1 - 0.6 u + c u^2 bottoms out 1.5 dB down, then the sweep ends 0.8 dB down
     c = 0.36 / (4 * (1 - 10 ** (-1.5 / 20)))

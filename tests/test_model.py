@@ -602,12 +602,6 @@ def test_input_p1db_refuses_to_pass_the_fitted_amplitudes():
     assert compressed_chain(core_r3=-2.0, core_max=1.1 * pin).input_p1db_dbm(FREQ) == pytest.approx(available_dbm(pin), abs=0.005)
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="input_p1db_dbm interpolates between powers[index - 1] and powers[index]; when the gain is already 1 dB "
-    "down at the first swept power, index is 0 and index - 1 wraps to the last power of the sweep, so it returns "
-    "a point past the sweep's top (or nan) instead of refusing",
-)
 def test_input_p1db_refuses_a_sweep_that_starts_past_the_crossing():
     c = 2.25 / (4 * (1 - 10 ** (-2 / 20)))
     chain = compressed_chain(core_r3=-2.0, core_r5=c / 0.625)
