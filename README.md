@@ -18,6 +18,9 @@ common-gate device's channel noise cancels at the differential output.
                           +-- balun_core --CP--> buffer --> OUTP --| 100 fF
                           |   (CG, CS + cascode)  --CN-->        --> OUTN --| 100 fF
  IREF 100 uA ---------------- bias --> IBCG, IBCS, IBCAS (core replicas), IBBUF (follower sinks)
+
+ model: op of the chain -> buffer, core, clamp, bias alone -> fitted nodal equations
+        -> gain, NF, imbalance, phase, compression, beside the chain on transistors
 ```
 
 The common-gate gate and the cascode gate have biases of their own, set by replicas fed from
@@ -26,7 +29,8 @@ bodies at their sources.
 
 ## Results
 
-The balun core is extracted from its layout (capacitance only) and the other blocks are
+doc/datasheet.rst is the datasheet: pinout, operating conditions, every row at every corner
+with its source, and the main curves. The balun core is extracted from its layout (capacitance only) and the other blocks are
 simulated from their schematics with estimated route loads. Every figure comes from
 `signoff run signoff/satbalun.toml` (the imbalance and phase rows from 20 mismatch samples
 at each corner).
@@ -44,9 +48,13 @@ at each corner).
 | power, supply and reference | 16.15 mW | | 20 mW max, tt | power |
 | chain transient gain, -40 dBm swinging sensor at 3.5 GHz | 16.29 dB | | 14 dB min, tt | chain |
 | chain output level, referred to 50 ohm | -24.87 dBm | -26.62 dBm, slow_hot | -30 dBm min | chain |
+| Python model's gain against the transistors' at 3.5 GHz | 0.008 dB | 0.014 dB, slow_cold | 1 dB max | model |
 
 The gain and the noise figure miss their rows at slow_hot, and stay open in signoff/pending
-with these figures. doc/corner_record.rst keeps the figures of every corner, the attempts at
+with these figures. The planted bias fault (a mirror output with half its fingers) is caught
+by the imbalance row. It also takes the gain row to 13.43 dB at tt and 13.48 dB at slow_cold,
+but that row cannot count it as a catch because it already misses at slow_hot without the
+fault, so the fault's gain entry is open in signoff/pending too. doc/corner_record.rst keeps the figures of every corner, the attempts at
 these two rows and why they are out of reach, the noise breakdown and the runs at the
 crossings of the specification's ranges. doc/design_review.rst keeps the review findings
 and the rows that cover them, and doc/failures/ a note on each design failure met.
@@ -86,8 +94,11 @@ by the post script.
 | chain | swinging junction at 3.5 GHz | transient | gain and output level |
 | loads | none (buffer and clamp alone) | AC at 3.5 GHz | input capacitance of the buffer and the clamp |
 | core_ac | AC, 51 ohm, core alone into the buffer | AC | differential core gain |
+| model | AC, 51 ohm, and stepped power at 3.5 GHz | a command (benches/model.py) that runs the decks of benches/model/ through the corner's header and netlist: the chain's operating point, the buffer, the core, the clamp and the bias block alone, each block's compression, then the chain on transistors | gain_err_db, the model's gain, NF, imbalance, phase error and P1dB beside the transistors' |
 
-satbalun/gmid.py builds the gm/ID tables that the devices are sized from.
+satbalun/gmid.py builds the gm/ID tables that the devices are sized from. satbalun/model.py
+is the Python model and satbalun/fit.py turns the block decks' results into its parameters
+(doc/model.rst).
 
 ## Use
 
@@ -98,6 +109,7 @@ satbalun/gmid.py builds the gm/ID tables that the devices are sized from.
 | `make layout` | the balun core's GDS in build/layout, drawn by layout/balun_core.py |
 | `make picture` | doc/layout.png from that GDS |
 | `make gmid` | gm/ID, fT, current density and gds tables of sg13_lv_nmos and sg13_lv_pmos in build/gmid |
+| `make records` | the model testbench at every corner and again on a copy with the bias fault, written to doc/model_record.rst, outside CI |
 | `make crossings` | the loads, ac and core_ac testbenches at the crossings outside the locked corners (benches/crossings.toml, benches/crossings_core.toml), outside CI |
 | `signoff sim signoff/satbalun.toml BENCH --corner tt` | one testbench at one corner |
 
