@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain check test signoff layout picture gmid crossings records clean
+.PHONY: all chain check test signoff layout picture gmid crossings records datasheet clean
 
 all: chain
 
@@ -52,6 +52,14 @@ records: layout
 	cp -r build/layout $(FAULT_COPY)/build/
 	cd $(FAULT_COPY) && patch -p1 < tests/faults/mirror_ratio.patch && ($(SIGNOFF) sim signoff/satbalun.toml model || true)
 	$(PYTHON) -m satbalun.records $(MODEL_RUN) doc/model_record.rst --fault $(FAULT_COPY)/$(MODEL_RUN)
+
+RUN ?= build/signoff/satbalun
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+# plots and row table of doc/datasheet.rst from a finished run; COMMIT must name the commit
+# that the run was made at, and the date is read from the run unless DATE is given
+datasheet:
+	$(PYTHON) -m satbalun.datasheet $(RUN) --commit $(COMMIT) $(if $(DATE),--date $(DATE))
 
 clean:
 	rm -rf build

@@ -1,0 +1,268 @@
+satbalun datasheet
+==================
+
+satbalun is an inductorless wideband balun-LNA for IHP SG13G2. It takes the single-ended
+signal of a magnetic tunnel junction spin torque oscillator and drives the differential input
+of a frequency-to-voltage converter with at least 14 dB of voltage gain from 2 to 5 GHz. The
+core is a noise- and distortion-cancelling common-gate/common-source balun. The common-gate
+device matches the input and drives OUTP in phase with RFIN. The common-source device is
+driven from the same node through a MIM capacitor, is cascoded and drives OUTN inverted. With
+gm_CS R_CS equal to gm_CG R_CG the two outputs balance and the channel noise of the
+common-gate device cancels at the differential output. A pair of source followers carries
+the core outputs to the converter, a bias block mirrors every current from one reference, and
+the drain diodes of a pair of off devices clamp the input. The IP uses sg13_lv devices, rppd and rhigh
+resistors and MIM capacitors, and contains no inductor.
+
+Pins
+----
+
+.. list-table:: Pins of the subcircuit satbalun
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - pin
+     - direction
+     - function
+   * - VDD
+     - supply
+     - Supply of every block, 1.2 V nominal.
+   * - VSS
+     - ground
+     - Ground.
+   * - RFIN
+     - input
+     - RF input from the sensor, AC coupled through the 20 pF capacitor of the sensor's bias
+       tee. It sits near 0.27 V at tt, set by the common-gate device and its 175 ohm source
+       resistor R_B, and carries the clamp to VDD and VSS.
+   * - IREF
+     - input
+     - Reference current of 100 uA into the pin, sunk by an nmos diode to VSS. Every bias
+       current of the IP is mirrored from it.
+   * - OUTP
+     - output
+     - Output in phase with RFIN, from a source follower. It is DC coupled and sits near
+       0.51 V at tt.
+   * - OUTN
+     - output
+     - Output in antiphase with RFIN, otherwise as OUTP.
+
+The subcircuit is made of four blocks: clamp, balun_core, bias and buffer. Only the balun core
+is drawn.
+
+Operating conditions
+--------------------
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - supply VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - 0
+     - 27
+     - 85
+     - C
+   * - reference current into IREF
+     -
+     - 100
+     -
+     - uA
+   * - source resistance of the oscillator
+     - 38
+     - 51
+     - 64
+     - ohm
+   * - available power of the oscillator
+     -
+     - -40
+     -
+     - dBm
+   * - coupling capacitor between the oscillator and RFIN
+     -
+     - 20
+     -
+     - pF
+   * - load on each of OUTP and OUTN
+     -
+     - 100
+     -
+     - fF
+   * - signal band
+     - 2
+     -
+     - 5
+     - GHz
+
+Every row is judged at the four corners below, which are locked in the sign-off
+configuration. The resistor and capacitor corners are chosen to make each corner's figure
+worst.
+
+.. list-table:: Sign-off corners
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - VDD (V)
+     - temperature (C)
+     - resistors
+     - MIM capacitors
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typical
+     - typical
+   * - slow_hot
+     - ss
+     - 1.08
+     - 85
+     - bcs
+     - wcs
+   * - slow_cold
+     - ss
+     - 1.08
+     - 0
+     - wcs
+     - wcs
+   * - fast_cold
+     - ff
+     - 1.32
+     - 0
+     - wcs
+     - bcs
+
+Results
+-------
+
+Every figure on this page comes from ``signoff run signoff/satbalun.toml`` at commit daecd0d
+on 2026-12-23, whose verdict was SIGNOFF OPEN. The table below is generated from that run's
+values by ``make datasheet``. Gain is the differential output voltage over the voltage at the
+RFIN pin. Where a corner holds several values (the three source resistances of the gain rows,
+or the 20 mismatch samples of the imbalance and phase rows), the figure shown is the worst of
+them, which is the least for a lower limit and the greatest for an upper limit. Figures in
+bold miss their limit. The stretch rows are printed for information and gate nothing.
+
+The source column names what the row's testbench simulated. For "extracted core" the balun
+core is the capacitance-only extraction of its layout, and the clamp, bias and buffer are
+their schematics with estimated route loads. The two load rows simulate the buffer and the
+clamp alone from their schematics. The model row compares the Python model, whose parameters
+come from each block simulated alone at the corner, with the chain on transistors.
+
+Note that the sign-off tool writes "schematic" in the netlist column of its values and "on
+the schematic" in its table for every row of a configuration of kind models, whatever netlist
+the testbench used. The netlists of the run were therefore read. In 113 of its 117 testbench
+folders the cells file names the testbench on its first line and reads "balun_core, extracted
+by Magic" on its second. That core holds the drawn device fingers with 129 parasitic
+capacitors, its only resistors being ten 1e15 ohm ties on floating nets, and the clamp, bias
+and buffer in it equal their schematics. The other four folders belong to the loads testbench
+and hold only the buffer and the clamp. The run's console log agrees, with the note "clamp,
+bias, buffer: simulated from the SPICE netlist, with no layout extracted".
+
+.. include:: datasheet/rows.rst
+
+Curves
+------
+
+The curves are drawn by the same script from the same run. Solid curves are the chain on
+transistors with the core extracted, and dashed curves are the Python model rebuilt from the
+parameters that the run fitted at each corner. Across the band the model's gain is within
+0.03 dB of the transistors' and its noise figure reads 0.10 to 0.17 dB low.
+
+.. figure:: datasheet/gain_nf.png
+
+   Differential gain over v(RFIN) and noise figure from a 51 ohm source at tt, slow_hot and
+   fast_cold, without mismatch. Solid: transistors with the extracted core, from the model
+   testbench's AC and noise run. Dashed: Python model. The band is shaded and the dotted
+   lines are the 14 dB and 5.5 dB limits. ``signoff run signoff/satbalun.toml`` at commit
+   daecd0d, 2026-12-23.
+
+.. figure:: datasheet/s11.png
+
+   Input reflection with 51 ohm ports at every corner, from the S-parameter testbench on
+   transistors with the extracted core. S11 rises through -8 dB between 5.30 and 5.43 GHz, just
+   above the band. ``signoff run signoff/satbalun.toml`` at commit daecd0d, 2026-12-23.
+
+.. figure:: datasheet/balance.png
+
+   Gain imbalance of OUTP over OUTN and distance of their phase difference from 180 degrees,
+   for each of the 20 mismatch samples at every corner, on transistors with the extracted
+   core. The dotted lines are the limits of 1 dB either way and 10 degrees.
+   ``signoff run signoff/satbalun.toml`` at commit daecd0d, 2026-12-23.
+
+.. figure:: datasheet/compression.png
+
+   Gain at 3.5 GHz against the available power of a 51 ohm source at every corner. Solid:
+   the stepped-power transient on transistors with the extracted core, with its 1 dB
+   compression point marked. Dashed: the Python model's compressed gain. The dotted line is
+   the -20 dBm limit. ``signoff run signoff/satbalun.toml`` at commit daecd0d, 2026-12-23.
+
+The compression curves are referred to the open-circuit voltage of the source, because the
+testbench steps that voltage, so they read 7.0 to 7.6 dB below the gain over v(RFIN) at
+3.5 GHz. The
+model's curves are moved to the same reference and end where the amplitude leaves the range
+its stages were fitted on.
+
+Layout
+------
+
+.. figure:: layout.png
+
+   The drawn balun core, 128 um by 91 um.
+
+The floorplan, the routing and the devices are described in *Balun core layout*. The
+clamp, bias and buffer are not drawn, so their route loads are estimates held in their
+schematics.
+
+Open items
+----------
+
+The run misses two rows of the specification, both at slow_hot. signoff/pending lists every
+open item, and doc/corner_record.rst keeps the figures of every corner, the attempts at these
+rows and why they are out of reach.
+
+.. list-table:: Open items
+   :header-rows: 1
+   :widths: 24 26 50
+
+   * - item
+     - figure
+     - cause
+   * - gain, 2 to 5 GHz
+     - 12.48 dB at slow_hot, against 14 dB min
+     - The gain-bandwidth of each core output on CP and the followers' loss into 100 fF bound
+       the gain near 13 dB at slow_hot, where 14 dB holds only up to 3.7 GHz.
+   * - noise figure, 2 to 5 GHz
+     - 6.89 dB at slow_hot, against 5.5 dB max
+     - The CS channel, R_B, the loads and the followers each give 0.4 to 0.9 of F - 1 there.
+       R_B cannot rise further without taking the headroom of the CG gate at slow_cold.
+   * - stretch noise figure
+     - 4.65 to 6.89 dB, against 4 dB max
+     - Missed at every corner. It gates nothing.
+   * - stretch gain to 6 GHz
+     - 11.19 dB at slow_hot, against 14 dB min
+     - Missed at tt, slow_hot and slow_cold, met at fast_cold. It gates nothing.
+   * - core gain, the core's own sign-off
+     - 14.17 dB at slow_hot, against 15.5 dB min
+     - The same gain-bandwidth bound. The extracted core loses about 0.9 dB against its
+       schematic. This figure is from the core's configuration, not from the run above.
+   * - mirror-ratio fault
+     - 11.24 dB gain at slow_hot under the fault
+     - The fault cannot be counted as caught by the gain row while that row misses without it.
+       The imbalance row catches the same patch.
+   * - gain at the crossings
+     - 12.99 dB at ff, 1.08 V, 85 C, resistors bcs
+     - The same bound as the gain row at slow_hot. The crossings of the specification's
+       ranges are run outside continuous integration.
+   * - core gain at the crossings
+     - 14.26 dB at ff, 1.08 V, 85 C, resistors bcs, and 15.35 dB at ss, 1.2 V, 27 C,
+       resistors bcs
+     - Against the core's own 15.5 dB min, run outside continuous integration.

@@ -1,0 +1,82 @@
+import pytest
+
+from satbalun import datasheet
+from satbalun.datasheet import DatasheetError
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+# worst at a corner
+
+@pytest.mark.parametrize("values", [[12.48, 15.97], [15.97, 12.48]])
+def test_worst_of_an_at_least_row_is_the_least(values):
+    assert datasheet.worst(values, low=14) == 12.48
+
+
+@pytest.mark.parametrize("values", [[-8.44, -8.27], [-8.27, -8.44]])
+def test_worst_of_an_at_most_row_is_the_greatest(values):
+    assert datasheet.worst(values, high=-8) == -8.27
+
+
+@pytest.mark.parametrize("values", [[0.9998, 1.06], [1.06, 0.9998]])
+def test_worst_of_a_two_sided_row_is_nearest_a_limit(values):
+    assert datasheet.worst(values, low=0.9, high=1.1) == 1.06
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_figures_pick_within_each_corner(order):
+    entries = [
+        ("tt", "tt sample 1", 0.47),
+        ("tt", "tt sample 2", 0.65),
+        ("slow_cold", "slow_cold sample 1", 0.88),
+        ("slow_cold", "slow_cold sample 2", 0.42),
+    ][::order]
+
+    assert datasheet.corner_figures(entries, high=1) == {"tt": 0.65, "slow_cold": 0.88}
+    assert datasheet.corner_figures(entries, low=0) == {"tt": 0.47, "slow_cold": 0.42}
+
+
+# values.csv that must be refused
+
+def test_missing_values_are_refused(tmp_path):
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        "row,where,value\ngain,tt,14.6\n",
+        HEADER + "gain,tt rsens=38,fourteen,dB,schematic\n",
+        HEADER + "gain,tt rsens=38,14.6,dB\n",
+        HEADER + "gain,,14.6,dB,schematic\n",
+        HEADER + "gain,tt,nan,dB,schematic\n",
+        HEADER,
+    ],
+)
+def test_garbled_values_are_refused(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(DatasheetError):
+        datasheet.read_values(path)
+
+
+def test_values_are_grouped_by_row_and_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "gain,tt rsens=38,14.6,dB,schematic\ngain,slow_hot rsens=64,12.5,dB,schematic\n")
+    assert datasheet.read_values(path) == {"gain": [("tt", "tt rsens=38", 14.6), ("slow_hot", "slow_hot rsens=64", 12.5)]}
+
+
+@pytest.mark.parametrize("text", [None, HEADER + "gain,tt rsens=38,14.6,dB\n"])
+def test_a_run_without_readable_values_fails(tmp_path, capsys, text):
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    if text is not None:
+        (spec / "values.csv").write_text(text)
+    out = tmp_path / "out"
+
+    status = datasheet.main([str(tmp_path / "run"), "--commit", "0000000", "--date", "2026-01-01", "--out", str(out)])
+    assert status != 0
+    assert "values.csv" in capsys.readouterr().err
+    assert not out.exists() or not any(out.iterdir())
