@@ -207,9 +207,8 @@ parameters that the run fitted at each corner. Across the band the model's gain 
 
 The compression curves are referred to the open-circuit voltage of the source, because the
 testbench steps that voltage, so they read 7.0 to 7.6 dB below the gain over v(RFIN) at
-3.5 GHz. The
-model's curves are moved to the same reference and end where the amplitude leaves the range
-its stages were fitted on.
+3.5 GHz. The model's curves are moved to the same reference and end where the amplitude
+leaves the range that its stages were fitted on.
 
 Layout
 ------
