@@ -110,6 +110,7 @@ is the Python model and satbalun/fit.py turns the block decks' results into its 
 | `make picture` | doc/layout.png from that GDS |
 | `make gmid` | gm/ID, fT, current density and gds tables of sg13_lv_nmos and sg13_lv_pmos in build/gmid |
 | `make records` | the model testbench at every corner and again on a copy with the bias fault, written to doc/model_record.rst, outside CI |
+| `make datasheet RUN=build/signoff/satbalun` | the plots and the row table of doc/datasheet.rst from a finished `signoff run`, named by the commit that it ran at |
 | `make crossings` | the loads, ac and core_ac testbenches at the crossings outside the locked corners (benches/crossings.toml, benches/crossings_core.toml), outside CI |
 | `signoff sim signoff/satbalun.toml BENCH --corner tt` | one testbench at one corner |
 
