@@ -6,33 +6,15 @@ import pytest
 
 from satbalun import fit
 from satbalun.fit import FitError
-from satbalun.model import BUFFER_NODES, CORE_NODES, Buffer, Core, Mos, Nodal, Shunt, buffer_stamps, core_stamps
+from satbalun.model import BUFFER_NODES, CORE_NODES, Buffer, Core, Nodal, Shunt, buffer_stamps, core_stamps
+from test_model import saturated
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = np.linspace(1e9, 6e9, 11)
 
 
 def device(gm, gds, c, ids=1e-3):
-    return Mos(
-        ids=ids,
-        gm=gm,
-        gmb=0.2 * gm,
-        gds=gds,
-        sid=4e-22,
-        cgg=c,
-        cgd=0.05 * c,
-        cgs=0.7 * c,
-        cdg=0.3 * c,
-        cdd=0.1 * c,
-        cds=-0.25 * c,
-        csg=0.6 * c,
-        csd=0.02 * c,
-        css=1.1 * c,
-        cgsol=0.1 * c,
-        cgdol=0.1 * c,
-        cjs=0.3 * c,
-        cjd=0.2 * c,
-    )
+    return saturated(gm, gds, c, sid=4e-22, ids=ids)
 
 
 def bench_module():

@@ -30,13 +30,14 @@ def device(gm, gmb=0.0, gds=1e-9, sid=0.0, ids=1e-3, **capacitances):
     return Mos(ids=ids, gm=gm, gmb=gmb, gds=gds, sid=sid, **(dict.fromkeys(CAPACITANCES, 0.0) | capacitances))
 
 
-def saturated(gm, gds, c, sid=0.0):
+def saturated(gm, gds, c, sid=0.0, ids=1e-3):
     """A device with PSP-like intrinsic capacitances in saturation, in units of c."""
     return device(
         gm,
         gmb=0.2 * gm,
         gds=gds,
         sid=sid,
+        ids=ids,
         cgg=c,
         cgd=0.05 * c,
         cgs=0.7 * c,
