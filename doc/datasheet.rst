@@ -143,7 +143,7 @@ worst.
 Results
 -------
 
-Every figure on this page comes from ``signoff run signoff/satbalun.toml`` at commit daecd0d
+Every figure on this page comes from ``signoff run signoff/satbalun.toml`` at commit 8f4f48e
 on 2026-12-23, whose verdict was SIGNOFF OPEN. The table below is generated from that run's
 values by ``make datasheet``. Gain is the differential output voltage over the voltage at the
 RFIN pin. Where a corner holds several values (the three source resistances of the gain rows,
@@ -183,27 +183,27 @@ parameters that the run fitted at each corner. Across the band the model's gain 
    fast_cold, without mismatch. Solid: transistors with the extracted core, from the model
    testbench's AC and noise run. Dashed: Python model. The band is shaded and the dotted
    lines are the 14 dB and 5.5 dB limits. ``signoff run signoff/satbalun.toml`` at commit
-   daecd0d, 2026-12-23.
+   8f4f48e, 2026-12-23.
 
 .. figure:: datasheet/s11.png
 
    Input reflection with 51 ohm ports at every corner, from the S-parameter testbench on
    transistors with the extracted core. S11 rises through -8 dB between 5.30 and 5.43 GHz, just
-   above the band. ``signoff run signoff/satbalun.toml`` at commit daecd0d, 2026-12-23.
+   above the band. ``signoff run signoff/satbalun.toml`` at commit 8f4f48e, 2026-12-23.
 
 .. figure:: datasheet/balance.png
 
    Gain imbalance of OUTP over OUTN and distance of their phase difference from 180 degrees,
    for each of the 20 mismatch samples at every corner, on transistors with the extracted
    core. The dotted lines are the limits of 1 dB either way and 10 degrees.
-   ``signoff run signoff/satbalun.toml`` at commit daecd0d, 2026-12-23.
+   ``signoff run signoff/satbalun.toml`` at commit 8f4f48e, 2026-12-23.
 
 .. figure:: datasheet/compression.png
 
    Gain at 3.5 GHz against the available power of a 51 ohm source at every corner. Solid:
    the stepped-power transient on transistors with the extracted core, with its 1 dB
    compression point marked. Dashed: the Python model's compressed gain. The dotted line is
-   the -20 dBm limit. ``signoff run signoff/satbalun.toml`` at commit daecd0d, 2026-12-23.
+   the -20 dBm limit. ``signoff run signoff/satbalun.toml`` at commit 8f4f48e, 2026-12-23.
 
 The compression curves are referred to the open-circuit voltage of the source, because the
 testbench steps that voltage, so they read 7.0 to 7.6 dB below the gain over v(RFIN) at
