@@ -111,16 +111,13 @@ def main():
         "follower": ["xbuf." + name for name in netlist.transistors(buffer_cells, "sg13_lv_nmos", "gp", ("vdd", "outp"))],
         "sink": ["xbuf." + name for name in netlist.transistors(buffer_cells, "sg13_lv_nmos", "ibbuf", ("outp", "sp"))],
     }
-    mirrors = {
-        line: ["xbias." + name for name in netlist.transistors(bias_cells, "sg13_lv_pmos", "pd", ("vdd", line))]
-        for line in ("ibcg", "ibcs", "ibcas", "ibbuf")
-    }
+    lines = ("ibcg", "ibcs", "ibcas", "ibbuf")
+    mirrors = {line: ["xbias." + name for name in netlist.transistors(bias_cells, "sg13_lv_pmos", "pd", ("vdd", line))] for line in lines}
     ccs = "xcore." + netlist.two_terminal(core_cells, "cap_cmim", ("in", "gcs"))[0]
     tie = "xcore." + netlist.two_terminal(core_cells, "cap_cmim", ("ibcg", "ibcas"))[0]
     ccp = "xbuf." + netlist.two_terminal(buffer_cells, "cap_cmim", ("inp", "gp"))[0]
 
     # operating point of the whole chain
-    lines = ("ibcg", "ibcs", "ibcas", "ibbuf")
     wanted = ["v(vdd)", "v(rfin)", "v(xdut.cp)", "v(xdut.cn)", "v(xdut.xbuf.sp)"] + [f"v(xdut.{line})" for line in lines]
     probes = []
     for devices in groups.values():
@@ -185,9 +182,9 @@ def main():
     simulate(folder, "chain", tokens)
     ac_plot, noise_plot = raw.read(folder / "chain.raw")
     transistor = ac_plot["v(outp)"] - ac_plot["v(outn)"]
-    gain_db, phase = measure.gain_phase(transistor, ac_plot["v(rfin)"])
-    imbalance_db = measure.db(ac_plot["v(outp)"]) - measure.db(ac_plot["v(outn)"])
-    _, difference = measure.gain_phase(ac_plot["v(outp)"], ac_plot["v(outn)"])
+    gain_db, _ = measure.gain_phase(transistor, ac_plot["v(rfin)"])
+    imbalance_db, difference = measure.gain_phase(ac_plot["v(outp)"], ac_plot["v(outn)"])
+    phase_err_deg = 180 - np.abs(difference)
     nf_db = measure.noise_figure_db(noise_plot["inoise_spectrum"], SOURCE_OHM)
 
     def at(values):
@@ -202,7 +199,7 @@ def main():
     report.emit("model_imbalance_db", float(chain.imbalance_db(FREQ)))
     report.emit("transistor_imbalance_db", at(imbalance_db))
     report.emit("model_phase_err_deg", float(chain.phase_error_deg(FREQ)))
-    report.emit("transistor_phase_err_deg", at(180 - np.abs(difference)))
+    report.emit("transistor_phase_err_deg", at(phase_err_deg))
     report.emit("model_p1db_dbm", chain.input_p1db_dbm(FREQ))
 
     # parameters and curves for the records, beside the transistors' own
@@ -217,7 +214,7 @@ def main():
                     "gain_db": np.real(gain_db).tolist(),
                     "nf_db": np.real(nf_db).tolist(),
                     "imbalance_db": np.real(imbalance_db).tolist(),
-                    "phase_err_deg": (180 - np.abs(difference)).tolist(),
+                    "phase_err_deg": phase_err_deg.tolist(),
                 },
                 "core_compression": {"pin_peak_v": pin.tolist(), "gain": core_gain.tolist()},
                 "buffer_compression": {"drive_peak_v": drive.tolist(), "gain": buffer_gain.tolist()},
