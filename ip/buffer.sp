@@ -5,6 +5,8 @@ xmref IBBUF IBBUF SR VSS sg13_lv_nmos w=2.8u l=0.13u ng=1
 xrref SR VSS VSS rppd w=0.5u l=1.32u
 
 * followers at 63 ua/um, gm near 28 ms, bodies at their sources in an isolbox each
+* the deep n-well is tied to the source too, which shorts the inner junction and leaves
+* only the outer one, reverse biased by the output level, on the output
 * ac coupled with their gates at vdd, because a dc-coupled gate 0.6 v below cp leaves
 * the sinks no room when cold
 * sinks on 20 ohm, which lowers their noise and raises their output resistance within
@@ -12,21 +14,14 @@ xrref SR VSS VSS rppd w=0.5u l=1.32u
 xccp INP GP cap_cmim w=40u l=40u
 xrgp VDD GP VSS rhigh w=0.5u l=10u
 xmfp VDD GP OUTP OUTP sg13_lv_nmos w=65.1u l=0.13u ng=7
-xisop OUTP VDD VSS isolbox w=9u l=14.2u
+xisop OUTP OUTP VSS isolbox w=9u l=14.2u
 xmsp OUTP IBBUF SP VSS sg13_lv_nmos w=114.8u l=0.13u ng=41
 xrsp SP VSS VSS rppd w=12u l=0.65u
 
 xccn INN GN cap_cmim w=40u l=40u
 xrgn VDD GN VSS rhigh w=0.5u l=10u
 xmfn VDD GN OUTN OUTN sg13_lv_nmos w=65.1u l=0.13u ng=7
-xison OUTN VDD VSS isolbox w=9u l=14.2u
+xison OUTN OUTN VSS isolbox w=9u l=14.2u
 xmsn OUTN IBBUF SN VSS sg13_lv_nmos w=114.8u l=0.13u ng=41
 xrsn SN VSS VSS rppd w=12u l=0.65u
-
-* routes from the core with the coupling plates, and routes to the converter
-* kept while the buffer stays a schematic, since no extraction covers them
-xwinp INP VSS cparasitic c=20f
-xwinn INN VSS cparasitic c=20f
-xwoutp OUTP VSS cparasitic c=10f
-xwoutn OUTN VSS cparasitic c=10f
 .ends buffer
