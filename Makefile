@@ -2,17 +2,27 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain check test signoff layout picture gmid crossings records datasheet clean
+BLOCKS := balun_core buffer clamp
+SETUP := build/setup.stamp
+
+.PHONY: all chain check test signoff layout picture gmid crossings records datasheet setup clean
 
 all: chain
 
-chain:
+# python packages that the measurement code, its tests and the layout scripts import
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@mkdir -p $(dir $@) && touch $@
+
+chain: layout
 	$(SIGNOFF) sim signoff/satbalun.toml chain --corner tt
 	@cat build/signoff/satbalun.sim.chain/spec/table.md
 
 check: test signoff
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the open items print even when one fails
@@ -22,11 +32,14 @@ signoff: layout
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-layout:
-	$(PYTHON) layout/balun_core.py
+layout: $(SETUP)
+	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 picture: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+	@for block in $(BLOCKS); do \
+	  GDS=build/layout/$$block.gds PNG=doc/layout/$$block.png \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py || exit 1; \
+	done
 
 gmid:
 	$(PYTHON) -m satbalun.gmid build --out build/gmid

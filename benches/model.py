@@ -15,7 +15,6 @@ from satbalun.model import Chain
 
 DECKS = ROOT / "benches" / "model"
 FREQ = 3.5e9
-PERIOD = 1 / FREQ
 STEPS = 19
 STEP_PERIODS = 10
 SOURCE_OHM = 51.0
@@ -77,15 +76,10 @@ def params(values):
 
 def stepped_gains(plot, drive, output, reference):
     """(peak drive, gain) of each step: the last six periods of ten."""
-    amplitudes, gains = [], []
-    for step in range(STEPS):
-        start = (step * STEP_PERIODS + 4) * PERIOD
-        stop = (step + 1) * STEP_PERIODS * PERIOD
-        level = abs(measure.fundamental(plot.scale, drive, FREQ, start, stop))
-        out = abs(measure.fundamental(plot.scale, output, FREQ, start, stop))
-        amplitudes.append(level)
-        gains.append(out / abs(measure.fundamental(plot.scale, reference, FREQ, start, stop)))
-    return np.array(amplitudes), np.array(gains)
+    windows = measure.step_windows(FREQ, STEPS, STEP_PERIODS)
+    amplitudes = measure.stepped_amplitudes(plot.scale, drive, FREQ, windows)
+    gains = measure.stepped_amplitudes(plot.scale, output, FREQ, windows) / measure.stepped_amplitudes(plot.scale, reference, FREQ, windows)
+    return amplitudes, gains
 
 
 def main():
@@ -176,7 +170,14 @@ def main():
     drive, buffer_gain = stepped_gains(plot, plot["v(inp)"], plot["v(outp)"] - plot["v(outn)"], plot["v(inp)"] - plot["v(inn)"])
     buffer_compression = fit.compression(drive, buffer_gain, must_compress=False)
 
-    chain = Chain(core, buffer, clamp, kelvin, bias, core_compression=core_compression, buffer_compression=buffer_compression)
+    # the routes between blocks, which the top level holds and no block deck sees
+    nodes = {"rfin": "in", "cp": "cp", "cn": "cn", "outp": "pout", "outn": "nout"}
+    routes = netlist.capacitances(netlist.subckt(top.read_text(), "satbalun"), "cparasitic")
+    if set(routes) - set(nodes):
+        raise BenchError(f"a route estimate on {', '.join(sorted(set(routes) - set(nodes)))}, which the model has no node for")
+    routes = {nodes[net]: c for net, c in routes.items()}
+
+    chain = Chain(core, buffer, clamp, kelvin, bias, core_compression=core_compression, buffer_compression=buffer_compression, routes=routes)
 
     # transistors at the same corner
     simulate(folder, "chain", tokens)

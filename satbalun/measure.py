@@ -110,6 +110,25 @@ def fundamental(time, signal, freq, t_start, t_stop):
     return complex(2 / count * np.sum(samples * np.exp(-2j * np.pi * freq * grid)))
 
 
+def step_windows(freq, steps, step_periods, settle_periods=4):
+    """(start, stop) of each step of a stepped-power transient, less its first settle_periods periods."""
+    if not freq > 0:
+        raise MeasureError("freq must be positive")
+    if not (isinstance(steps, int) and isinstance(step_periods, int) and isinstance(settle_periods, int)):
+        raise MeasureError("steps and periods are whole numbers")
+    if steps < 1 or not 0 <= settle_periods < step_periods:
+        raise MeasureError(f"{steps} steps of {step_periods} periods cannot settle for {settle_periods}")
+    period = 1 / freq
+    return [((step * step_periods + settle_periods) * period, (step + 1) * step_periods * period) for step in range(steps)]
+
+
+def stepped_amplitudes(time, signal, freq, windows):
+    """Peak amplitude of the fundamental in each window."""
+    if not windows:
+        raise MeasureError("no windows")
+    return np.array([abs(fundamental(time, signal, freq, start, stop)) for start, stop in windows])
+
+
 def compression_point(pin_dbm, gain_db, drop_db=1.0):
     """Input power at which the gain has fallen drop_db below the small-signal gain."""
     pin_dbm = _increasing("pin_dbm", pin_dbm)

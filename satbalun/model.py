@@ -237,6 +237,7 @@ class Chain:
     source: Source = Source()
     core_compression: Compression | None = None
     buffer_compression: Compression | None = None
+    routes: dict = field(default_factory=dict)  # node name to the capacitance of the route between blocks
 
     def nodal(self, f, with_source=True):
         s = 2j * np.pi * np.asarray(f, dtype=float)
@@ -249,6 +250,10 @@ class Chain:
             buffer_stamps(nodal, self.buffer, node, prefix)
             nodal.shunts(self.buffer.shunts, prefix, node)
         nodal.admittance("in", None, self.clamp.g_clamp + nodal.s * self.clamp.c_clamp)
+        for node, c in self.routes.items():
+            if node not in nodal.index:
+                raise ModelError(f"a route on {node}, which is no node of the chain")
+            nodal.capacitor(node, None, c)
         if with_source:
             nodal.admittance("in", None, self.source.admittance(nodal.s))
         return nodal
@@ -269,11 +274,11 @@ class Chain:
 
     def cp_pole_hz(self):
         """CP's one pole: R_CG against every capacitance on CP, the buffer's input included."""
-        c = self.core.shunts.get("cp", Shunt()).c + self.core.cg.c_drain + self.buffer_input_capacitance()
+        c = self.core.shunts.get("cp", Shunt()).c + self.core.cg.c_drain + self.routes.get("cp", 0.0) + self.buffer_input_capacitance()
         return 1 / (2 * np.pi * self.core.r_cg * c)
 
     def cn_pole_hz(self):
-        c = self.core.shunts.get("cn", Shunt()).c + self.core.cas.c_drain + self.buffer_input_capacitance()
+        c = self.core.shunts.get("cn", Shunt()).c + self.core.cas.c_drain + self.routes.get("cn", 0.0) + self.buffer_input_capacitance()
         return 1 / (2 * np.pi * self.core.r_cs * c)
 
     def x_pole_hz(self):
@@ -440,6 +445,7 @@ def chain_from_dict(values):
             {node: Shunt(**shunt) for node, shunt in values["bias"].items()},
             Source(**values["source"]),
             **compression,
+            routes={node: float(c) for node, c in values["routes"].items()},
         )
     except (KeyError, TypeError) as error:
         raise ModelError(f"not a chain's parameters: {error}") from None

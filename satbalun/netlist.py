@@ -1,4 +1,8 @@
+import re
 from dataclasses import dataclass
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
 
 
 class NetlistError(ValueError):
@@ -102,4 +106,27 @@ def two_terminal(instances, model, nets):
     ]
     if not found:
         raise NetlistError(f"no {model} between {' and '.join(nets)}")
+    return found
+
+
+def value(text):
+    """A SPICE number with its scale suffix (10f, 1.5meg, 2e-15)."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise NetlistError(f"{text!r} is not a number")
+    number, scale = match.groups()
+    return float(number) * SCALES.get((scale or "").lower(), 1.0)
+
+
+def capacitances(instances, model):
+    """{net: farads} of the two-terminal `model` instances with a c parameter, each taken from its first net to ground."""
+    found = {}
+    for instance in instances:
+        if instance.model != model.lower():
+            continue
+        if "c" not in instance.params:
+            raise NetlistError(f"{instance.name}: no c parameter")
+        found[instance.nodes[0]] = found.get(instance.nodes[0], 0.0) + value(instance.params["c"])
+    if not found:
+        raise NetlistError(f"no {model} instance")
     return found

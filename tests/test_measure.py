@@ -198,6 +198,45 @@ def test_fundamental_refuses():
         measure.fundamental(time, signal[:-1], freq, 2e-9, 7e-9)
 
 
+# stepped-power transients
+
+def test_step_windows_known():
+    windows = measure.step_windows(1e9, 3, 10)
+    assert np.array(windows) == pytest.approx(np.array([(4e-9, 10e-9), (14e-9, 20e-9), (24e-9, 30e-9)]))
+    assert np.array(measure.step_windows(2e9, 1, 10, settle_periods=0)) == pytest.approx(np.array([(0.0, 5e-9)]))
+
+
+@pytest.mark.parametrize("steps, step_periods, settle_periods", [(0, 10, 4), (3, 10, 10), (3, 4, 5), (3, 10, -1), (3, 10.0, 4)])
+def test_step_windows_refuse(steps, step_periods, settle_periods):
+    with pytest.raises(MeasureError):
+        measure.step_windows(1e9, steps, step_periods, settle_periods)
+
+
+@pytest.mark.parametrize("levels", [(0.01, 0.1, 0.5, 1.0), (1.0, 0.5, 0.1, 0.01)])
+def test_stepped_amplitudes_follow_each_step_in_either_order(levels):
+    freq = 3.5e9
+    windows = measure.step_windows(freq, len(levels), 10)
+    time = uneven_time(len(levels) * 10 / freq, 6000, seed=11)
+
+    # each step starts with a two-period burst at three times its level, which the window must leave out
+    step = np.minimum((time * freq // 10).astype(int), len(levels) - 1)
+    amplitude = np.asarray(levels)[step] * np.where(time * freq % 10 < 2, 3.0, 1.0)
+    signal = 0.4 + amplitude * np.sin(2 * np.pi * freq * time)
+
+    found = measure.stepped_amplitudes(time, signal, freq, windows)
+    assert found == pytest.approx(levels, rel=0.02)
+
+
+def test_stepped_amplitudes_refuse_a_cut_transient():
+    freq = 1e9
+    windows = measure.step_windows(freq, 4, 10)
+    time = np.linspace(0, 35e-9, 7001)
+    with pytest.raises(MeasureError, match="cover"):
+        measure.stepped_amplitudes(time, np.sin(2 * np.pi * freq * time), freq, windows)
+    with pytest.raises(MeasureError):
+        measure.stepped_amplitudes(time, np.sin(2 * np.pi * freq * time), freq, [])
+
+
 # compression
 
 def third_order(pin_dbm, knee):

@@ -387,6 +387,22 @@ def test_cp_pole_estimate_against_the_chain():
     assert 20 * np.log10(abs(gains["cp"][1] / gains["cp"][0])) == pytest.approx(-3.01, abs=0.05)
 
 
+def test_route_capacitance_adds_to_its_node():
+    r_cg, c, route = 500.0, 150e-15, 40e-15
+    with_shunt = ideal_chain(r_cg=r_cg, core_shunts={"cp": Shunt(0.0, c + route)})
+    with_route = ideal_chain(r_cg=r_cg, core_shunts={"cp": Shunt(0.0, c)}, routes={"cp": route})
+    freq = np.array([2e9, 3.5e9, 5e9])
+
+    np.testing.assert_allclose(with_route.cg_gain(freq), with_shunt.cg_gain(freq), rtol=1e-9)
+    assert with_route.cp_pole_hz() == pytest.approx(with_shunt.cp_pole_hz(), rel=1e-9)
+    assert with_route.cp_pole_hz() < ideal_chain(r_cg=r_cg, core_shunts={"cp": Shunt(0.0, c)}).cp_pole_hz()
+
+    loaded = ideal_chain(routes={"pout": 100e-15})
+    assert abs(loaded.outputs(FREQ)[0]) < abs(ideal_chain().outputs(FREQ)[0])
+    with pytest.raises(ModelError, match="no node"):
+        ideal_chain(routes={"nowhere": 1e-15}).gain_db(FREQ)
+
+
 def test_input_admittance_and_s11_of_the_ideal_chain():
     clamp = Clamp(1e-4, 200e-15)
     chain = ideal_chain(r_b=400.0, clamp=clamp, source=Source())
@@ -614,15 +630,15 @@ def test_input_p1db_refuses_a_sweep_that_starts_past_the_crossing():
 # parameters as the bench writes them
 
 def test_chain_from_dict_round_trip():
-    chain = realistic_chain()
+    chain = dataclasses.replace(realistic_chain(), routes={"in": 10e-15, "cp": 10e-15, "pout": 12e-15})
     assert chain_from_dict(json.loads(json.dumps(dataclasses.asdict(chain)))) == chain
     plain = ideal_chain()
     assert chain_from_dict(dataclasses.asdict(plain)) == plain
 
 
-@pytest.mark.parametrize("path", [("core",), ("buffer",), ("clamp",), ("kelvin",), ("bias",), ("source",), ("core", "cg"), ("core", "shunts"), ("buffer", "follower"), ("core", "cs", "gm")])
+@pytest.mark.parametrize("path", [("core",), ("buffer",), ("clamp",), ("kelvin",), ("bias",), ("source",), ("routes",), ("core", "cg"), ("core", "shunts"), ("buffer", "follower"), ("core", "cs", "gm")])
 def test_chain_from_dict_missing_key(path):
-    values = json.loads(json.dumps(dataclasses.asdict(realistic_chain())))
+    values = json.loads(json.dumps(dataclasses.asdict(dataclasses.replace(realistic_chain(), routes={"cp": 10e-15}))))
     holder = values
     for key in path[:-1]:
         holder = holder[key]

@@ -130,3 +130,38 @@ def test_two_terminal_of_a_resistor_and_a_missing_capacitor(core):
 def test_subckt_refuses(text, name, match):
     with pytest.raises(NetlistError, match=match):
         netlist.subckt(text, name)
+
+
+TOP = """.subckt satbalun VDD VSS RFIN OUTP OUTN
+xcore VDD VSS RFIN CP CN balun_core
+xwrfin RFIN VSS cparasitic c=10f
+xwcp CP VSS cparasitic c=12.5f
+xwcp2 cp vss cparasitic c=2.5e-15
+xwoutp OUTP VSS cparasitic c=0.01p
+.ends satbalun
+"""
+
+
+@pytest.mark.parametrize("text, farads", [("10f", 10e-15), ("10fF", 10e-15), ("1.5meg", 1.5e6), ("2e-15", 2e-15), ("3", 3.0), (".5p", 0.5e-12), ("-4u", -4e-6)])
+def test_value_reads_scale_suffixes(text, farads):
+    assert netlist.value(text) == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("text", ["ten", "", "f10", "1.2.3f"])
+def test_value_refuses(text):
+    with pytest.raises(NetlistError):
+        netlist.value(text)
+
+
+def test_capacitances_sum_each_net():
+    found = netlist.capacitances(netlist.subckt(TOP, "satbalun"), "cparasitic")
+    assert found == pytest.approx({"rfin": 10e-15, "cp": 15e-15, "outp": 10e-15})
+
+
+def test_capacitances_refuse():
+    with pytest.raises(NetlistError, match="no cap_cmim"):
+        netlist.capacitances(netlist.subckt(TOP, "satbalun"), "cap_cmim")
+    with pytest.raises(NetlistError, match="no c parameter"):
+        netlist.capacitances(netlist.subckt(TOP.replace("c=12.5f", "w=1u"), "satbalun"), "cparasitic")
+    with pytest.raises(NetlistError):
+        netlist.capacitances(netlist.subckt(TOP.replace("c=12.5f", "c=big"), "satbalun"), "cparasitic")
