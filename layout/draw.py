@@ -168,8 +168,9 @@ def mos(name, w, l, ng, kind="nmos"):
 
     cell = gdstk.Cell(name + "_wired")
     cell.add(gdstk.Reference(device))
-    strips = sorted(b for b in shapes(device, METAL[M1]) if b[3] - b[1] > 0.2)
-    gates = sorted(shapes(device, GATPOLY))
+    # the pmos PCell draws its first finger's pins on the drawing layers again, so each shape counts once
+    strips = sorted({b for b in shapes(device, METAL[M1]) if b[3] - b[1] > 0.2})
+    gates = sorted(set(shapes(device, GATPOLY)))
     if len(strips) != ng + 1 or len(gates) != ng:
         sys.exit(f"{name}: expected {ng} fingers, found {len(gates)} gates and {len(strips)} strips")
     height = strips[0][3] - strips[0][1]
@@ -219,6 +220,16 @@ def capacitor(name, width, length):
 def ptap(name, width, length):
     device = draw_pcell(name, "ptap1", {"w": um(width), "l": um(length)})
     return Part(device, {}, (width, length))
+
+
+def ntap(name, width, length):
+    """ntap1 tie on Metal1, in an NWell of its own over an nBuLay of the same size."""
+    if min(width, length) < 1.0 - 1e-9:
+        # narrower ties are refused to keep clear of NBL.a, since KLayout would draw them all the same
+        sys.exit(f"{name}: an ntap1 of {width:g} um by {length:g} um is under 1 um wide")
+    device = draw_pcell(name, "ntap1", {"w": um(width), "l": um(length)})
+    (tie,) = shapes(device, METAL[M1])
+    return Part(device, {"tie": tie}, (width, length))
 
 
 def tap_ring(straps):
