@@ -44,13 +44,15 @@ picture: layout
 gmid:
 	$(PYTHON) -m satbalun.gmid build --out build/gmid
 
-CROSSINGS := slow_cold_high fast_hot_low slow_res_low fast_res_high
+CROSSINGS := slow_cold_high fast_hot_low slow_res_low fast_res_high fast_cold_low
 
 # outside ci; the rows print as met or missed, and a run that cannot finish stops the target
 crossings: layout
 	@for corner in $(CROSSINGS); do \
-	  for bench in loads ac; do $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || exit 1; done; \
+	  for bench in loads ac sp; do $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || exit 1; done; \
 	  $(SIGNOFF) sim benches/crossings_core.toml core_ac --corner $$corner || exit 1; \
+	  $(SIGNOFF) sim benches/crossings_buffer.toml buffer_ac --corner $$corner || exit 1; \
+	  $(SIGNOFF) sim benches/crossings_clamp.toml clamp_load --corner $$corner || exit 1; \
 	done
 
 MODEL_RUN := build/signoff/satbalun.sim.model/spec/model

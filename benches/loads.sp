@@ -1,6 +1,5 @@
-* capacitance that the buffer inputs and the clamp put on the core's nets
+* capacitance that a buffer input puts on the core's output
 .include ../ip/buffer.sp
-.include ../ip/clamp.sp
 
 vdd vdd 0 {vdd}
 ibias vdd ibbuf 100u
@@ -9,16 +8,12 @@ vinn inn 0 dc 0.75
 xbuffer vdd 0 inp inn outp outn ibbuf buffer
 cloadp outp 0 100f
 cloadn outn 0 100f
-vpad pad 0 dc 0.3 ac 1
-xclamp vdd 0 pad clamp
 
-* c = im(y) / w at 3.5 ghz, with the inputs at the core's bias levels
+* c = im(y) / w at 3.5 ghz, with the inputs at the core's bias level
 .control
-save i(vinp) i(vpad)
+save i(vinp)
 ac lin 1 3.5e9 3.5e9
 let buffer_ff = -imag(i(vinp)) / (2 * pi * 3.5e9) * 1e15
-let clamp_ff = -imag(i(vpad)) / (2 * pi * 3.5e9) * 1e15
 echo "buffer_input_ff = $&buffer_ff"
-echo "clamp_pad_ff = $&clamp_ff"
 .endc
 .end
