@@ -49,6 +49,12 @@ let sink_vds = min(v(outp), v(outn))
 let sinkp_margin = v(outp) - v(xdut.xbuf.sp) - @n.xpsinkp.nsg13_lv_nmos[vdss]
 let sinkn_margin = v(outn) - v(xdut.xbuf.sn) - @n.xpsinkn.nsg13_lv_nmos[vdss]
 let sink_margin = min(sinkp_margin, sinkn_margin)
+let rfin_level = v(rfin)
+let cp_level = v(xdut.cp)
+let cn_level = v(xdut.cn)
+echo "rfin_v = $&rfin_level"
+echo "cp_v = $&cp_level"
+echo "cn_v = $&cn_level"
 echo "vdd_gcg_v = $&vdd_gcg"
 echo "vdd_cas_v = $&vdd_cas"
 echo "cg_vds_margin_v = $&cg_margin"
