@@ -32,8 +32,11 @@ signoff: layout
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
+# the buffer's isolboxes are beyond signoff's lvs and magic, so the kit's lvs deck checks it and the
+# project writes its extracted netlist
 layout: $(SETUP)
 	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
+	$(PYTHON) layout/buffer_deck.py
 
 picture: layout
 	@for block in $(BLOCKS); do \

@@ -213,7 +213,7 @@ leaves the range that its stages were fitted on.
 Layout
 ------
 
-.. figure:: layout.png
+.. figure:: layout/balun_core.png
 
    The drawn balun core, 128 um by 91 um.
 

@@ -8,7 +8,7 @@ layout`` writes ``build/layout/balun_core.gds``, which is never committed. The d
 and the unit counts of the loads are kept in one table at the top of the script, and every
 placement is worked out from the drawn sizes, so a resize is an edit of that table.
 
-.. image:: layout.png
+.. image:: layout/balun_core.png
 
 The picture is made by ``make picture``, which runs ``klayout -zz -r layout/picture.py`` on
 the built GDS.

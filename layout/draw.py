@@ -16,6 +16,7 @@ METAL_NAMES = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Meta
 VIA = {M1: 19, M2: 29, M3: 49, M4: 66, M5: 125}
 ACTIV, GATPOLY, CONT = 1, 5, 6
 PIN = 2  # datatype of the pin shapes under the port labels
+TEXT = 25  # datatype of net labels that are no pins
 GRID = 0.005
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -260,6 +261,12 @@ def label(level, text, rect):
     x0, y0, x1, y1 = box(top, METAL[level], *rect, datatype=PIN)
     top.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=METAL[level], texttype=PIN))
     ports.append((text, level, (x0, y0, x1, y1)))
+
+
+def net_label(level, text, rect):
+    """A net's name on its metal in the top cell, on the label purpose that the kit's LVS deck reads; no pin, no LEF."""
+    x0, y0, x1, y1 = (snap(value) for value in rect)
+    top.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=METAL[level], texttype=TEXT))
 
 
 def write():

@@ -3,7 +3,7 @@ import os
 import pya
 
 gds = os.environ.get("GDS", "build/layout/balun_core.gds")
-png = os.environ.get("PNG", "doc/layout.png")
+png = os.environ.get("PNG", "doc/layout/balun_core.png")
 width = int(os.environ.get("WIDTH", "1000"))
 layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
