@@ -1,20 +1,32 @@
-Balun core layout
-=================
+Layout
+======
 
-The balun core is the only drawn block. ``layout/balun_core.py`` draws each device with the
-kit's SG13_dev PCells in KLayout, one device a run, reads the cells with gdstk and wires
-them with straight shapes from Metal1 to TopMetal1 at hand-placed coordinates. ``make
-layout`` writes ``build/layout/balun_core.gds``, which is never committed. The device sizes
-and the unit counts of the loads are kept in one table at the top of the script, and every
-placement is worked out from the drawn sizes, so a resize is an edit of that table.
+Three blocks are drawn: the balun core, the buffer and the clamp. Each has a short script in
+layout/ that draws its devices with the kit's SG13_dev PCells in KLayout, one device a run,
+reads the cells with gdstk and wires them with straight shapes at worked-out coordinates. The
+scripts share ``layout/draw.py``, which holds the PCell, MOS wiring, via-stack, tap-ring and
+label helpers and writes each block's GDS and LEF abstract. ``make layout`` writes
+``build/layout/NAME.gds`` and ``build/layout/NAME.lef`` for every block, and the buffer's
+extracted netlist (see below). None of these files is committed. The device sizes of each
+block are kept in one table at the top of its script, and every placement is worked out from
+the drawn sizes, so a resize is an edit of that table.
+
+Each drawn block is signed off alone by its own configuration (signoff/balun_core.toml,
+signoff/buffer.toml, signoff/clamp.toml) with DRC, LVS, capacitance-only extraction, the LEF
+check and one row. In the chain's configuration every drawn block is simulated from its
+extracted netlist. The routes between blocks are held in ip/satbalun.sp as 10 fF estimates on
+RFIN, CP, CN, OUTP and OUTN until a top level is drawn.
+
+The pictures are made by ``make picture`` (``klayout -zz -r layout/picture.py`` on each built
+GDS).
+
+Balun core
+----------
 
 .. image:: layout/balun_core.png
 
-The picture is made by ``make picture``, which runs ``klayout -zz -r layout/picture.py`` on
-the built GDS.
-
 Floorplan
----------
+~~~~~~~~~
 
 The block is 128 um by 91 um inside one VSS tap ring of ptap1 cells. The transistors and
 resistors lie in a band 15 um high along the bottom edge, so that every transistor stays
@@ -42,7 +54,7 @@ strip into a drain bus. The drain bus of each CS device lies on the source bus o
 cascode, which keeps the cascode node X short.
 
 Routing
--------
+~~~~~~~
 
 Each output runs on Metal2 from the end of its load into the drain bus of its device. CP
 takes a lane level with the drain bus of M_CG, just under the load heads. CN takes a lane
@@ -61,7 +73,7 @@ plate of xctie, whose upper edge takes it on to the top plate of xcgcg. Both gat
 clear of CP and CN.
 
 Devices
--------
+~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +118,7 @@ Devices
      - cmim 20 um by 20 um
 
 Matching
---------
+~~~~~~~~
 
 R_CG and R_CS are made of one rppd unit (4 um by 2.14 um). R_CG is ``CG_UNITS`` units in
 series and R_CS is ``CS_UNITS`` units in parallel, interleaved in one row with the R_CS
@@ -120,7 +132,7 @@ that it mirrors, in the same row and orientation and with the same finger width:
 beside M_CG, xmcsr beside M_CS, and xmcasr and xmcasb on either side of M_CAS.
 
 Ports
------
+~~~~~
 
 Every port is labelled on its metal in the top cell.
 
@@ -156,7 +168,7 @@ Every port is labelled on its metal in the top cell.
      - gate line of xmcasb, M_CAS and xmcasr
 
 Extracted capacitance
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 Magic extracts capacitance only. The table gives the wiring capacitance of the signal nets
 and the gate rails from ``signoff extract signoff/balun_core.toml``.
@@ -229,3 +241,157 @@ CS path more than the wiring on CP slows the CG path, which the small decoupling
 joined gate node offsets (see the phase budget). In the chain at tt (ac testbench, rsens
 51 ohm, ``signoff run signoff/satbalun.toml``) the extracted core gives 14.60 dB of gain and
 5.1 degrees of phase error at 5 GHz.
+
+Buffer
+------
+
+.. image:: layout/buffer.png
+
+``layout/buffer.py`` draws the p side left of the vertical axis and copies it, mirrored, to
+the right, so that OUTP and OUTN carry the same wiring. The block is 78 um by 48 um inside one
+VSS ring of ptap1 cells.
+
+Floorplan
+~~~~~~~~~
+
+A band along the bottom holds, from the outside in on each side, the gate resistor (rhigh),
+the isolbox with the follower upright in it, and the sink with its rppd degeneration under
+its source bus. The sink reference xmref stands on the axis between the two sinks, on xrref,
+with the IBBUF line running through the three gate buses. Each coupling MIM sits above its own
+follower and gate resistor, away from the axis, and the two 0.94 pF plates leave the middle
+of the block empty. VDD runs across the block on Metal3 above the band.
+
+Each isolbox is the kit's PCell, 9 um by 14.2 um. A ptap1 inside it ties the isolated p-well
+to the follower's source bus, and the same Metal1 bus runs onto the box's NWell ring, so that
+the deep n-well is on the output too (the schematic's xisop OUTP OUTP VSS). The source bus
+then rises on Metal2 to the sink's drain bus, and OUTP leaves on Metal2 at the bottom edge.
+GP leaves the follower's gate bus through a stack to Metal5, where the bottom plate of the
+MIM takes it together with the riser from the gate resistor's lower head. INP reaches the
+top plate on TopMetal1 from the top edge.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - metal
+     - shape
+   * - VDD
+     - Metal3
+     - bus across the block, above the band
+   * - VSS
+     - Metal1
+     - tap ring
+   * - INP, INN
+     - TopMetal1
+     - strip from the top plate of each MIM to the top edge
+   * - OUTP, OUTN
+     - Metal2
+     - strip from each follower's source to the bottom edge
+   * - IBBUF
+     - Metal2
+     - strip from the reference's drain to the bottom edge, on the axis
+
+GP, GN, SP, SN and SR are labelled on Metal1 as net names, without LEF pins, so that the
+extracted netlist carries the schematic's names for the testbenches' probes.
+
+Checks and extraction
+~~~~~~~~~~~~~~~~~~~~~
+
+signoff's LVS cannot compare the buffer, because its schematic reader knows no isolbox, so the
+item stays open in signoff/pending with a reason starting 'tool:'. Magic cannot extract the
+isolbox either, and it takes each isolated p-well for the substrate, which would short each
+output to VSS. ``layout/buffer_deck.py``, run by ``make layout``, stands in for both.
+
+- It runs the kit's KLayout LVS deck (run_lvs.py) on the buffer against ip/buffer.sp written
+  in the deck's form, and stops the build unless the deck reports a match. The ptap1 ties are
+  taken as wires (their sub! texts are left out of the deck's copy of the GDS), as signoff
+  takes them. The deck joins a drawn nBuLay to nothing but the isolbox's own terminal, so each
+  box's deep n-well is given a net of its own on both sides of the comparison. The tie of the
+  deep n-well to the output is therefore drawn but not checked by any LVS here.
+- It writes ``build/layout/buffer.spice``, the netlist that the testbenches simulate: the
+  deck's devices (the followers with their bodies on their outputs, each isolbox with its size
+  from the drawn area and perimeter and its deep n-well on its output) with the schematic's
+  finger counts, and the wiring capacitance of Magic's capacitance-only extraction of a copy
+  without the two p-well ties. Magic keeps each box's n-well apart from its ring, and a poly
+  resistor's body apart from the substrate, so those nodes are put on the output of their
+  side and on VSS. The wiring of an output over its own p-well is counted to VSS, which is
+  slightly pessimistic. signoff's pex compares this netlist with the schematic and checks
+  that it holds at least half of Magic's own wiring capacitance.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+The buffer holds 116 fF of wiring capacitance (``build/layout/buffer.spice``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted (fF)
+     - largest parts
+   * - INP, INN
+     - 5.4
+     - 3.6 fF to VSS, 1.5 fF to the gate
+   * - GP, GN
+     - 13.8
+     - 8.1 fF to VSS (the MIM's bottom plate), 2.5 fF to the output, 1.7 fF to VDD
+   * - OUTP, OUTN
+     - 29.7
+     - 12.7 fF to the sink's source, 8.0 fF to VDD, 3.4 fF to VSS
+   * - IBBUF
+     - 22.4
+     - 11.9 fF to VSS
+
+Through the coupling plate, the gate side's wiring lands on the core's output almost whole,
+so the buffer's input reads 20 fF more drawn than as a schematic. The first drawing, with the
+schematic's 40 um plates, put 17 fF of bottom plate on each gate and broke the imbalance row
+(doc/failures/buffer_input_capacitance.rst).
+
+Clamp
+-----
+
+.. image:: layout/clamp.png
+
+``layout/clamp.py`` stacks the NMOS at the bottom and the PMOS above it, turned over, so that
+the two drain buses meet in one Metal2 bar, which is PAD, between the two gate buses. Each gate
+bus is tied to its source bus by a Metal1 strap outside the diffusion, VSS on the left and VDD
+on the right. A 1 um ntap1 above the PMOS is merged on Metal1 with its source bus, and one
+NWell covers both. Two straps join the NMOS source bus to the VSS ring. The block is 10 um by
+14 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - metal
+     - shape
+   * - VDD
+     - Metal1
+     - PMOS source bus and its tie
+   * - VSS
+     - Metal1
+     - tap ring
+   * - PAD
+     - Metal2
+     - bar between the two drain buses
+
+PAD carries 5.1 fF of wiring, 2.4 fF to VDD and 2.8 fF to VSS, of which about 4.1 fF lies
+inside the PCells' own drain strips. The clamp's row (20 to 40 fF at 3.5 GHz, testbench
+clamp_load) reads 22.6 to 23.6 fF extracted against 17.0 to 17.8 fF on the schematic. Note
+that Magic writes each finger as a device of its own, and the kit's model divides its gate
+fringe parameter by the finger count (cfrw = 2e-16/ng), so each one-finger device carries the
+fringe of the whole device. Written as one device of eight fingers each, the same drawn areas
+and wiring read 18.4 to 19.4 fF, under the row. The core's extracted devices are written the
+same way.
+
+LEF abstracts
+-------------
+
+``draw.write()`` writes each block's abstract beside its GDS: CLASS BLOCK, the size of the
+drawn bounding box with ORIGIN and FOREIGN at its lower left, one PIN for each labelled port
+on its metal (USE POWER for VDD, GROUND for VSS), and every other piece of metal, merged by
+layer, under OBS. Each configuration names it in ``lef``, and signoff's lef check holds it to
+the layout.

@@ -18,7 +18,7 @@ RESISTORS = {
     "xrsp": ("rppd", 12, 0.65),
     "xrref": ("rppd", 0.5, 1.32),
 }
-CAPACITORS = {"xccp": (25, 25)}
+CAPACITORS = {"xccp": (30, 30)}
 ISOLBOX = dict(w=9, l=14.2)
 WELL = 1.05  # width of the isolbox's NWell ring
 RPPD_END = 0.61  # reach of an rppd's implants beyond its body
