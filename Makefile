@@ -49,13 +49,17 @@ gmid:
 
 CROSSINGS := slow_cold_high fast_hot_low slow_res_low fast_res_high fast_cold_low
 
-# outside ci; the rows print as met or missed, and a run that cannot finish stops the target
+# outside ci; a missed row exits 1 and is printed, while an error (exit 2) or a row that a run
+# could not measure stops the target
+CROSSING = out=$$($(SIGNOFF) sim $(1) --corner $$corner 2>&1); status=$$?; echo "$$out"; \
+	  if [ $$status -gt 1 ] || echo "$$out" | grep -q "not measured"; then exit 1; fi
+
 crossings: layout
 	@for corner in $(CROSSINGS); do \
-	  for bench in loads ac sp; do $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || exit 1; done; \
-	  $(SIGNOFF) sim benches/crossings_core.toml core_ac --corner $$corner || exit 1; \
-	  $(SIGNOFF) sim benches/crossings_buffer.toml buffer_ac --corner $$corner || exit 1; \
-	  $(SIGNOFF) sim benches/crossings_clamp.toml clamp_load --corner $$corner || exit 1; \
+	  for bench in loads ac sp; do $(call CROSSING,benches/crossings.toml $$bench); done; \
+	  $(call CROSSING,benches/crossings_core.toml core_ac); \
+	  $(call CROSSING,benches/crossings_buffer.toml buffer_ac); \
+	  $(call CROSSING,benches/crossings_clamp.toml clamp_load); \
 	done
 
 MODEL_RUN := build/signoff/satbalun.sim.model/spec/model

@@ -1,15 +1,18 @@
 Corner record
 =============
 
-The chain meets every row at every locked corner with the core drawn and extracted, except
-the gain and the noise figure at slow_hot. Both rows stay open in signoff/pending with the
-figures below. This page keeps the figures of each corner, the attempts made at the two open
-rows, the reasons they are out of reach, the noise breakdown and the runs at the crossings.
+The chain meets every row at every locked corner with the balun core, the buffer and the clamp
+drawn and extracted, except the gain at slow_hot and the noise figure at slow_hot and tt. Both
+rows stay open in signoff/pending with the figures below. This page keeps the figures of each
+corner, the attempts made at the two open rows, the bound that holds them, the noise
+breakdown and the runs at the crossings.
 
-Unless a row says otherwise, the figures come from ``signoff run signoff/satbalun.toml`` on
-the extracted core (capacitance-only extraction of the drawn balun core, the other blocks
-from their schematics with estimated route loads), with 20 mismatch samples for the
-imbalance and the phase.
+Unless a row says otherwise, the figures come from ``signoff run signoff/satbalun.toml`` at
+commit 6c495b3: capacitance-only extractions of the three drawn blocks (the buffer's netlist
+written by layout/buffer_deck.py), the bias block from its schematic, and the routes between
+blocks as 10 fF estimates in the top level, with 20 mismatch samples for the imbalance and the
+phase. The buffer's and the clamp's own rows come from ``signoff run signoff/buffer.toml`` and
+``signoff run signoff/clamp.toml`` at the same commit.
 
 Figures at the locked corners
 -----------------------------
@@ -24,53 +27,83 @@ Figures at the locked corners
      - fast_cold
      - limit
    * - gain, worst 2 to 5 GHz (dB)
-     - 14.60
-     - 12.48
-     - 14.60
-     - 15.97
+     - 14.31
+     - 12.26
+     - 14.34
+     - 15.61
      - 14 min
    * - noise figure, worst 2 to 5 GHz (dB)
-     - 5.43
-     - 6.89
-     - 5.02
-     - 4.65
+     - 5.51
+     - 6.99
+     - 5.10
+     - 4.73
      - 5.5 max
    * - S11, worst 2 to 5 GHz (dB)
-     - -8.39
-     - -8.45
-     - -8.36
-     - -8.27
+     - -8.33
+     - -8.38
+     - -8.30
+     - -8.22
      - -8 max
    * - imbalance, worst of 20 samples (dB)
-     - 0.70
-     - 0.76
-     - 0.88
-     - 0.63
+     - 0.72
+     - 0.72
+     - 0.90
+     - 0.64
      - 1 max
    * - phase error, worst of 20 samples (deg)
-     - 5.96
-     - 7.56
-     - 6.63
-     - 5.04
+     - 6.02
+     - 7.49
+     - 6.75
+     - 5.14
      - 10 max
    * - input P1dB at 3.5 GHz (dBm)
-     - -8.06
-     - -9.35
-     - -11.25
-     - -7.77
+     - -7.90
+     - -9.17
+     - -11.09
+     - -7.62
      - -20 min
    * - K, least from 10 MHz to 30 GHz
-     - 60
-     - 79
-     - 56
-     - 49
+     - 63
+     - 82
+     - 58
+     - 52
      - above 1
    * - chain output, -40 dBm sensor (dBm)
-     - -24.9
-     - -26.6
-     - -24.6
-     - -23.7
+     - -25.2
+     - -26.9
+     - -24.8
+     - -24.1
      - -30 min
+   * - model against transistors at 3.5 GHz (dB)
+     - 0.010
+     - 0.010
+     - 0.004
+     - 0.033
+     - 1 max
+   * - buffer loss, worst 2 to 5 GHz (dB)
+     - 1.35
+     - 1.79
+     - 1.54
+     - 1.47
+     - 2.0 max
+   * - clamp capacitance at 3.5 GHz (fF)
+     - 22.6
+     - 23.4
+     - 23.6
+     - 23.1
+     - 20 to 40
+   * - capacitance of CP, 3.5 GHz (fF)
+     - 165
+     - 166
+     - 169
+     - 166
+     - 
+   * - capacitance of CN, 3.5 GHz (fF)
+     - 196
+     - 199
+     - 202
+     - 195
+     - 
    * - VDD - V_GCG (V)
      - 0.396
      - 0.293
@@ -101,6 +134,12 @@ Figures at the locked corners
      - 0.204
      - 0.316
      - 0.17 min
+   * - sink Vds, the outer well junction's reverse bias (V)
+     - 0.513
+     - 0.375
+     - 0.350
+     - 0.663
+     - 0.3 min
    * - sink Vds - Vdsat (V)
      - 0.212
      - 0.083
@@ -109,8 +148,25 @@ Figures at the locked corners
      - 0.05 min
 
 Power is 16.15 mW at tt against 20 mW, and the transient gain of the chain with the -40 dBm
-sensor at tt is 16.29 dB. The ac testbench also reruns at 0.9 of the corner's supply: the
-gain falls by 0.52 dB at tt and by 0.80 dB at slow_hot (gain_supply_move_db).
+sensor at tt is 16.03 dB. The ac testbench also reruns at 0.9 of the corner's supply: the
+gain falls by 0.51 dB at tt and by 0.80 dB at slow_hot (gain_supply_move_db). The capacitance
+of CP and CN is Im(Y)/omega of each node at 3.5 GHz with the sensor quiet (ac testbench,
+cp_ff and cn_ff). Each isolbox's outer junction, between its deep n-well and the substrate,
+is reverse biased by the output's DC level, which the sink headroom row holds at 0.35 V or
+more.
+
+Drawing the buffer and the clamp
+--------------------------------
+
+Before this drawing the chain read 12.48 dB and 6.89 dB at slow_hot and 14.60 dB and 5.43 dB at
+tt, with the buffer and clamp from their schematics and their routes estimated inside the
+blocks. The well change alone gave 12.63 dB at slow_hot on those netlists. The drawn buffer's
+input then read 51 fF at 3.5 GHz against 35 fF on its schematic, mostly the coupling plate's
+bottom plate on the follower's gate, and with the 10 fF route estimate at the top level each
+core output carries about 165 fF. The first drawing, with the schematic's 40 um plates, broke
+the imbalance row at slow_cold, and the plates were resized to 30 um (failure note, coupling
+plates on the core's outputs). The noise figure at tt rose to 5.51 dB, over its row, and the
+gain at slow_hot to 12.26 dB.
 
 Imbalance over the band
 -----------------------
@@ -132,41 +188,37 @@ Nominal figures from the ac testbench (rsens 51 ohm):
      - 5 GHz
      - phase error 5 GHz (deg)
    * - tt
-     - 0.56
-     - 0.18
-     - -0.30
-     - 5.11
+     - 0.53
+     - 0.13
+     - -0.37
+     - 4.96
    * - slow_hot
-     - 0.62
-     - 0.24
-     - -0.25
-     - 6.72
+     - 0.60
+     - 0.19
+     - -0.31
+     - 6.57
    * - slow_cold
-     - 0.26
-     - -0.15
-     - -0.65
-     - 5.67
+     - 0.24
+     - -0.19
+     - -0.71
+     - 5.56
    * - fast_cold
-     - 0.45
-     - 0.08
-     - -0.40
-     - 4.17
+     - 0.42
+     - 0.02
+     - -0.47
+     - 4.02
 
-The spread under mismatch comes mostly from the CS replica and the PMOS outputs that feed the
-replicas. The CS replica is fed 300 uA at a ninth of M_CS, and the PMOS mirror is
-320 um / 1 um, so that its outputs hold their ratio while their drains sit at different
-voltages. The standard deviation of the worst imbalance over the 20 samples is 0.074 dB at
-tt, 0.080 dB at slow_hot, 0.092 dB at slow_cold and 0.058 dB at fast_cold (``signoff sim
-signoff/satbalun.toml balance --corner NAME``), so the worst sample is set mostly by the
-nominal curve, which reaches -0.65 dB at 5 GHz at slow_cold.
+The standard deviation of the worst imbalance over the 20 samples is 0.073 dB at tt, 0.077 dB
+at slow_hot, 0.095 dB at slow_cold and 0.054 dB at fast_cold, so the worst sample is set
+mostly by the nominal curve, which reaches -0.71 dB at 5 GHz at slow_cold.
 
 Attempts at the gain and the noise figure at slow_hot
 -----------------------------------------------------
 
-Each step below was run at slow_hot with ``signoff sim signoff/satbalun.toml ac --corner
-slow_hot`` and ``signoff sim signoff/satbalun.toml noise --corner slow_hot`` on the netlist of
-that step. Steps 0 to 2 are schematics with the first cut's estimated wire loads in the core
-and the repaired noise figure source. Step 3 is the present design on the extracted core.
+Steps 0 to 3 were run at slow_hot with ``signoff sim signoff/satbalun.toml ac --corner
+slow_hot`` and ``noise --corner slow_hot`` on the netlist of that step. Steps 0 to 2 are
+schematics with the first cut's estimated wire loads in the core, and step 3 is the design on
+the extracted core with the buffer and clamp from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -208,38 +260,70 @@ fell, so they were dropped. A 13 fF MIM on CN to match the two paths' amplitude
 roll-off raised the phase error on the extracted core to 11.6 degrees at slow_hot, so it was
 dropped too.
 
+The fourth attempt and two variants were read the same way on copies of the present design,
+with the core, buffer and clamp extracted (each variant's core layout redrawn from its own
+table), at slow_hot and, for their costs, at slow_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change, at slow_hot on the three extracted blocks
+     - gain (dB)
+     - NF (dB)
+     - what it costs
+   * - as built
+     - the design above
+     - 12.26
+     - 6.99
+     - 
+   * - 4 (built)
+     - each follower's deep n-well on its source instead of VDD, read against the same netlists with the deep n-well back on VDD (12.10 dB, 6.99 dB)
+     - 12.26
+     - 6.99
+     - nothing: every margin row unchanged at the four corners
+   * - 5 (variant)
+     - M_CG at L = 0.13 um and 67.5 um (the same W/L), its replica 4.5 um, with the well change
+     - 12.77
+     - 6.80
+     - at slow_cold VDD - V_GCG 0.119 V (0.2 V row), the CG mirror output 3 mV into triode (0.05 V row), M_CG drain margin 0.152 V (0.17 V row); imbalance 1.45 dB at 2 GHz at slow_hot until the paths are rebalanced
+   * - 6 (variant)
+     - a reference proportional to absolute temperature (119 uA at 85 C, 91 uA at 0 C) in the testbench, with the well change
+     - 12.97
+     - 6.56
+     - at slow_hot M_CG drain margin 0.133 V and M_CAS 0.160 V (0.17 V rows), sink saturation 0.039 V (0.05 V row); the gain at slow_cold falls to 13.92 dB
+
+Attempt 4 is built. Variants 5 and 6 each buy about 0.5 to 0.7 dB at slow_hot and each spend a
+headroom row at 1.08 V, so neither is built.
+
 Why the gain and noise figure rows are out of reach
 ---------------------------------------------------
 
-The gain at 5 GHz is set by the gain-bandwidth of each core output. The common-gate
-device's input conductance is fixed near 1/51 ohm less R_B's share, and CP carries M_CG's
-overlap and junction, the follower input, the coupling plate and the drawn wiring, so a
-larger R_CG buys gain only at low frequency. The followers then lose close to 3 dB at
-slow_hot into 100 fF, their isolbox well and the sinks. With the followers replaced
-by ideal unity-gain buffers in an analysis copy (``signoff sim signoff/satbalun.toml ac
---corner slow_hot`` and ``noise --corner slow_hot``, extracted core) the chain gives 15.27 dB
-and 5.94 dB. So even a perfect buffer leaves the noise figure above 5.5 dB at slow_hot, and a
-real follower pair costs more than the 1.3 dB of margin that the core alone has on the gain
-row.
-
-The headroom rows at slow_cold are not what limits the gain at slow_hot. Sizing searches
-outside the project's testbenches (ngspice on the schematic, with the drawn core's
-capacitances as lumped loads) found no sizing above about 13.1 dB at slow_hot, even with the
-0.2 V headroom rules relaxed to 0.12 V. Raising R_B for noise is bounded by VDD - V_GCG and
-by M_CG's drain margin at slow_cold, which sit 18 mV and 7 mV above their rows. The rows
-stay open in signoff/pending with the figures of step 3. The drawn core's own row (core_ac,
-15.5 dB, the chain's 14 dB plus the followers' 1.5 dB budget) misses at slow_hot for the
-same reason, with 14.17 dB from ``signoff run signoff/balun_core.toml``, and stays open with
-them.
+The bound is the 1.08 V stack. At slow_cold the CG gate sits at V(IN) + V_GS of M_CG, 0.27 V
+plus a cold threshold, and the PMOS mirror output that feeds its replica needs 0.2 V under VDD
+(VDD - V_GCG 0.218 V as built): a shorter M_CG, which has less overlap and junction on CP and
+more gm, lowers V_GS by too little for its own replica and puts that output into triode
+(variant 5). At slow_hot R_CG's drop sets CP at 0.66 V over V(IN) at 0.23 V, and M_CG's drain
+margin must hold the 0.17 V swing: more CG current, as a reference rising with temperature
+gives, takes that margin and the sinks' (variant 6). Beside the stack, the gain of each core
+output at 5 GHz is bounded by its gain-bandwidth gm_CG / (2 pi C_CP), with C_CP about 165 fF
+drawn, so a larger R_CG buys gain only at low frequency, and the followers lose 1.8 dB at
+slow_hot into 110 fF, their wells and the sinks. With the followers replaced by ideal
+unity-gain buffers in an analysis copy (step 3's netlists) the chain gave 15.27 dB and 5.94 dB,
+so even a perfect buffer left the noise figure above 5.5 dB at slow_hot. The rows stay open in
+signoff/pending with the figures as built. The drawn core's own row (core_ac, 15.5 dB) misses
+at slow_hot for the same reason, with 14.71 dB from ``signoff run signoff/balun_core.toml``.
 
 Noise breakdown at slow_hot, 5 GHz
 ----------------------------------
 
 The noise testbench prints each instance's part of F - 1 at 5 GHz (noise_share_*). The table
-is from ``signoff sim signoff/satbalun.toml noise --corner slow_hot --schematic``, the
-schematic without the core's wiring, where the devices keep their names (NF 6.44 dB,
-F - 1 = 3.41). On the extracted core the core's devices are listed finger by finger; there the
-core gives 2.85, the buffer 1.02 and the bias 0.02 of F - 1 = 3.89.
+is from step 3's netlists with ``signoff sim signoff/satbalun.toml noise --corner slow_hot
+--schematic``, the schematic without the core's wiring, where the devices keep their names
+(NF 6.44 dB, F - 1 = 3.41); it was not rerun on the present design. With the three drawn
+blocks extracted (``signoff run``) the core gives 2.86, the buffer 1.12 and the bias 0.02 of
+F - 1 = 4.00 at slow_hot, and the core 1.98, the buffer 0.56 and the bias 0.01 of
+F - 1 = 2.55 at tt.
 
 .. list-table::
    :header-rows: 1
@@ -269,13 +353,16 @@ The CS channel is the largest term. It falls as 1/gm_CS, but more CS width loads
 S11 is within 0.3 dB of its row at fast_cold. R_B is not cancelled and is bounded as above.
 The loads fall with a larger gm R, which the CS stack and the CP headroom bound at slow_cold.
 
+
 Runs at the crossings
 ---------------------
 
 Each block's shortest testbench was run once outside CI at the crossings that the locked
-corners leave out: ``signoff sim benches/crossings.toml BENCH --corner NAME`` for loads
-(clamp and buffer) and ac (the chain with its bias margins), and ``signoff sim
-benches/crossings_core.toml core_ac --corner NAME`` for the core alone.
+corners leave out (``make crossings``, at commit 6c495b3 with the crossing runner's exit
+handling amended): loads, ac and sp on the chain (``signoff sim benches/crossings.toml BENCH
+--corner NAME``), core_ac on the drawn core, buffer_ac on the drawn buffer and clamp_load on
+the drawn clamp, each through its own configuration with the crossings of
+benches/crossing_corners.toml.
 
 .. list-table::
    :header-rows: 1
@@ -285,17 +372,23 @@ benches/crossings_core.toml core_ac --corner NAME`` for the core alone.
      - result
    * - slow_cold_high
      - ss, 1.32 V, 0 C, res and cap wcs
-     - every row met; gain 15.62 dB, core_ac 16.54 dB
+     - every row met; gain 15.35 dB, core_ac 17.20 dB, S11 -8.40 dB
    * - fast_hot_low
      - ff, 1.08 V, 85 C, res and cap bcs
-     - gain 12.99 dB and core_ac 14.26 dB missed; every bias margin met
+     - gain 12.67 dB and core_ac 14.69 dB missed; every bias margin met
    * - slow_res_low
      - ss, 1.2 V, 27 C, res bcs
-     - gain 14.12 dB met; core_ac 15.35 dB missed; every bias margin met
+     - gain 13.84 dB missed (14.12 dB before the buffer was drawn); core_ac 15.84 dB met
    * - fast_res_high
      - ff, 1.2 V, 27 C, res wcs
-     - every row met; gain 15.11 dB, M_CG drain margin 0.174 V against 0.17 V
+     - every row met; gain 14.81 dB, M_CG drain margin 0.174 V against 0.17 V
+   * - fast_cold_low
+     - ff, 1.08 V, 0 C, res wcs, cap and hbt bcs
+     - M_CG drain margin 0.110 V and M_CAS drain margin 0.141 V against 0.17 V missed; gain 14.64 dB, S11 -8.09 dB
 
-The clamp and buffer loads stay between 26 and 62 fF at every crossing. The misses at
-fast_hot_low are the gain-bandwidth bound of the gain row at 85 C and 1.08 V, and are listed
-in signoff/pending with the row at slow_hot.
+The buffer's loss stays between 1.31 and 1.74 dB, its input between 50 and 54 fF, and the
+clamp between 22.8 and 23.3 fF at every crossing. At fast_cold_low the CG current is about 8 %
+above its slow-corner value (CP sits 0.51 V under VDD against 0.48 V at slow_cold on the same
+R_CG), so R_CG's drop eats the drain margin. Mending it would lower R_CG or the CG current, and
+with them the gain that already misses at slow_hot, so the two margins are listed in
+signoff/pending with the misses at fast_hot_low and slow_res_low.

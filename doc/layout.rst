@@ -208,9 +208,9 @@ and the drain strips of each output device add about 4 fF between the output and
 rail. The routes add a few fF. CN carries 6.5 fF more than CP, because M_CAS is wider than
 M_CG and the route from R_CS to M_CAS is about 24 um long.
 
-The core alone into the buffer inputs (testbench core_ac, 51 ohm source) gives the figures
-below, from ``signoff run signoff/balun_core.toml`` (extracted) and ``signoff sim
-signoff/balun_core.toml core_ac --corner NAME --schematic``:
+The core alone into the buffer inputs (testbench core_ac, 51 ohm source, the buffer from its
+schematic) gives the figures below, from ``signoff run signoff/balun_core.toml`` (extracted)
+and ``signoff sim signoff/balun_core.toml core_ac --corner NAME --schematic``:
 
 .. list-table::
    :header-rows: 1
@@ -219,28 +219,26 @@ signoff/balun_core.toml core_ac --corner NAME --schematic``:
      - schematic (dB)
      - extracted (dB)
    * - tt
-     - 16.61
-     - 15.65
+     - 17.12
+     - 16.18
    * - slow_hot
-     - 15.10
-     - 14.17
+     - 15.62
+     - 14.71
    * - slow_cold
-     - 17.14
-     - 16.13
+     - 17.75
+     - 16.77
    * - fast_cold
-     - 17.57
-     - 16.58
+     - 18.08
+     - 17.10
 
 The extracted core loses about 0.95 dB at every corner, and the row (15.5 dB) stays open at
-slow_hot. On the previous drawing of the same devices, a core_ac run on a copy of the
-extracted netlist with every wiring capacitance deleted kept 0.3 dB of that loss, which
-comes from the extracted devices themselves, written finger by finger with their drawn
-junction areas. The wiring took the rest, the 18.4 fF on CP alone about 0.3 dB. That run was
-not repeated on the present drawing. Note that the wiring on CN and X slows the
-CS path more than the wiring on CP slows the CG path, which the small decoupling of the
-joined gate node offsets (see the phase budget). In the chain at tt (ac testbench, rsens
-51 ohm, ``signoff run signoff/satbalun.toml``) the extracted core gives 14.60 dB of gain and
-5.1 degrees of phase error at 5 GHz.
+slow_hot. On an earlier drawing of the same devices, a core_ac run on a copy of the extracted
+netlist with every wiring capacitance deleted kept 0.3 dB of that loss, which comes from the
+extracted devices themselves, written finger by finger with their drawn junction areas. The
+wiring took the rest, the 18.4 fF on CP alone about 0.3 dB. That run was not repeated on the
+present drawing. Note that the wiring on CN and X slows the CS path more than the wiring on
+CP slows the CG path, which the small decoupling of the joined gate node offsets (see the
+phase budget).
 
 Buffer
 ------
@@ -248,7 +246,7 @@ Buffer
 .. image:: layout/buffer.png
 
 ``layout/buffer.py`` draws the p side left of the vertical axis and copies it, mirrored, to
-the right, so that OUTP and OUTN carry the same wiring. The block is 78 um by 48 um inside one
+the right, so that OUTP and OUTN carry the same wiring. The block is 78 um by 53 um inside one
 VSS ring of ptap1 cells.
 
 Floorplan
@@ -258,7 +256,7 @@ A band along the bottom holds, from the outside in on each side, the gate resist
 the isolbox with the follower upright in it, and the sink with its rppd degeneration under
 its source bus. The sink reference xmref stands on the axis between the two sinks, on xrref,
 with the IBBUF line running through the three gate buses. Each coupling MIM sits above its own
-follower and gate resistor, away from the axis, and the two 0.94 pF plates leave the middle
+follower and gate resistor, away from the axis, and the two 1.35 pF plates leave the middle
 of the block empty. VDD runs across the block on Metal3 above the band.
 
 Each isolbox is the kit's PCell, 9 um by 14.2 um. A ptap1 inside it ties the isolated p-well
@@ -324,7 +322,7 @@ output to VSS. ``layout/buffer_deck.py``, run by ``make layout``, stands in for 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
-The buffer holds 116 fF of wiring capacitance (``build/layout/buffer.spice``).
+The buffer holds 123 fF of wiring capacitance (``build/layout/buffer.spice``).
 
 .. list-table::
    :header-rows: 1
@@ -333,11 +331,11 @@ The buffer holds 116 fF of wiring capacitance (``build/layout/buffer.spice``).
      - extracted (fF)
      - largest parts
    * - INP, INN
-     - 5.4
-     - 3.6 fF to VSS, 1.5 fF to the gate
+     - 6.5
+     - 4.4 fF to VSS, 1.9 fF to the gate
    * - GP, GN
-     - 13.8
-     - 8.1 fF to VSS (the MIM's bottom plate), 2.5 fF to the output, 1.7 fF to VDD
+     - 16.9
+     - 10.7 fF to VSS (the MIM's bottom plate), 2.5 fF to the output, 1.9 fF to the input
    * - OUTP, OUTN
      - 29.7
      - 12.7 fF to the sink's source, 8.0 fF to VDD, 3.4 fF to VSS
@@ -346,7 +344,11 @@ The buffer holds 116 fF of wiring capacitance (``build/layout/buffer.spice``).
      - 11.9 fF to VSS
 
 Through the coupling plate, the gate side's wiring lands on the core's output almost whole,
-so the buffer's input reads 20 fF more drawn than as a schematic. The first drawing, with the
+so the buffer's input reads 51 to 52 fF drawn against 35 fF as a schematic (testbench
+buffer_ac at 3.5 GHz, ``signoff run signoff/buffer.toml`` and ``signoff sim
+signoff/buffer.toml buffer_ac --corner NAME --schematic``). Its loss into the two loads is
+1.35 dB at tt and 1.79 dB at slow_hot against the 2.0 dB row (1.33 and 1.64 dB on the
+schematic). The first drawing, with the
 schematic's 40 um plates, put 17 fF of bottom plate on each gate and broke the imbalance row
 (doc/failures/buffer_input_capacitance.rst).
 

@@ -29,6 +29,11 @@ gate, out, sink   each buffer side: follower gate behind its plate, output with 
                   load, sink source on its 20 ohm
 ================  ==========================================================================
 
+The routes between blocks, which no block's testbench holds, are read from the top level's
+cparasitic elements (10 fF each on RFIN, CP, CN, OUTP and OUTN) and added as capacitors on in,
+cp, cn and the two outputs. A route on a net that the model has no node for stops the
+testbench.
+
 A transistor carries i_d = gm v_gs + gmb v_bs + gds v_ds from drain to source and the charge
 matrix dQ_x/dV_y of PSP over its drain, gate, source and bulk. The matrix is not symmetric in
 saturation (cdg is many times cgd), and the model keeps it whole. Overlaps and junctions are

@@ -2,6 +2,7 @@ import argparse
 import csv
 import io
 import math
+import re
 import shlex
 import sys
 import tomllib
@@ -29,10 +30,11 @@ COMPRESSION_HZ = 3.5e9
 GAIN_CORNERS = ("tt", "slow_hot", "fast_cold")
 COLOURS = {"tt": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purple", "fast_cold": "tab:green"}
 DPI = 100
-EXTRACTED = "* balun_core, extracted by Magic"
+EXTRACTED = re.compile(r"^\* (\w+), extracted by (Magic|the project)$")
+BLOCKS = ("balun_core", "buffer", "clamp", "bias")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-TRANSISTORS = "Transistors, extracted core"
+TRANSISTORS = "Transistors, extracted core, buffer and clamp"
 MODEL = "Python model"
 
 
@@ -137,8 +139,11 @@ def source_of(spec, bench):
             text = path.read_text()
         except FileNotFoundError:
             raise DatasheetError(f"{path}: no such file") from None
-        if EXTRACTED in text.splitlines()[:3]:
-            kinds.add("extracted core")
+        drawn = {match.group(1) for line in text.splitlines() if (match := EXTRACTED.match(line))}
+        if drawn - set(BLOCKS):
+            raise DatasheetError(f"{path}: extracted blocks {', '.join(sorted(drawn - set(BLOCKS)))} are no blocks of satbalun")
+        if drawn:
+            kinds.add("extracted " + ", ".join(block for block in BLOCKS if block in drawn).replace("balun_core", "core"))
         elif ".subckt balun_core" in text.lower():
             kinds.add("schematic core")
         else:

@@ -80,3 +80,34 @@ def test_a_run_without_readable_values_fails(tmp_path, capsys, text):
     assert status != 0
     assert "values.csv" in capsys.readouterr().err
     assert not out.exists() or not any(out.iterdir())
+
+
+# what a bench simulated
+
+def bench_folders(tmp_path, *headers):
+    for number, header in enumerate(headers):
+        folder = tmp_path / "ac" / f"corner{number}"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* The cells of bench ac\n" + header + ".subckt bias VDD VSS\n.ends bias\n")
+    return tmp_path
+
+
+CHAIN = "* clamp, extracted by Magic\n* balun_core, extracted by Magic\n* buffer, extracted by the project\n"
+
+
+def test_source_names_every_extracted_block(tmp_path):
+    assert datasheet.source_of(bench_folders(tmp_path, CHAIN, CHAIN), "ac") == "extracted core, buffer, clamp"
+
+
+def test_source_of_a_bench_with_one_extracted_block(tmp_path):
+    assert datasheet.source_of(bench_folders(tmp_path, "* buffer, extracted by the project\n"), "ac") == "extracted buffer"
+
+
+def test_source_of_schematics(tmp_path):
+    assert datasheet.source_of(bench_folders(tmp_path, ""), "ac") == "schematic"
+
+
+@pytest.mark.parametrize("headers", [(CHAIN, "* balun_core, extracted by Magic\n"), ("* filter, extracted by Magic\n",)])
+def test_source_refuses_disagreeing_or_unknown_blocks(tmp_path, headers):
+    with pytest.raises(DatasheetError):
+        datasheet.source_of(bench_folders(tmp_path, *headers), "ac")
