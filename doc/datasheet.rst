@@ -46,8 +46,10 @@ Pins
      - output
      - Output in antiphase with RFIN, otherwise as OUTP.
 
-The subcircuit is made of four blocks: clamp, balun_core, bias and buffer. Only the balun core
-is drawn.
+The subcircuit is made of four blocks: clamp, balun_core, bias and buffer. The balun core,
+the buffer and the clamp are drawn and extracted, and the bias block is simulated from its
+schematic. The routes between blocks are 10 fF estimates on RFIN, CP, CN, OUTP and OUTN until
+a top level is drawn.
 
 Operating conditions
 --------------------
@@ -143,7 +145,7 @@ worst.
 Results
 -------
 
-Every figure on this page comes from ``signoff run signoff/satbalun.toml`` at commit 8f4f48e
+Every figure on this page comes from ``signoff run signoff/satbalun.toml`` at commit 8394da1
 on 2026-12-23, whose verdict was SIGNOFF OPEN. The table below is generated from that run's
 values by ``make datasheet``. Gain is the differential output voltage over the voltage at the
 RFIN pin. Where a corner holds several values (the three source resistances of the gain rows,
@@ -151,21 +153,18 @@ or the 20 mismatch samples of the imbalance and phase rows), the figure shown is
 them, which is the least for a lower limit and the greatest for an upper limit. Figures in
 bold miss their limit. The stretch rows are printed for information and gate nothing.
 
-The source column names what the row's testbench simulated. For "extracted core" the balun
-core is the capacitance-only extraction of its layout, and the clamp, bias and buffer are
-their schematics with estimated route loads. The two load rows simulate the buffer and the
-clamp alone from their schematics. The model row compares the Python model, whose parameters
-come from each block simulated alone at the corner, with the chain on transistors.
+The source column names what the row's testbench simulated. For "extracted core, buffer,
+clamp" those three blocks are the capacitance-only extractions of their layouts (the buffer's
+written by the project from the kit's LVS deck and Magic, because Magic cannot extract its
+isolboxes), and the bias block is its schematic. The load row simulates the extracted buffer
+alone. The model row compares the Python model, whose parameters come from each block
+simulated alone at the corner, with the chain on transistors. The buffer's loss and the
+clamp's capacitance are rows of the blocks' own configurations, given after the table.
 
 Note that the sign-off tool writes "schematic" in the netlist column of its values and "on
 the schematic" in its table for every row of a configuration of kind models, whatever netlist
-the testbench used. The netlists of the run were therefore read. In 113 of its 117 testbench
-folders the cells file names the testbench on its first line and reads "balun_core, extracted
-by Magic" on its second. That core holds the drawn device fingers with 129 parasitic
-capacitors, its only resistors being ten 1e15 ohm ties on floating nets, and the clamp, bias
-and buffer in it equal their schematics. The other four folders belong to the loads testbench
-and hold only the buffer and the clamp. The run's console log agrees, with the note "clamp,
-bias, buffer: simulated from the SPICE netlist, with no layout extracted".
+the testbench used. The source column is therefore read from the cells file of each
+testbench folder, whose header lines name each block that was extracted.
 
 .. include:: datasheet/rows.rst
 
@@ -173,37 +172,37 @@ Curves
 ------
 
 The curves are drawn by the same script from the same run. Solid curves are the chain on
-transistors with the core extracted, and dashed curves are the Python model rebuilt from the
+transistors with the core, buffer and clamp extracted, and dashed curves are the Python model rebuilt from the
 parameters that the run fitted at each corner. Across the band the model's gain is within
-0.03 dB of the transistors' and its noise figure reads 0.10 to 0.17 dB low.
+0.06 dB of the transistors' and its noise figure reads 0.11 to 0.17 dB low.
 
 .. figure:: datasheet/gain_nf.png
 
    Differential gain over v(RFIN) and noise figure from a 51 ohm source at tt, slow_hot and
-   fast_cold, without mismatch. Solid: transistors with the extracted core, from the model
+   fast_cold, without mismatch. Solid: transistors with the extracted core, buffer and clamp, from the model
    testbench's AC and noise run. Dashed: Python model. The band is shaded and the dotted
    lines are the 14 dB and 5.5 dB limits. ``signoff run signoff/satbalun.toml`` at commit
-   8f4f48e, 2026-12-23.
+   8394da1, 2026-12-23.
 
 .. figure:: datasheet/s11.png
 
    Input reflection with 51 ohm ports at every corner, from the S-parameter testbench on
-   transistors with the extracted core. S11 rises through -8 dB between 5.30 and 5.43 GHz, just
-   above the band. ``signoff run signoff/satbalun.toml`` at commit 8f4f48e, 2026-12-23.
+   transistors with the extracted core, buffer and clamp. S11 rises through -8 dB between 5.3 and 5.6 GHz, just
+   above the band. ``signoff run signoff/satbalun.toml`` at commit 8394da1, 2026-12-23.
 
 .. figure:: datasheet/balance.png
 
    Gain imbalance of OUTP over OUTN and distance of their phase difference from 180 degrees,
    for each of the 20 mismatch samples at every corner, on transistors with the extracted
-   core. The dotted lines are the limits of 1 dB either way and 10 degrees.
-   ``signoff run signoff/satbalun.toml`` at commit 8f4f48e, 2026-12-23.
+   core, buffer and clamp. The dotted lines are the limits of 1 dB either way and 10 degrees.
+   ``signoff run signoff/satbalun.toml`` at commit 8394da1, 2026-12-23.
 
 .. figure:: datasheet/compression.png
 
    Gain at 3.5 GHz against the available power of a 51 ohm source at every corner. Solid:
-   the stepped-power transient on transistors with the extracted core, with its 1 dB
+   the stepped-power transient on transistors with the extracted core, buffer and clamp, with its 1 dB
    compression point marked. Dashed: the Python model's compressed gain. The dotted line is
-   the -20 dBm limit. ``signoff run signoff/satbalun.toml`` at commit 8f4f48e, 2026-12-23.
+   the -20 dBm limit. ``signoff run signoff/satbalun.toml`` at commit 8394da1, 2026-12-23.
 
 The compression curves are referred to the open-circuit voltage of the source, because the
 testbench steps that voltage, so they read 7.0 to 7.6 dB below the gain over v(RFIN) at
@@ -217,16 +216,62 @@ Layout
 
    The drawn balun core, 128 um by 91 um.
 
-The floorplan, the routing and the devices are described in *Balun core layout*. The
-clamp, bias and buffer are not drawn, so their route loads are estimates held in their
-schematics.
+.. figure:: layout/buffer.png
+
+   The drawn buffer, 78 um by 53 um, its two sides mirror images about the vertical axis.
+
+.. figure:: layout/clamp.png
+
+   The drawn clamp, 10 um by 14 um.
+
+The floorplans, the routing, the devices and the extracted capacitance are described in
+*Layout*. Each drawn block has a LEF abstract, written with its GDS.
+
+Block rows
+----------
+
+Each drawn block is signed off alone by its own configuration, at the same corners.
+
+.. list-table:: Rows of the drawn blocks alone
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - row
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - limit
+   * - buffer loss into the two loads, worst 2 to 5 GHz (dB)
+     - 1.35
+     - 1.79
+     - 1.54
+     - 1.47
+     - 2.0 max
+   * - clamp capacitance at 3.5 GHz (fF)
+     - 22.6
+     - 23.4
+     - 23.6
+     - 23.1
+     - 20 to 40
+   * - core gain into the buffer inputs, worst 2 to 5 GHz (dB)
+     - 16.18
+     - **14.71**
+     - 16.77
+     - 17.10
+     - 15.5 min
+
+They come from ``signoff run signoff/buffer.toml``, ``signoff/clamp.toml`` and
+``signoff/balun_core.toml`` at commit 8394da1. Note that the clamp is written by the
+extraction finger by finger, and the kit's model then gives each finger the gate fringe of the
+whole device. Written as one device of eight fingers the clamp reads 18.4 to 19.4 fF.
 
 Open items
 ----------
 
-The run misses two rows of the specification, both at slow_hot. signoff/pending lists every
-open item, and doc/corner_record.rst keeps the figures of every corner, the attempts at these
-rows and why they are out of reach.
+The run misses two rows of the specification: the gain at slow_hot, and the noise figure at
+slow_hot and tt. signoff/pending lists every open item, and doc/corner_record.rst keeps the
+figures of every corner, the attempts at these rows and the bound that holds them.
 
 .. list-table:: Open items
    :header-rows: 1
@@ -236,32 +281,38 @@ rows and why they are out of reach.
      - figure
      - cause
    * - gain, 2 to 5 GHz
-     - 12.48 dB at slow_hot, against 14 dB min
-     - The gain-bandwidth of each core output on CP and the followers' loss into 100 fF bound
-       the gain near 13 dB at slow_hot, where 14 dB holds only up to 3.7 GHz.
+     - 12.26 dB at slow_hot, against 14 dB min
+     - The 1.08 V stack of the CG stage and its bias (V(IN) + V_GS of M_CG + the feed of its
+       replica at slow_cold, R_CG's drop against M_CG's drain margin at slow_hot), beside the
+       gain-bandwidth of each core output. The variants that gain 0.5 to 0.7 dB each break a
+       headroom row.
    * - noise figure, 2 to 5 GHz
-     - 6.89 dB at slow_hot, against 5.5 dB max
-     - The CS channel, R_B, the loads and the followers each give 0.4 to 0.9 of F - 1 there.
-       R_B cannot rise further without taking the headroom of the CG gate at slow_cold.
+     - 6.99 dB at slow_hot and 5.51 dB at tt, against 5.5 dB max
+     - The same bound holds R_B and the gain of each path. The CS channel, R_B, the loads and
+       the followers each give 0.4 to 0.9 of F - 1 at slow_hot. At tt the drawn buffer's
+       coupling plates add about 10 fF to each core output.
    * - stretch noise figure
-     - 4.65 to 6.89 dB, against 4 dB max
+     - 4.73 to 6.99 dB, against 4 dB max
      - Missed at every corner. It gates nothing.
    * - stretch gain to 6 GHz
-     - 11.19 dB at slow_hot, against 14 dB min
+     - 10.98 dB at slow_hot, against 14 dB min
      - Missed at tt, slow_hot and slow_cold, met at fast_cold. It gates nothing.
    * - core gain, the core's own sign-off
-     - 14.17 dB at slow_hot, against 15.5 dB min
-     - The same gain-bandwidth bound. The extracted core loses about 0.9 dB against its
-       schematic. This figure is from the core's configuration, not from the run above.
+     - 14.71 dB at slow_hot, against 15.5 dB min
+     - The same gain-bandwidth bound. This figure is from the core's configuration, not from
+       the run above.
+   * - buffer LVS
+     - not run by signoff
+     - signoff's schematic reader knows no isolbox. The kit's KLayout LVS deck matches the
+       buffer in the layout build instead, except the tie of each deep n-well to its output,
+       which that deck cannot see.
    * - mirror-ratio fault
-     - 11.24 dB gain at slow_hot under the fault
+     - 11.01 dB gain at slow_hot under the fault
      - The fault cannot be counted as caught by the gain row while that row misses without it.
        The imbalance row catches the same patch.
-   * - gain at the crossings
-     - 12.99 dB at ff, 1.08 V, 85 C, resistors bcs
-     - The same bound as the gain row at slow_hot. The crossings of the specification's
-       ranges are run outside continuous integration.
-   * - core gain at the crossings
-     - 14.26 dB at ff, 1.08 V, 85 C, resistors bcs, and 15.35 dB at ss, 1.2 V, 27 C,
-       resistors bcs
-     - Against the core's own 15.5 dB min, run outside continuous integration.
+   * - the crossings
+     - gain 12.67 dB at ff, 1.08 V, 85 C and 13.84 dB at ss, 1.2 V, 27 C, resistors bcs; core
+       gain 14.69 dB at ff, 1.08 V, 85 C; M_CG and M_CAS drain margins 0.110 and 0.141 V at ff,
+       1.08 V, 0 C, resistors wcs
+     - The same bound as the gain row. The crossings of the specification's ranges are run
+       outside continuous integration.

@@ -33,7 +33,7 @@ doc/datasheet.rst is the datasheet: pinout, operating conditions, every row at e
 with its source, and the main curves. The balun core, the buffer and the clamp are drawn and
 extracted (capacitance only), the bias block is simulated from its schematic, and the routes
 between blocks are 10 fF estimates in the top level. Every figure comes from
-`signoff run signoff/satbalun.toml` (the imbalance and phase rows from 20 mismatch samples
+`signoff run signoff/satbalun.toml` at commit 8394da1 (the imbalance and phase rows from 20 mismatch samples
 at each corner), and the buffer's and clamp's own rows from their own configurations.
 
 | figure | tt | worst corner | limit | bench |
