@@ -186,3 +186,9 @@ locked limits, and a row that is not met yet stands in signoff/pending.
      - The followers are seven fingers of 9.3 um in an isolbox of 9 um x 14.2 um, which
        holds the device with its tap ring.
      - rows gain and stability, every corner
+
+Revision 2, the buffer and the clamp drawn, was reviewed with the power-down mode that follows
+it. The review's four findings (R5.1 to R5.4) concern the power-down mode and enter this table
+with it. For the drawing, the well change and the routes moved to the top level it showed no
+fault. The extraction of the drawn buffer then showed one, which is kept as a failure note
+(coupling plates on the core's outputs) and covered by the imbalance and noise figure rows.
