@@ -8,6 +8,9 @@ import gdstk
 
 import draw
 
+sys.path.insert(0, str(draw.ROOT))
+from satbalun.netlist import logical_lines, value
+
 LVS = draw.KLAYOUT_PATH / "tech" / "lvs" / "run_lvs.py"
 MAGICRC = draw.KLAYOUT_PATH.parent / "magic" / "ihp-sg13g2.magicrc"
 SCHEMATIC = draw.ROOT / "ip" / "buffer.sp"
@@ -22,16 +25,6 @@ def run(command, log, cwd=WORK):
         done = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         sys.exit(f"{command[0]} failed, see {log}")
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
-    return lines
 
 
 def schematic():
@@ -109,14 +102,6 @@ def magic_capacitors():
     if not found:
         sys.exit("Magic found no capacitance in the buffer")
     return found
-
-
-def value(text):
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([0-9.e+-]+)([fpnum]?)", text.lower())
-    if not match:
-        sys.exit(f"unreadable value {text!r}")
-    return float(match.group(1)) * scales.get(match.group(2), 1.0)
 
 
 def on_net(node, nets):

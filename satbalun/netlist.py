@@ -17,7 +17,8 @@ class Instance:
     params: dict
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """The netlist's lines with continuations joined, comments and blank lines left out."""
     lines = []
     for raw in text.splitlines():
         line = raw.split("$ ")[0].rstrip()
@@ -36,7 +37,7 @@ def subckt(text, name):
     """Instances of subcircuit `name`, with lower-case names, nodes and models."""
     body = None
     instances = []
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         fields = line.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":
