@@ -24,6 +24,29 @@ esinknd psinknd 0 outn 0 1
 esinkns psinkns 0 xdut.xbuf.sn 0 1
 xpsinkn psinknd psinkg psinkns 0 sg13_lv_nmos w=2.8u l=0.13u ng=1
 
+* one finger of the pmos mirror outputs that feed the cg and cascode-gate replicas, since an
+* extracted bias block renames its devices too
+epgate ppgate 0 xdut.xbias.pgate 0 1
+empcgd pmpcgd 0 xdut.ibcg 0 1
+xpmpcg pmpcgd ppgate vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+empcasd pmpcasd 0 xdut.ibcas 0 1
+xpmpcas pmpcasd ppgate vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+
+* copies of the power-down pull-down on each bias line, off at the line's level, each driven
+* by its own test source when its capacitance runs
+epdcgl pdcgl 0 xdut.ibcg 0 1
+vpdcg pdcgd pdcgl dc 0 ac 0
+xpdcg pdcgd 0 0 0 sg13_lv_nmos w=0.5u l=1u ng=1
+epdcsl pdcsl 0 xdut.ibcs 0 1
+vpdcs pdcsd pdcsl dc 0 ac 0
+xpdcs pdcsd 0 0 0 sg13_lv_nmos w=0.5u l=1u ng=1
+epdcasl pdcasl 0 xdut.ibcas 0 1
+vpdcas pdcasd pdcasl dc 0 ac 0
+xpdcas pdcasd 0 0 0 sg13_lv_nmos w=0.5u l=1u ng=1
+epdbufl pdbufl 0 xdut.ibbuf 0 1
+vpdbuf pdbufd pdbufl dc 0 ac 0
+xpdbuf pdbufd 0 0 0 sg13_lv_nmos w=0.5u l=1u ng=1
+
 * test currents into the core outputs, off until the capacitance runs
 icp 0 xdut.cp dc 0 ac 0
 icn 0 xdut.cn dc 0 ac 0
@@ -31,9 +54,9 @@ icn 0 xdut.cn dc 0 ac 0
 .control
 set filetype=ascii
 save v(vdd) v(rfin) v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.ibcg) v(xdut.ibcas)
-+ v(xdut.xcore.x) v(xdut.xbuf.sp) v(xdut.xbuf.sn)
++ v(xdut.xcore.x) v(xdut.xbuf.sp) v(xdut.xbuf.sn) v(xdut.xbias.pgate) v(xdut.ibcs) v(xdut.ibbuf)
 + @n.xpcg.nsg13_lv_nmos[vdss] @n.xpcs.nsg13_lv_nmos[vdss] @n.xpcas.nsg13_lv_nmos[vdss]
-+ @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmp4.nsg13_lv_pmos[vdss]
++ @n.xpmpcg.nsg13_lv_pmos[vdss] @n.xpmpcas.nsg13_lv_pmos[vdss]
 + @n.xpsinkp.nsg13_lv_nmos[vdss] @n.xpsinkn.nsg13_lv_nmos[vdss]
 op
 
@@ -43,8 +66,9 @@ let vdd_cas = v(vdd) - v(xdut.ibcas)
 let cg_margin = v(xdut.cp) - v(rfin) - @n.xpcg.nsg13_lv_nmos[vdss]
 let cs_margin = v(xdut.xcore.x) - @n.xpcs.nsg13_lv_nmos[vdss]
 let cas_margin = v(xdut.cn) - v(xdut.xcore.x) - @n.xpcas.nsg13_lv_nmos[vdss]
-let mirror_margin = vdd_gcg - @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
-let cas_mirror_margin = vdd_cas - @n.xdut.xbias.xmp4.nsg13_lv_pmos[vdss]
+let vdd_pgate = v(vdd) - v(xdut.xbias.pgate)
+let mirror_margin = vdd_gcg - @n.xpmpcg.nsg13_lv_pmos[vdss]
+let cas_mirror_margin = vdd_cas - @n.xpmpcas.nsg13_lv_pmos[vdss]
 let sink_vds = min(v(outp), v(outn))
 let sinkp_margin = v(outp) - v(xdut.xbuf.sp) - @n.xpsinkp.nsg13_lv_nmos[vdss]
 let sinkn_margin = v(outn) - v(xdut.xbuf.sn) - @n.xpsinkn.nsg13_lv_nmos[vdss]
@@ -55,8 +79,13 @@ let cn_level = v(xdut.cn)
 echo "rfin_v = $&rfin_level"
 echo "cp_v = $&cp_level"
 echo "cn_v = $&cn_level"
+let ibcs_level = v(xdut.ibcs)
+let ibbuf_level = v(xdut.ibbuf)
+echo "ibcs_v = $&ibcs_level"
+echo "ibbuf_v = $&ibbuf_level"
 echo "vdd_gcg_v = $&vdd_gcg"
 echo "vdd_cas_v = $&vdd_cas"
+echo "vdd_pgate_v = $&vdd_pgate"
 echo "cg_vds_margin_v = $&cg_margin"
 echo "cs_vds_margin_v = $&cs_margin"
 echo "cas_vds_margin_v = $&cas_margin"
@@ -70,6 +99,7 @@ let supply_low = 0.9 * v(vdd)
 set supply_low = "$&supply_low"
 
 save v(rfin) v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.ibcg)
++ i(vpdcg) i(vpdcs) i(vpdcas) i(vpdbuf)
 ac lin 81 2e9 6e9
 write ac.raw v(rfin) v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.ibcg)
 
@@ -85,6 +115,28 @@ ac lin 1 3.5e9 3.5e9
 let cn_ff = imag(1 / v(xdut.cn)) / (2 * pi * 3.5e9) * 1e15
 echo "cn_ff = $&cn_ff"
 alter @icn[acmag] = 0
+
+* capacitance of each line's pull-down, the switches' part of the line's load
+alter @vpdcg[acmag] = 1
+ac lin 1 3.5e9 3.5e9
+let pull_ff = -imag(i(vpdcg)) / (2 * pi * 3.5e9) * 1e15
+echo "pulldown_ibcg_ff = $&pull_ff"
+alter @vpdcg[acmag] = 0
+alter @vpdcs[acmag] = 1
+ac lin 1 3.5e9 3.5e9
+let pull_ff = -imag(i(vpdcs)) / (2 * pi * 3.5e9) * 1e15
+echo "pulldown_ibcs_ff = $&pull_ff"
+alter @vpdcs[acmag] = 0
+alter @vpdcas[acmag] = 1
+ac lin 1 3.5e9 3.5e9
+let pull_ff = -imag(i(vpdcas)) / (2 * pi * 3.5e9) * 1e15
+echo "pulldown_ibcas_ff = $&pull_ff"
+alter @vpdcas[acmag] = 0
+alter @vpdbuf[acmag] = 1
+ac lin 1 3.5e9 3.5e9
+let pull_ff = -imag(i(vpdbuf)) / (2 * pi * 3.5e9) * 1e15
+echo "pulldown_ibbuf_ff = $&pull_ff"
+alter @vpdbuf[acmag] = 0
 alter @v.xsensor.vsig[acmag] = 1
 
 * operating point and gain at the lowered supply, 2 to 5 ghz only

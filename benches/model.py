@@ -106,7 +106,7 @@ def main():
         "sink": ["xbuf." + name for name in netlist.transistors(buffer_cells, "sg13_lv_nmos", "ibbuf", ("outp", "sp"))],
     }
     lines = ("ibcg", "ibcs", "ibcas", "ibbuf")
-    mirrors = {line: ["xbias." + name for name in netlist.transistors(bias_cells, "sg13_lv_pmos", "pd", ("vdd", line))] for line in lines}
+    mirrors = {line: ["xbias." + name for name in netlist.transistors(bias_cells, "sg13_lv_pmos", "pgate", ("vdd", line))] for line in lines}
     ccs = "xcore." + netlist.two_terminal(core_cells, "cap_cmim", ("in", "gcs"))[0]
     tie = "xcore." + netlist.two_terminal(core_cells, "cap_cmim", ("ibcg", "ibcas"))[0]
     ccp = "xbuf." + netlist.two_terminal(buffer_cells, "cap_cmim", ("inp", "gp"))[0]

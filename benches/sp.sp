@@ -11,8 +11,8 @@ cblock3 port3 outn 1u
 
 * the same circuit as the ac testbench sees it, for the operating point only
 vddref vddref 0 {vdd}
-irefref vddref irefref 100u
-xref vddref 0 rfinref irefref outpref outnref satbalun
+brefref vddref irefref i = 100u * tanh(v(vddref, irefref) / 20m)
+xref vddref 0 rfinref irefref 0 outpref outnref satbalun
 cloadpref outpref 0 100f
 cloadnref outnref 0 100f
 xsensorref rfinref sensor_ac r=51

@@ -3,10 +3,10 @@
 .include bias.sp
 .include buffer.sp
 
-.subckt satbalun VDD VSS RFIN IREF OUTP OUTN
+.subckt satbalun VDD VSS RFIN IREF PD OUTP OUTN
 xclamp VDD VSS RFIN clamp
 xcore VDD VSS RFIN CP CN IBCS IBCG IBCAS balun_core
-xbias VDD VSS IREF IBCS IBCG IBCAS IBBUF bias
+xbias VDD VSS IREF PD IBCS IBCG IBCAS IBBUF bias
 xbuf VDD VSS CP CN OUTP OUTN IBBUF buffer
 
 * routes between the blocks, which no leaf layout holds, estimated until a top level is drawn

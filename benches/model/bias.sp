@@ -4,8 +4,8 @@
 $PARAMS
 
 vdd vdd 0 {vdd}
-iref vdd iref 100u
-xbias vdd 0 iref ibcs ibcg ibcas ibbuf bias
+bref vdd iref i = 100u * tanh(v(vdd, iref) / 20m)
+xbias vdd 0 iref 0 ibcs ibcg ibcas ibbuf bias
 vcs ibcs 0 dc {v_ibcs}
 vcg ibcg 0 dc {v_ibcg} ac 1
 vcas ibcas 0 dc {v_ibcas} ac 0

@@ -5,9 +5,9 @@
 .include $SENSOR
 
 vdd vdd 0 {vdd}
-iref vdd iref 100u
+bref vdd iref i = 100u * tanh(v(vdd, iref) / 20m)
 xsensor rfin sensor_ac r=51
-xdut vdd 0 rfin iref outp outn satbalun
+xdut vdd 0 rfin iref 0 outp outn satbalun
 cloadp outp 0 100f
 cloadn outn 0 100f
 
