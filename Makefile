@@ -2,10 +2,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-BLOCKS := balun_core buffer clamp
+BLOCKS := balun_core buffer clamp bias
 SETUP := build/setup.stamp
 
-.PHONY: all chain check test signoff layout picture gmid crossings records datasheet setup clean
+.PHONY: all chain check test signoff layout picture gmid crossings wake-tone records datasheet setup clean
 
 all: chain
 
@@ -47,7 +47,7 @@ picture: layout
 gmid:
 	$(PYTHON) -m satbalun.gmid build --out build/gmid
 
-CROSSINGS := slow_cold_high fast_hot_low slow_res_low fast_res_high fast_cold_low
+CROSSINGS := slow_cold_high fast_hot_low slow_res_low fast_res_high fast_cold_low fast_hot_high
 
 # outside ci; a missed row exits 1 and is printed, while an error (exit 2) or a row that a run
 # could not measure stops the target
@@ -56,11 +56,18 @@ CROSSING = out=$$($(SIGNOFF) sim $(1) --corner $$corner 2>&1); status=$$?; echo 
 
 crossings: layout
 	@for corner in $(CROSSINGS); do \
-	  for bench in loads ac sp; do $(call CROSSING,benches/crossings.toml $$bench); done; \
+	  for bench in loads ac sp pd_static; do $(call CROSSING,benches/crossings.toml $$bench); done; \
 	  $(call CROSSING,benches/crossings_core.toml core_ac); \
 	  $(call CROSSING,benches/crossings_buffer.toml buffer_ac); \
 	  $(call CROSSING,benches/crossings_clamp.toml clamp_load); \
+	  $(call CROSSING,benches/crossings_bias.toml bias_ratio); \
 	done
+
+# outside ci: the wake-up with a continuous tone, about 600,000 steps a corner
+WAKE_CORNERS := tt slow_cold
+
+wake-tone: layout
+	@for corner in $(WAKE_CORNERS); do $(SIGNOFF) sim benches/wake_tone.toml pd_tone --corner $$corner || exit 1; done
 
 MODEL_RUN := build/signoff/satbalun.sim.model/spec/model
 FAULT_COPY := build/fault/mirror_ratio

@@ -28,3 +28,9 @@ def supply_volts():
         return float(os.environ["SIGNOFF_VDD"])
     except KeyError:
         raise SystemExit("SIGNOFF_VDD is not set") from None
+
+
+# the tone bursts of the pd_wake testbench: first burst, spacing, bursts, periods of each,
+# periods left out while each settles
+WAKE_HZ = 3.5e9
+WAKE_BURSTS = (0.25e-6, 0.2e-6, 15, 10, 3)

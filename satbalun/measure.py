@@ -26,6 +26,18 @@ def _increasing(name, values):
     return values
 
 
+def _curve(x_name, x, y_name, y):
+    """A strictly increasing abscissa and finite real values of the same length."""
+    x = _increasing(x_name, x)
+    y = np.asarray(y)
+    if np.iscomplexobj(y):
+        raise MeasureError(f"{y_name} must be real")
+    y = _finite(y_name, y.astype(float))
+    if y.shape != x.shape:
+        raise MeasureError(f"{x_name} has {x.size} points but {y_name} {y.size}")
+    return x, y
+
+
 def db(values):
     magnitude = np.abs(_finite("values", values))
     if np.any(magnitude == 0):
@@ -227,3 +239,57 @@ def noise_shares(contributions, inoise, onoise, source_ohm, depth=3):
         group = ".".join(path) if path else name.removeprefix("onoise_")
         shares[group] = shares.get(group, 0.0) + value**2 / source_at_output
     return shares
+
+
+def falling_crossing(x, y, level):
+    """First x at which y falls through level, interpolated linearly."""
+    x, y = _curve("x", x, "y", y)
+    if y[0] <= level:
+        raise MeasureError(f"y starts at {y[0]:g}, not above {level:g}")
+    falls = np.nonzero((y[:-1] > level) & (y[1:] <= level))[0]
+    if falls.size == 0:
+        raise MeasureError(f"y never falls to {level:g}")
+    before = falls[0]
+    fraction = (y[before] - level) / (y[before] - y[before + 1])
+    return float(x[before] + fraction * (x[before + 1] - x[before]))
+
+
+def settle_time(time, values, limit):
+    """Time after which values stay under limit: the last fall through it, interpolated."""
+    time, values = _curve("time", time, "values", values)
+    over = np.nonzero(values >= limit)[0]
+    if over.size == 0:
+        return float(time[0])
+    last = over[-1]
+    if last == values.size - 1:
+        raise MeasureError(f"still at {values[-1]:g} at the end, over {limit:g}")
+    fraction = (values[last] - limit) / (values[last] - values[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def settled_from(levels_db, tolerance_db):
+    """Index of the first level from which every later one stays within tolerance_db of the last."""
+    levels_db = np.asarray(levels_db)
+    if np.iscomplexobj(levels_db):
+        raise MeasureError("levels must be real")
+    levels_db = _finite("levels_db", levels_db.astype(float))
+    if levels_db.ndim != 1 or levels_db.size < 2:
+        raise MeasureError("at least two levels are needed")
+    if not tolerance_db > 0:
+        raise MeasureError("tolerance_db must be positive")
+    outside = np.abs(levels_db - levels_db[-1]) > tolerance_db
+    if outside[-2]:
+        raise MeasureError(f"the last two levels differ by {abs(levels_db[-2] - levels_db[-1]):.3g} dB, not settled")
+    return int(np.nonzero(outside)[0][-1] + 1) if outside.any() else 0
+
+
+def burst_windows(freq, first, spacing, bursts, burst_periods, settle_periods):
+    """(start, stop) of each tone burst less its first settle_periods periods."""
+    if not freq > 0 or not spacing > 0:
+        raise MeasureError("freq and spacing must be positive")
+    if not (isinstance(bursts, int) and isinstance(burst_periods, int) and isinstance(settle_periods, int)):
+        raise MeasureError("bursts and periods are whole numbers")
+    if bursts < 1 or not 0 <= settle_periods < burst_periods or burst_periods / freq >= spacing:
+        raise MeasureError(f"{bursts} bursts of {burst_periods} periods cannot settle for {settle_periods} or overlap")
+    period = 1 / freq
+    return [(first + k * spacing + settle_periods * period, first + k * spacing + burst_periods * period) for k in range(bursts)]

@@ -483,3 +483,85 @@ def test_noise_shares_add_fingers_of_one_instance_cut_by_depth():
 def test_noise_shares_refuse_bad_input(contributions, inoise, onoise):
     with pytest.raises(measure.MeasureError):
         measure.noise_shares(contributions, inoise, onoise, 51.0)
+
+
+# power-down mode: crossings, settling and the settled burst
+
+def test_falling_crossing_of_a_known_ramp():
+    level = np.linspace(0.0, 1.2, 121)
+    current = np.where(level < 0.6, 13.0, 13.0 - 26.0 * (level - 0.6))
+    assert measure.falling_crossing(level, current, 6.5) == pytest.approx(0.85, abs=1e-9)
+
+
+def test_falling_crossing_takes_the_first_fall():
+    x = np.arange(6.0)
+    assert measure.falling_crossing(x, [4.0, 0.0, 4.0, 0.0, 4.0, 0.0], 2.0) == pytest.approx(0.5)
+    assert measure.falling_crossing(x, [4.0, 4.0, 4.0, 0.0, 4.0, 0.0], 2.0) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize(
+    "x, y",
+    [
+        ([0.0, 1.0, 2.0], [1.0, 2.0, 3.0]),  # starts under the level
+        ([0.0, 1.0, 2.0], [5.0, 4.0, 3.0]),  # never falls to it
+        ([0.0, 1.0, 2.0], [5.0, float("nan"), 1.0]),
+        ([0.0, 2.0, 1.0], [5.0, 4.0, 1.0]),
+        ([0.0, 1.0], [5.0, 4.0, 1.0]),
+    ],
+)
+def test_falling_crossing_refuses(x, y):
+    with pytest.raises(MeasureError):
+        measure.falling_crossing(x, y, 2.0)
+
+
+def test_settle_time_of_an_exponential_decay():
+    time = np.linspace(0.0, 1e-6, 2001)
+    current = 13e-3 * np.exp(-time / 50e-9)
+    expected = 50e-9 * np.log(13e-3 / 10e-6)
+    assert measure.settle_time(time, current, 10e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_takes_the_last_excursion():
+    time = np.arange(8.0)
+    late = [20.0, 5.0, 5.0, 20.0, 5.0, 5.0, 5.0, 5.0]
+    early = [20.0, 5.0, 5.0, 5.0, 5.0, 5.0, 5.0, 5.0]
+    assert measure.settle_time(time, late, 10.0) == pytest.approx(3 + 10 / 15)
+    assert measure.settle_time(time, early, 10.0) == pytest.approx(10 / 15)
+    assert measure.settle_time(time, [1.0] * 8, 10.0) == 0.0
+
+
+def test_settle_time_refuses_a_run_that_ends_over_the_limit():
+    with pytest.raises(MeasureError):
+        measure.settle_time(np.arange(4.0), [20.0, 5.0, 5.0, 20.0], 10.0)
+    with pytest.raises(MeasureError):
+        measure.settle_time(np.arange(4.0), [20.0, 5.0, float("inf"), 5.0], 10.0)
+
+
+def test_settled_from_finds_the_first_burst_that_stays():
+    levels = [-6.6, -3.3, -1.5, -0.7, -0.3, 0.0]
+    assert measure.settled_from(levels, 1.0) == 3
+    assert measure.settled_from([0.0, -0.3, -0.7, -0.2, 0.0], 1.0) == 0
+
+
+def test_settled_from_sees_a_late_excursion():
+    assert measure.settled_from([-0.2, 0.1, -1.6, 0.0, 0.1], 1.0) == 3
+    assert measure.settled_from([-1.6, 0.1, -0.2, 0.0, 0.1], 1.0) == 1
+
+
+@pytest.mark.parametrize("levels", [[0.0], [], [-3.0, 0.0], [0.0, float("nan"), 0.0]])
+def test_settled_from_refuses(levels):
+    with pytest.raises(MeasureError):
+        measure.settled_from(levels, 1.0)
+
+
+def test_burst_windows_of_the_wake_up_bursts():
+    windows = measure.burst_windows(3.5e9, 0.25e-6, 0.2e-6, 15, 10, 3)
+    assert len(windows) == 15
+    assert windows[0] == pytest.approx((0.25e-6 + 3 / 3.5e9, 0.25e-6 + 10 / 3.5e9))
+    assert windows[-1][0] == pytest.approx(0.25e-6 + 14 * 0.2e-6 + 3 / 3.5e9)
+
+
+@pytest.mark.parametrize("args", [(0.0, 0.0, 0.2e-6, 3, 10, 3), (3.5e9, 0.0, 0.2e-6, 3, 10, 10), (3.5e9, 0.0, 1e-9, 3, 10, 3), (3.5e9, 0.0, 0.2e-6, 0, 10, 3)])
+def test_burst_windows_refuses(args):
+    with pytest.raises(MeasureError):
+        measure.burst_windows(*args)

@@ -1,0 +1,29 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from satbalun import bench, measure, raw, report
+
+sweep, standby = raw.read(bench.run_folder() / "pd_static.raw")
+supply = bench.supply_volts()
+
+# threshold: where the supply current has fallen to half of its pd-low value
+level = sweep["v(pd)"].real
+current = -sweep["i(vdd)"].real
+if abs(level[0]) > 1e-9 or abs(level[-1] - supply) > 1e-3:
+    raise SystemExit(f"the pd sweep runs from {level[0]:g} to {level[-1]:g} V, not 0 to {supply:g} V")
+threshold = measure.falling_crossing(level, current, current[0] / 2)
+report.emit("on_ma", 1e3 * current[0])
+report.emit("pd_threshold_frac", threshold / supply)
+
+# standby: mean over the last half, by the trapezoid rule because the steps are uneven
+time = standby.scale
+if standby["v(pd)"].real.min() < 0.99 * supply:
+    raise SystemExit("pd was not held high through the standby transient")
+late = time >= time[-1] / 2
+mean_current = np.trapezoid(-standby["i(vdd)"].real[late], time[late]) / (time[late][-1] - time[late][0])
+report.emit("standby_ua", 1e6 * mean_current)
+for node in ("rfin", "outp", "outn", "iref"):
+    report.emit(f"off_{node}_v", standby[f"v({node})"].real[-1])

@@ -1,0 +1,23 @@
+* satbalun power-down: standby current, pd threshold and the pin levels while off
+.include testbench.sp
+
+xsensor rfin sensor_ac r=51
+
+.control
+set filetype=ascii
+set appendwrite
+save v(vdd) i(vdd) v(pd) v(rfin) v(outp) v(outn) v(iref)
+op
+let high = v(vdd)
+set high = "$&high"
+
+* supply current against the pd level
+dc vpd 0 $high 5m
+write pd_static.raw i(vdd) v(pd)
+
+* standby from a transient, since a failed operating point would turn into one unseen
+alter @vpd[pulse] = [ $high $high 0 1n 1n 10u 20u ]
+tran 10n 2u
+write pd_static.raw i(vdd) v(pd) v(rfin) v(outp) v(outn) v(iref)
+.endc
+.end

@@ -1,0 +1,18 @@
+* satbalun wake-up with the swinging sensor's continuous tone, for the record outside ci
+.include testbench.sp
+
+xsensor rfin sensor_sto f=3.5g
+
+.control
+set filetype=ascii
+save v(vdd) v(pd) v(outp) v(outn)
+op
+let high = v(vdd)
+set high = "$&high"
+
+* from the power-down state, pd falling at 50 ns
+alter @vpd[pulse] = [ $high 0 50n 1n 1n 10u 20u ]
+tran 1p 3.05u 0 5p
+write pd_tone.raw v(pd) v(outp) v(outn)
+.endc
+.end
