@@ -22,7 +22,7 @@ KINDS = {"M": "sg13_lv_nmos", "R": ("rppd", "rhigh"), "C": "cap_cmim", "D": "iso
 
 def run(command, log, cwd=WORK):
     with open(log, "w") as out:
-        done = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
+        done = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT, env=draw.klayout_env(technology=False))
     if done.returncode != 0:
         sys.exit(f"{command[0]} failed, see {log}")
 

@@ -43,6 +43,19 @@ def um(value):
     return f"{value:g}u"
 
 
+def klayout_env(technology=True):
+    """Environment of a KLayout run, with the kit's technology if asked and a temporary folder of its own."""
+    # the kit's PCell library writes its preprocessed modules under fixed names in the temporary
+    # folder and removes them again, so two KLayout runs at once (fault builds in parallel) break
+    # each other unless each has a folder of its own
+    private = OUT / "tmp" / str(os.getpid())
+    private.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, TMPDIR=str(private))
+    if technology:
+        env["KLAYOUT_PATH"] = str(KLAYOUT_PATH)
+    return env
+
+
 def draw_pcell(name, pcell, params):
     """Draws one SG13_dev PCell in KLayout and returns it as a flat gdstk cell."""
     cells = OUT / "pcells" / top.name
@@ -70,8 +83,7 @@ def draw_pcell(name, pcell, params):
     if not (gds.exists() and script.exists() and script.read_text() == text):
         script.write_text(text)
         gds.unlink(missing_ok=True)
-        env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
-        result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=env, capture_output=True, text=True)
+        result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=klayout_env(), capture_output=True, text=True)
         if result.returncode != 0 or not gds.exists():
             sys.exit(f"klayout failed on {name} ({pcell}):\n{result.stdout}{result.stderr}")
     return {c.name: c for c in gdstk.read_gds(str(gds)).cells}[name]
@@ -233,27 +245,36 @@ def ntap(name, width, length):
     return Part(device, {"tie": tie}, (width, length))
 
 
+def ring(tie, prefix, x0, y0, x1, y1):
+    """Ties of 1 um made by tie(name, width, length) on the four sides of (x0, y0, x1, y1), joined on Metal1.
+
+    The sides stand apart at the corners, so that the contacts of two cells never meet. Returns the left side on
+    Metal1, for a label.
+    """
+    side = tie(f"{prefix}_side", 1.0, y1 - y0 + 2.0)
+    across = tie(f"{prefix}_across", x1 - x0 - 0.8, 1.0)
+    place(side, x0 - 1.0, y0 - 1.0)
+    place(side, x1, y0 - 1.0)
+    place(across, x0 + 0.4, y0 - 1.0)
+    place(across, x0 + 0.4, y1)
+    for rect in ((x0 - 0.92, y0 - 0.92, x0 - 0.08, y1 + 0.92), (x1 + 0.08, y0 - 0.92, x1 + 0.92, y1 + 0.92),
+                 (x0 - 0.92, y0 - 0.92, x1 + 0.92, y0 - 0.08), (x0 - 0.92, y1 + 0.08, x1 + 0.92, y1 + 0.92)):
+        metal(M1, *rect)
+    return (x0 - 0.92, y0, x0 - 0.08, y0 + 2.0)
+
+
 def tap_ring(straps):
     """A ptap1 ring on Metal1 one um around everything drawn so far, with Metal1 straps from (x0, y, x1) down into it.
 
-    The sides stand apart at the corners, so that the contacts of two cells never meet. Returns the ring's inner
-    edge and its left side on Metal1, for the VSS label.
+    Returns the ring's inner edge and its left side on Metal1, for the VSS label.
     """
     (x0, y0), (x1, y1) = top.bounding_box()
     rx0, ry0 = math.floor(x0) - 1.0, math.floor(y0) - 1.0
     rx1, ry1 = math.ceil(x1) + 1.0, math.ceil(y1) + 1.0
-    side = ptap("tap_side", 1.0, ry1 - ry0 + 2.0)
-    across = ptap("tap_across", rx1 - rx0 - 0.8, 1.0)
-    place(side, rx0 - 1.0, ry0 - 1.0)
-    place(side, rx1, ry0 - 1.0)
-    place(across, rx0 + 0.4, ry0 - 1.0)
-    place(across, rx0 + 0.4, ry1)
-    for rect in ((rx0 - 0.92, ry0 - 0.92, rx0 - 0.08, ry1 + 0.92), (rx1 + 0.08, ry0 - 0.92, rx1 + 0.92, ry1 + 0.92),
-                 (rx0 - 0.92, ry0 - 0.92, rx1 + 0.92, ry0 - 0.08), (rx0 - 0.92, ry1 + 0.08, rx1 + 0.92, ry1 + 0.92)):
-        metal(M1, *rect)
+    left = ring(ptap, "tap", rx0, ry0, rx1, ry1)
     for sx0, y, sx1 in straps:
         metal(M1, sx0, ry0 - 0.5, sx1, y + 0.2)
-    return (rx0, ry0, rx1, ry1), (rx0 - 0.92, ry0, rx0 - 0.08, ry0 + 2.0)
+    return (rx0, ry0, rx1, ry1), left
 
 
 def label(level, text, rect):

@@ -1,0 +1,291 @@
+#!/usr/bin/env python3
+import sys
+
+import draw
+from draw import M1, M2, M3, box, center, label, metal, mos, net_label, node, ntap, place, tap_ring
+
+# sizes in um, as in ip/bias.sp
+MOS = {
+    "xinvp": dict(w=2, l=0.13, ng=1, kind="pmos"),
+    "xinvn": dict(w=1, l=0.13, ng=1),
+    "xswn": dict(w=10, l=0.13, ng=2),
+    "xswp": dict(w=20, l=0.13, ng=4, kind="pmos"),
+    "xshunt": dict(w=0.5, l=1, ng=1),
+    "xmn0": dict(w=8, l=1, ng=4),
+    "xmn1": dict(w=8, l=1, ng=4),
+    "xpup": dict(w=1, l=0.13, ng=1, kind="pmos"),
+    "xpdcg": dict(w=0.5, l=1, ng=1),
+    "xpdcs": dict(w=0.5, l=1, ng=1),
+    "xpdcas": dict(w=0.5, l=1, ng=1),
+    "xpdbuf": dict(w=0.5, l=1, ng=1),
+}
+# the pmos diode and its outputs, each drawn as UNITS equal units
+MIRROR = {
+    "xmp0": dict(net="PGATE", w=320, l=1, ng=32),
+    "xmp1": dict(net="IBCG", w=320, l=1, ng=32),
+    "xmp2a": dict(net="IBCS", w=320, l=1, ng=32),
+    "xmp2b": dict(net="IBCS", w=320, l=1, ng=32),
+    "xmp2c": dict(net="IBCS", w=320, l=1, ng=32),
+    "xmp3": dict(net="IBBUF", w=320, l=1, ng=32),
+    "xmp4": dict(net="IBCAS", w=320, l=1, ng=32),
+}
+UNITS = 4
+DUMMY = dict(w=20, l=1, ng=2, kind="pmos")
+
+# the lower two rows of units; the upper two are these turned about the middle of the array,
+# so that every device has one unit in each row and its centroid at the middle
+ROWS = [
+    "xmp0 xmp2a xmp1 xmp2b xmp3 xmp2c xmp4",
+    "xmp3 xmp2c xmp4 xmp2a xmp0 xmp2b xmp1",
+]
+TRACKS = ["PGATE", "IBCG", "IBCS", "IBBUF", "IBCAS"]  # metal3 tracks between two rows, from the bottom
+LANES = ["PGATE", "PDB", "PD", "NREF", "IREF"]  # metal3 lanes under the n-well, from the top
+OUTPUTS = ["IBCG", "IBCS", "IBBUF", "IBCAS"]
+PULLDOWNS = {"IBCG": "xpdcg", "IBCS": "xpdcs", "IBBUF": "xpdbuf", "IBCAS": "xpdcas"}
+
+NWELL = 31
+PITCH = 0.8  # metal3 tracks and lanes, 0.4 um wide
+GAP = 0.8  # between the units of a row
+SIDE = 2.0  # between the end units and the dummies, where the pgate riser runs
+TIE_SPACE = 0.5  # ntap1 from the pmos diffusion, over its pSD and pSD.d1
+TIE_WIDTH = 1.0
+STUB = 1.5  # drain stub from the end of its unit
+EXIT = 0.6  # gate or source exit beside a small device
+SPACE = 2.5  # between small devices
+
+
+def main():
+    top = draw.start("bias")
+    parts = {name: mos(name, **size) for name, size in MOS.items()}
+    for name, size in MIRROR.items():
+        if size["w"] % UNITS or size["ng"] % UNITS:
+            sys.exit(f"{name}: {size['w']} um in {size['ng']} fingers does not split into {UNITS} units")
+        w, ng = size["w"] // UNITS, size["ng"] // UNITS
+        parts[name] = mos(f"unit_{w}u_{ng}", w=w, l=size["l"], ng=ng, kind="pmos")
+    parts["dummy"] = mos("dummy", **DUMMY)
+    layout(top, parts)
+    draw.write()
+
+
+def exit_gate(device, x):
+    """Gate bus out on Metal1 to a Metal2 node at x beside the device; returns the node."""
+    g = device["g"]
+    y = center(g)[1]
+    metal(M1, min(x - 0.2, g[0]), g[1], max(x + 0.2, g[2]), g[3])
+    node(x, y, M1, M2)
+    return (x, y)
+
+
+def drop(x, y, lane):
+    """Metal2 from (x, y) to a lane given by its lower and upper edge, with a via onto it."""
+    middle = sum(lane) / 2
+    metal(M2, x - 0.2, min(y, middle), x + 0.2, max(y, middle))
+    node(x, middle, M2, M3)
+
+
+def tie_dummy(dummy, outward):
+    """Gate, drain and source of a dummy unit to its source bus, on a strap at its outer side."""
+    s, g, d = dummy["s"], dummy["g"], dummy["d"]
+    x = s[0] - 0.4 if outward < 0 else s[2] + 0.4
+    low, high = min(s[1], d[1]), max(s[3], d[3])
+    metal(M1, x - 0.2, low, x + 0.2, high)
+    for bus in (s, g):
+        metal(M1, min(x, bus[0]), bus[1], max(x, bus[2]), bus[3])
+    metal(M2, min(x - 0.2, d[0]), d[1], max(x + 0.2, d[2]), d[3])
+    node(x, center(d)[1], M1, M2)
+
+
+def layout(top, parts):
+    rows = [row.split() for row in ROWS]
+    rows += [row[::-1] for row in reversed(rows)]
+    counts = {name: sum(row.count(name) for row in rows) for name in MIRROR}
+    if any(count != UNITS for count in counts.values()):
+        sys.exit(f"unit pattern {counts} does not hold {UNITS} units of each device")
+
+    unit_width = max(parts[name].size[0] for name in MIRROR)
+    height = parts["xmp0"].size[1]
+    dummy = parts["dummy"]
+    x_units = dummy.size[0] + SIDE
+    x_riser = dummy.size[0] + SIDE / 2
+    x_dummy = x_units + len(rows[0]) * (unit_width + GAP) - GAP + SIDE
+
+    # rows: upright and turned in turn, each pair facing a channel of drain tracks
+    band = (len(TRACKS) - 1) * PITCH + 0.4
+    ys = [0.0, height + 1.2 + 0.5 + band + 0.5 + 1.2]
+    ys += [ys[1] + height + 2 * TIE_SPACE + TIE_WIDTH + y for y in ys]
+    tracks = []
+    for k in (0, 2):
+        base = ys[k] + height + 1.2 + 0.5
+        tracks.append({net: (base + i * PITCH, base + i * PITCH + 0.4) for i, net in enumerate(TRACKS)})
+
+    stubs = {net: [] for net in TRACKS}
+    gate_lines = []
+    vdd_buses = []
+    for k, (row, y) in enumerate(zip(rows, ys)):
+        turned = k % 2 == 1
+        placed = None
+        for i, name in enumerate(row):
+            x = x_units + i * (unit_width + GAP) + (unit_width - parts[name].size[0]) / 2
+            placed = place(parts[name], x, y, turned)
+            d = placed["d"]
+            track = tracks[k // 2][MIRROR[name]["net"]]
+            x_stub = d[2] - STUB if turned else d[0] + STUB
+            drop(x_stub, center(d)[1], track)
+            stubs[MIRROR[name]["net"]].append((x_stub, k // 2))
+        g, s = placed["g"], placed["s"]
+        gate_lines.append(metal(M1, x_riser - 0.2, g[1], g[2], g[3]))
+        vdd_buses.append((s[1], s[3]))
+        for x, outward in ((0.0, -1), (x_dummy, 1)):
+            tie_dummy(place(dummy, x, y, turned), outward)
+
+    # ntap ring round the array and the small pmos devices under it, with a tie between the two pairs
+    small = {name: parts[name] for name in ("xpup", "xinvp", "xswp")}
+    strip_bus = vdd_buses[0][0] - 0.5
+    y_small = {name: strip_bus - 0.75 - part.size[1] for name, part in small.items()}
+    x0, x1 = -1.0, x_dummy + dummy.size[0] + 1.0
+    y0 = min(y_small.values()) - 1.5
+    y1 = ys[3] + height + TIE_SPACE
+    vdd_side = draw.ring(ntap, "well", x0, y0, x1, y1)
+    place(ntap("well_middle", x1 - x0 - 0.8, TIE_WIDTH), x0 + 0.4, ys[2] - TIE_SPACE - TIE_WIDTH)
+    box(top, NWELL, x0 - 1.24, y0 - 1.24, x1 + 1.24, y1 + 1.24)
+    for low, high in (vdd_buses[0], (vdd_buses[1][0], vdd_buses[2][1]), vdd_buses[3]):
+        metal(M1, x0 - 0.5, low, x1 + 0.5, high)
+
+    # metal3 lanes under the ring
+    lanes = {net: (y0 - 1.7 - i * PITCH - 0.4, y0 - 1.7 - i * PITCH) for i, net in enumerate(LANES)}
+    reach = {net: [] for net in LANES}
+
+    # small pmos devices, turned, with their sources up against the vdd bus of the first row
+    x = x_riser + 1.0
+    small_placed = {}
+    for name, part in small.items():
+        small_placed[name] = place(part, x, y_small[name], turned=True)
+        x += part.size[0] + SPACE
+    pup, invp, swp = (small_placed[name] for name in small)
+    for device in (pup, invp):
+        s = device["s"]
+        metal(M1, s[0], s[1], s[2], strip_bus + 0.6)
+
+    # pgate: xpup's drain into the riser, which joins the gate lines, the tracks and its lane
+    d = pup["d"]
+    metal(M2, x_riser - 0.2, d[1], d[2], d[3])
+    riser_top = center(gate_lines[-1])[1]
+    metal(M2, x_riser - 0.2, sum(lanes["PGATE"]) / 2, x_riser + 0.2, riser_top)
+    for line in gate_lines:
+        node(x_riser, center(line)[1], M1, M2)
+    for pair_tracks in tracks:
+        node(x_riser, sum(pair_tracks["PGATE"]) / 2, M2, M3)
+    node(x_riser, sum(lanes["PGATE"]) / 2, M2, M3)
+    reach["PGATE"].append(x_riser)
+
+    # small pmos gates and drains, xpup's gate out on the right, away from the riser
+    for device, gate, drain in ((pup, "PDB", None), (invp, "PD", "PDB"), (swp, "PD", "IREF")):
+        g = device["g"]
+        xg, yg = exit_gate(device, g[2] + EXIT if device is pup else g[0] - EXIT)
+        drop(xg, yg, lanes[gate])
+        reach[gate].append(xg)
+        if drain:
+            d = device["d"]
+            xd = center(d)[0]
+            drop(xd, center(d)[1], lanes[drain])
+            reach[drain].append(xd)
+
+    # xswp's source, on the top, down its right side to nref
+    s, g = swp["s"], swp["g"]
+    xs = s[2] + EXIT
+    metal(M1, xs - 0.2, g[1], xs + 0.2, s[3])
+    metal(M1, s[2] - 0.1, s[1], xs + 0.2, s[3])
+    node(xs, center(g)[1], M1, M2)
+    drop(xs, center(g)[1], lanes["NREF"])
+    reach["NREF"].append(xs)
+
+    # small nmos devices in a row under the lanes, tops level
+    y_top = min(lane[0] for lane in lanes.values()) - 0.5
+    x = xs + 1.0 + SPACE
+    nmos = {}
+    for name in ("xinvn", "xswn", "xshunt", "xmn0", "xmn1"):
+        part = parts[name]
+        nmos[name] = place(part, x, y_top - 1.2 - part.size[1])
+        x += part.size[0] + SPACE
+    straps = []
+
+    # gates out on the left, drains straight up
+    for name, gate, drain in (("xinvn", "PD", "PDB"), ("xswn", "PDB", "IREF"), ("xshunt", "PD", "NREF"),
+                              ("xmn1", None, "PGATE")):
+        device = nmos[name]
+        if gate:
+            xg, yg = exit_gate(device, device["g"][0] - EXIT)
+            drop(xg, yg, lanes[gate])
+            reach[gate].append(xg)
+        d = device["d"]
+        drop(center(d)[0], center(d)[1], lanes[drain])
+        reach[drain].append(center(d)[0])
+
+    # xswn's source up its right side to nref
+    device = nmos["xswn"]
+    s, g = device["s"], device["g"]
+    xs = s[2] + EXIT
+    metal(M1, s[2] - 0.1, s[1], xs + 0.2, s[3])
+    metal(M1, xs - 0.2, s[1], xs + 0.2, center(g)[1])
+    node(xs, center(g)[1], M1, M2)
+    drop(xs, center(g)[1], lanes["NREF"])
+    reach["NREF"].append(xs)
+
+    # nref: xmn0 as a diode on its left, its gate bus on through xmn1
+    mn0, mn1 = nmos["xmn0"], nmos["xmn1"]
+    xg, yg = exit_gate(mn0, mn0["g"][0] - EXIT)
+    d = mn0["d"]
+    metal(M2, xg - 0.2, d[1], d[2], d[3])
+    drop(xg, yg, lanes["NREF"])
+    reach["NREF"].append(xg)
+    metal(M1, mn0["g"][0], mn0["g"][1], mn1["g"][2], mn0["g"][3])
+
+    # sources of the nmos devices to the ring, except xswn's
+    for name in ("xinvn", "xshunt", "xmn0", "xmn1"):
+        s = nmos[name]["s"]
+        xm = center(s)[0]
+        straps.append((xm - 0.2, s[1], xm + 0.2))
+
+    # output spines beyond the ring, each on its pull-down and its two tracks
+    spines = {}
+    x = x1 + 1.0 + EXIT + 0.6
+    y_pull = y_top - 1.2 - parts["xpdcg"].size[1]
+    for net in OUTPUTS:
+        device = place(parts[PULLDOWNS[net]], x, y_pull)
+        xg, yg = exit_gate(device, device["g"][0] - EXIT)
+        drop(xg, yg, lanes["PD"])
+        reach["PD"].append(xg)
+        s, d = device["s"], device["d"]
+        straps.append((center(s)[0] - 0.2, s[1], center(s)[0] + 0.2))
+        x_spine = center(d)[0]
+        spines[net] = metal(M2, x_spine - 0.2, d[1], x_spine + 0.2, sum(tracks[-1][net]) / 2 + 0.2)
+        for pair_tracks in tracks:
+            node(x_spine, sum(pair_tracks[net]) / 2, M2, M3)
+        x += device.part.size[0] + EXIT + 0.9
+
+    # tracks and lanes, each from its first via to its last
+    for k, pair_tracks in enumerate(tracks):
+        for net, (low, high) in pair_tracks.items():
+            ends = [x for x, pair_index in stubs[net] if pair_index == k]
+            ends.append(x_riser if net == "PGATE" else center(spines[net])[0])
+            metal(M3, min(ends) - 0.2, low, max(ends) + 0.2, high)
+    lane_rects = {}
+    for net, (low, high) in lanes.items():
+        lane_rects[net] = metal(M3, min(reach[net]) - 0.2, low, max(reach[net]) + 0.2, high)
+
+    # substrate ring
+    _, vss_side = tap_ring(straps)
+
+    # ports, and the inner nets by name for the testbenches' probes
+    label(M1, "VDD", vdd_side)
+    label(M1, "VSS", vss_side)
+    label(M3, "IREF", lane_rects["IREF"])
+    label(M3, "PD", lane_rects["PD"])
+    for net in OUTPUTS:
+        label(M2, net, spines[net])
+    for net in ("PGATE", "NREF", "PDB"):
+        net_label(M3, net, lane_rects[net])
+
+
+if __name__ == "__main__":
+    main()
