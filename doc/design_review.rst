@@ -188,7 +188,99 @@ locked limits, and a row that is not met yet stands in signoff/pending.
      - rows gain and stability, every corner
 
 Revision 2, the buffer and the clamp drawn, was reviewed with the power-down mode that follows
-it. The review's four findings (R5.1 to R5.4) concern the power-down mode and enter this table
-with it. For the drawing, the well change and the routes moved to the top level it showed no
+it. The review's four findings (R5.1 to R5.4) concern the power-down mode and enter the table
+below with it. For the drawing, the well change and the routes moved to the top level it showed no
 fault. The extraction of the drawn buffer then showed one, which is kept as a failure note
 (coupling plates on the core's outputs) and covered by the imbalance and noise figure rows.
+
+Power-down mode and the drawn bias block
+----------------------------------------
+
+The power-down circuit (the inverter, the transmission gate on the reference, the shunt, the
+PGATE pull-up and the four line pull-downs, with their sizes and the testbench's reference)
+was reviewed before it was built by one more reviewer, who had the specification, the changed
+plan and the netlists. The reviewer ran small ngspice decks of its own at the four locked
+corners and at ff, 85 C. Its two findings are R5.5 and R5.6. R6.1 and R6.5 come from the review
+of the whole macro and had to be mended before the bias block was drawn. The circuit was built
+as reviewed, since neither finding is mended by a change of the switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - covered by
+   * - R5.1
+     - serious
+     - The bias block's PMOS gate line was already a node called PD. A pin PD added to the
+       block joins the pin to that line, and with PD held at VSS every PMOS output sees the
+       whole supply as gate drive, so every row fails while the standby row can still pass.
+     - The gate line is renamed PGATE before the pin is added.
+     - figure vdd_pgate_v of the ac testbench (0.38 to 0.47 V); every row, every corner,
+       with PD low
+   * - R5.2
+     - serious
+     - A shunt on IREF alone sends the bench's 100 uA to VSS, so the supply still carries
+       it in power-down and the 1 uA row fails a hundredfold, or passes when read at the pin
+       while the IP burns 108 to 132 uW.
+     - A transmission gate opens the IREF pin from the reference diode, and a weak shunt
+       holds the diode side at VSS. The testbench's reference gives out as the pin rises to
+       VDD, and the standby and power-down rows count the supply and the reference together.
+     - rows standby and power_down_time, every corner
+   * - R5.3
+     - serious
+     - A bias line left without its pull-down is not caught: with PGATE at VDD each PMOS
+       output leaks a few nA, and a floating line adds 0.03 to 0.3 uA, under 1 uA at every
+       corner.
+     - The planted fault leaves out the reference path's series switch instead, so that the
+       reference still flows in power-down (147 to 162 uA of standby). The line pull-downs
+       stay in the design.
+     - fault reference_switch, which fails row standby
+   * - R5.4
+     - serious
+     - A continuous 3.5 GHz tone over 3 us needs about two million steps at every corner and
+       again under the fault, far past the time that CI aims at.
+     - pd_static has no RF. pd_wake is one coarse-step transient with the tone in bursts of
+       ten periods every 0.2 us, and the continuous-tone wake-up is a make target whose
+       result is recorded.
+     - rows standby, pd_threshold, power_down_time and wake_up_time, every corner;
+       ``make wake-tone`` and the power-down record
+   * - R5.5
+     - serious
+     - With PD high the whole chip draws 2.04 uA at ff, 85 C, 1.32 V and 1.82 uA at ff,
+       85 C, 1.08 V, over the 1 uA row: 0.86 uA leaks through M_CG into R_CG, 0.52 uA through
+       the follower sinks, 0.49 uA through the bias block and the IREF pin. At the four
+       locked corners the highest figure is 83 nA (slow_hot).
+     - None in the bias block. The leakage is that of M_CG and the sinks with their gates at
+       VSS, and a switch in their paths would sit on an RF node. The case is run at the
+       fast, hot crossings and listed where it misses. The row is not eased.
+     - row standby, every corner; pd_static at the crossings (``make crossings``)
+   * - R5.6
+     - minor
+     - The plan's 0.85 us wake-up used R_B,CS C_CS alone. With the filter resistor and the
+       CS gate the time constant is (R_B,CS + R_fil)(C_CS + C_gs), about 0.44 us at
+       slow_cold, and the wake-up reads 1.2 us there, over the 1 us aim.
+     - The budget is corrected. The 2 us row holds with 0.8 us to spare. A faster wake-up
+       would keep the CS gate charged in power-down, which costs the standby current.
+     - row wake_up_time, every corner; the power-down record
+   * - R6.1
+     - serious
+     - The ac testbench read the PMOS mirror margins from xmp1 and xmp4 of the bias block
+       by instance name. An extracted bias block renames its devices, and ngspice stops on
+       the unknown instance, so gain and every margin row go unmeasured.
+     - The two margins come from one-finger copies driven from VDD, PGATE and their lines,
+       as the core's and the sinks' margins are read.
+     - rows gcg_mirror_saturation and cas_mirror_saturation, every corner, with the bias
+       block extracted
+   * - R6.5
+     - serious
+     - The mirror-ratio patch edited ip/bias.sp only, on the old gate-line name. With the
+       bias block drawn the chain simulates it from an unpatched GDS, and the fault is no
+       longer caught.
+     - The patch halves xmp1's fingers in the schematic and in the layout script alike, on
+       the PGATE names, and its build redraws the layouts.
+     - faults mirror_ratio_balance (caught by imbalance) and mirror_ratio (listed while the
+       gain row misses at slow_hot)

@@ -1,7 +1,7 @@
 Layout
 ======
 
-Three blocks are drawn: the balun core, the buffer and the clamp. Each has a short script in
+Four blocks are drawn: the balun core, the buffer, the clamp and the bias block. Each has a short script in
 layout/ that draws its devices with the kit's SG13_dev PCells in KLayout, one device a run,
 reads the cells with gdstk and wires them with straight shapes at worked-out coordinates. The
 scripts share ``layout/draw.py``, which holds the PCell, MOS wiring, via-stack, tap-ring and
@@ -12,7 +12,7 @@ block are kept in one table at the top of its script, and every placement is wor
 the drawn sizes, so a resize is an edit of that table.
 
 Each drawn block is signed off alone by its own configuration (signoff/balun_core.toml,
-signoff/buffer.toml, signoff/clamp.toml) with DRC, LVS, capacitance-only extraction, the LEF
+signoff/buffer.toml, signoff/clamp.toml, signoff/bias.toml) with DRC, LVS, capacitance-only extraction, the LEF
 check and one row. In the chain's configuration every drawn block is simulated from its
 extracted netlist. The routes between blocks are held in ip/satbalun.sp as 10 fF estimates on
 RFIN, CP, CN, OUTP and OUTN until a top level is drawn.
@@ -388,6 +388,175 @@ fringe parameter by the finger count (cfrw = 2e-16/ng), so each one-finger devic
 fringe of the whole device. Written as one device of eight fingers each, the same drawn areas
 and wiring read 18.4 to 19.4 fF, under the row. The core's extracted devices are written the
 same way.
+
+Bias block
+----------
+
+.. image:: layout/bias.png
+
+``layout/bias.py`` draws the PMOS mirror as an array in one n-well, which takes the upper
+part of the block, and the reference and power-down devices under it. The block is 116 um by
+84 um (9,756 um\ :sup:`2`, from ``signoff run signoff/bias.toml``).
+
+Mirror array
+~~~~~~~~~~~~
+
+The diode xmp0 and the six outputs are each drawn as four units of 80 um in 8 fingers of
+10 um by 1 um (``UNITS`` and ``MIRROR`` in the script). LVS merges parallel devices, so
+ip/bias.sp keeps one instance for each device. The 28 units stand in four
+rows of seven. ``ROWS`` gives the two lower rows, and the two upper rows are the same rows
+turned through 180 degrees about the middle of the array. Every device therefore has one unit
+in each row, two upright and two turned, and its centroid at the middle of the array, so a
+linear gradient across the array moves each output and the diode alike and leaves their
+ratio. The three IBCS devices take the second, fourth and sixth places of every row, and the
+other four devices take the remaining places in a different column in each row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - units from left to right
+   * - 4 (top, turned)
+     - xmp4 xmp2c xmp3 xmp2b xmp1 xmp2a xmp0
+   * - 3
+     - xmp1 xmp2b xmp0 xmp2a xmp4 xmp2c xmp3
+   * - 2 (turned)
+     - xmp3 xmp2c xmp4 xmp2a xmp0 xmp2b xmp1
+   * - 1 (bottom)
+     - xmp0 xmp2a xmp1 xmp2b xmp3 xmp2c xmp4
+
+Each row ends in a dummy unit of two 10 um fingers at both sides, so that the end units see
+the same neighbours as the others. The dummies have gate, source and drain on VDD, and LVS
+drops them. Rows 1 and 2 face each other with their drains, and so do rows 3 and 4. Each
+unit's drain bus drops on Metal2 onto one of five Metal3 tracks between the two rows of its
+pair, one for each drain net (PGATE, IBCG, IBCS, IBBUF, IBCAS). The gate buses of a row form
+one Metal1 gate line. The four gate lines and the two PGATE tracks meet on a Metal2 riser in
+the gap between the left dummies and the array, and the riser carries PGATE on down to the
+small devices. The output tracks leave the array on the right, each onto a Metal2 spine of
+its own outside the n-well.
+
+Small devices
+~~~~~~~~~~~~~
+
+xpup, xinvp and xswp sit in the same n-well under the first row, turned so that their gates
+and drains face down. The sources of xpup and xinvp are strapped up to the VDD bus of the
+first row, and xpup's drain joins the PGATE riser beside it. Five Metal3 lanes under the
+n-well carry PGATE, PDB, PD, NREF and IREF, and every gate and drain of the small devices
+drops onto its lane on Metal2. The NMOS devices stand in one row under the lanes, from left to
+right xinvn, xswn, xshunt, and the reference pair xmn0 and xmn1 side by side on a shared gate
+line, with xmn0's drain tied to the gate on its left. The four pull-downs close the row on
+the right, each under the spine of the line that it holds.
+
+Wells and ties
+~~~~~~~~~~~~~~
+
+One NWell holds every PMOS device. A ring of 1 um ntap1 ties surrounds it, and a third tie
+runs across the array between rows 2 and 3, merged on Metal1 with the source buses of both
+rows. No PMOS diffusion is more than 18 um from an ntap1 tie. The substrate is tied by a
+ptap1 ring around the whole block (``draw.tap_ring``), strapped to the source buses of the
+NMOS devices except xswn, whose source is NREF. Every NMOS diffusion lies within 7.5 um of
+that ring.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - metal
+     - shape
+   * - VDD
+     - Metal1
+     - left side of the ntap1 ring
+   * - VSS
+     - Metal1
+     - left side of the ptap1 ring
+   * - IREF
+     - Metal3
+     - IREF lane
+   * - PD
+     - Metal3
+     - PD lane, from xinvp to the last pull-down
+   * - IBCG, IBCS, IBBUF, IBCAS
+     - Metal2
+     - spine of each line, from its pull-down to the upper pair of rows
+
+PGATE, NREF and PDB are named on their Metal3 lanes as net labels without LEF pins, so that
+the extracted netlist keeps them for the testbenches' probes (v(xdut.xbias.pgate)).
+
+Ratio and extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block's row (testbench bias_ratio) holds the four lines at their levels in the chain with
+PD low and the 100 uA reference of the chain's testbench, and reads the worst error of each
+line against its share of the reference (1 for IBCG, IBCAS and IBBUF, 3 for IBCS). IBCS and
+IBBUF are held at each corner's own level. IBCG and IBCAS are held 0.218 V and 0.204 V under
+VDD at every corner, the least headroom that they meet in the chain (slow_cold). The figures
+below are from
+``signoff run signoff/bias.toml`` and ``signoff sim signoff/bias.toml bias_ratio --corner
+NAME --schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - schematic (%)
+     - extracted (%)
+     - worst line
+   * - tt
+     - 7.48
+     - 7.48
+     - IBCS
+   * - slow_hot
+     - 1.84
+     - 1.84
+     - IBCAS
+   * - slow_cold
+     - 3.61
+     - 3.61
+     - IBCAS
+   * - fast_cold
+     - 14.19
+     - 14.19
+     - IBCS
+
+The row (5 % at most) misses at tt and fast_cold on the schematic as well, so the drawing adds
+nothing that a DC operating point can see. Most of the error comes from the NMOS pair. The
+drain of xmn1 sits on PGATE, 0.26 V above the diode xmn0 at tt and 0.46 V above it at
+fast_cold, and xmn1 carries 5.6 % and 10.3 % more than the reference there. The outputs
+then differ from the PMOS diode by -4.4 % to +3.6 % over the corners with their own drain
+voltages, IBCG and IBCAS low and IBCS high. The row stays open in signoff/pending, and the
+failure note on bias lines off their ratio keeps the three attempts at it.
+
+Magic extracts 658 fF of wiring capacitance (``signoff extract signoff/bias.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted (fF)
+     - largest parts
+   * - PGATE
+     - 457
+     - 354 fF to VDD
+   * - IBCS
+     - 124
+     - 44 fF to VDD, 39 fF to PGATE, 17 fF to IBCG
+   * - IBCG
+     - 66
+     - 26 fF to PGATE, 17 fF to IBCS, 17 fF to VDD
+   * - IBBUF
+     - 66
+     - 17 fF to IBCS, 16 fF to VDD, 15 fF to IBCAS
+   * - IBCAS
+     - 57
+     - 17 fF to VDD, 15 fF to IBBUF, 15 fF to PGATE
+
+The PGATE wiring is small beside the gate capacitance of the array itself. The planted mirror
+fault halves xmp1 in ip/bias.sp and in the script alike, so its units are drawn with 4 fingers
+in the same places and the block still passes LVS. The power-down fault joins the IREF and
+NREF lanes with a Metal3 strap and the two nets in the schematic alike.
 
 LEF abstracts
 -------------

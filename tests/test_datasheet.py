@@ -111,3 +111,42 @@ def test_source_of_schematics(tmp_path):
 def test_source_refuses_disagreeing_or_unknown_blocks(tmp_path, headers):
     with pytest.raises(DatasheetError):
         datasheet.source_of(bench_folders(tmp_path, *headers), "ac")
+
+
+# the mode table from the post logs of the power-down testbenches
+
+def mode_logs(tmp_path, corners, drop=None):
+    for corner, scale in corners.items():
+        figures = {
+            "pd_static": {"on_ma": 13.46 * scale, "standby_ua": 0.033 * scale, "pd_threshold_frac": 0.52,
+                          "off_rfin_v": 2.5e-6, "off_outp_v": 1.14, "off_outn_v": 1.14, "off_iref_v": 1.2},
+            "pd_wake": {"wake_us": 0.8 * scale, "off_us": 0.024},
+        }
+        for bench, values in figures.items():
+            folder = tmp_path / bench / corner
+            folder.mkdir(parents=True)
+            lines = [f"{name} = {value}" for name, value in values.items() if name != drop]
+            (folder / "post.log").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+def test_modes_table_holds_each_corner_in_order(tmp_path):
+    spec = mode_logs(tmp_path, {"tt": 1.0, "slow_cold": 1.5})
+    text = datasheet.modes_rst(spec, ["tt", "slow_cold"], "a run", "a command")
+    wake = text.split("wake-up")[1].split("* -")[0]
+    assert wake.index("0.800") < wake.index("1.20")
+    assert "     - 13.5\n     - 20.2\n" in text
+
+
+def test_modes_table_refuses_a_missing_figure_or_log(tmp_path):
+    spec = mode_logs(tmp_path, {"tt": 1.0}, drop="wake_us")
+    with pytest.raises(DatasheetError):
+        datasheet.modes_rst(spec, ["tt"], "a run", "a command")
+    with pytest.raises(DatasheetError):
+        datasheet.modes_rst(spec, ["tt", "slow_hot"], "a run", "a command")
+
+
+def test_printed_figures_refuse_a_garbled_line(tmp_path):
+    (tmp_path / "post.log").write_text("on_ma = 13.4\nstandby_ua = lots\n")
+    with pytest.raises(DatasheetError):
+        datasheet.printed_figures(tmp_path / "post.log")
