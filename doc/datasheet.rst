@@ -36,8 +36,12 @@ Pins
        resistor R_B, and carries the clamp to VDD and VSS.
    * - IREF
      - input
-     - Reference current of 100 uA into the pin, sunk by an nmos diode to VSS. Every bias
-       current of the IP is mirrored from it.
+     - Reference current of 100 uA into the pin, sunk through a transmission gate by an nmos
+       diode to VSS. Every bias current of the IP is mirrored from it. The pin sits 0.49 to
+       0.69 V above VSS, and opens in power-down.
+   * - PD
+     - input
+     - Power-down, 1.2 V CMOS, high for off. It must be held low for operation.
    * - OUTP
      - output
      - Output in phase with RFIN, from a source follower. It is DC coupled and sits near
@@ -46,10 +50,31 @@ Pins
      - output
      - Output in antiphase with RFIN, otherwise as OUTP.
 
-The subcircuit is made of four blocks: clamp, balun_core, bias and buffer. The balun core,
-the buffer and the clamp are drawn and extracted, and the bias block is simulated from its
-schematic. The routes between blocks are 10 fF estimates on RFIN, CP, CN, OUTP and OUTN until
-a top level is drawn.
+The subcircuit is made of four blocks: clamp, balun_core, bias and buffer. All four are
+drawn and extracted. The routes between blocks are 10 fF estimates on RFIN, CP, CN, OUTP and
+OUTN until a top level is drawn.
+
+Modes
+-----
+
+PD switches the IP between operation and power-down. Every switch sits on a bias line in the
+bias block, so no RF node carries one. In power-down the reference pin is opened from its
+diode, the PMOS mirror's gate line is pulled to VDD and the four bias lines are pulled to
+VSS, which turns off every stage through its replica.
+
+.. include:: datasheet/modes.rst
+
+The wake-up transient starts from the power-down state, so every bias line comes up from
+zero. The slowest node is the common-source gate, which charges the 7.3 pF coupling capacitor
+through its rhigh bias resistors with a time constant of about 0.44 us at slow_cold.
+
+.. figure:: datasheet/wake.png
+
+   Left: the differential output in bursts of ten periods of the -40 dBm sensor at 3.5 GHz,
+   each over the last burst, against the time after PD falls through half VDD, at every
+   corner. The dotted lines are the 1 dB window and the 2 us limit. Right: the common-source
+   gate and the IBCG line over the same time. From the pd_wake testbench of
+   ``signoff run signoff/satbalun.toml``, with all four blocks extracted.
 
 Operating conditions
 --------------------
@@ -145,7 +170,7 @@ worst.
 Results
 -------
 
-Every figure on this page comes from ``signoff run signoff/satbalun.toml`` at commit 8394da1
+Every figure on this page comes from ``signoff run signoff/satbalun.toml`` at commit 45f300b
 on 2026-12-23, whose verdict was SIGNOFF OPEN. The table below is generated from that run's
 values by ``make datasheet``. Gain is the differential output voltage over the voltage at the
 RFIN pin. Where a corner holds several values (the three source resistances of the gain rows,
@@ -154,17 +179,16 @@ them, which is the least for a lower limit and the greatest for an upper limit. 
 bold miss their limit. The stretch rows are printed for information and gate nothing.
 
 The source column names what the row's testbench simulated. For "extracted core, buffer,
-clamp" those three blocks are the capacitance-only extractions of their layouts (the buffer's
-written by the project from the kit's LVS deck and Magic, because Magic cannot extract its
-isolboxes), and the bias block is its schematic. The load row simulates the extracted buffer
-alone. The model row compares the Python model, whose parameters come from each block
+clamp, bias" the four blocks are the capacitance-only extractions of their layouts (the
+buffer's written by the project from the kit's LVS deck and Magic, because Magic cannot
+extract its isolboxes). Every row is taken with PD held at VSS. The load row simulates the
+extracted buffer alone. The model row compares the Python model, whose parameters come from each block
 simulated alone at the corner, with the chain on transistors. The buffer's loss and the
 clamp's capacitance are rows of the blocks' own configurations, given after the table.
 
-Note that the sign-off tool writes "schematic" in the netlist column of its values and "on
-the schematic" in its table for every row of a configuration of kind models, whatever netlist
-the testbench used. The source column is therefore read from the cells file of each
-testbench folder, whose header lines name each block that was extracted.
+The sign-off tool writes "configured" in the netlist column of its values for every row, so
+the source column is read from the cells file of each testbench folder, whose header lines
+name each block that was extracted.
 
 .. include:: datasheet/rows.rst
 
@@ -172,37 +196,37 @@ Curves
 ------
 
 The curves are drawn by the same script from the same run. Solid curves are the chain on
-transistors with the core, buffer and clamp extracted, and dashed curves are the Python model rebuilt from the
+transistors with all four blocks extracted, and dashed curves are the Python model rebuilt from the
 parameters that the run fitted at each corner. Across the band the model's gain is within
 0.06 dB of the transistors' and its noise figure reads 0.11 to 0.17 dB low.
 
 .. figure:: datasheet/gain_nf.png
 
    Differential gain over v(RFIN) and noise figure from a 51 ohm source at tt, slow_hot and
-   fast_cold, without mismatch. Solid: transistors with the extracted core, buffer and clamp, from the model
+   fast_cold, without mismatch. Solid: transistors with the four extracted blocks, from the model
    testbench's AC and noise run. Dashed: Python model. The band is shaded and the dotted
    lines are the 14 dB and 5.5 dB limits. ``signoff run signoff/satbalun.toml`` at commit
-   8394da1, 2026-12-23.
+   45f300b, 2026-12-23.
 
 .. figure:: datasheet/s11.png
 
    Input reflection with 51 ohm ports at every corner, from the S-parameter testbench on
-   transistors with the extracted core, buffer and clamp. S11 rises through -8 dB between 5.3 and 5.6 GHz, just
-   above the band. ``signoff run signoff/satbalun.toml`` at commit 8394da1, 2026-12-23.
+   transistors with the four extracted blocks. S11 rises through -8 dB between 5.3 and 5.6 GHz, just
+   above the band. ``signoff run signoff/satbalun.toml`` at commit 45f300b, 2026-12-23.
 
 .. figure:: datasheet/balance.png
 
    Gain imbalance of OUTP over OUTN and distance of their phase difference from 180 degrees,
-   for each of the 20 mismatch samples at every corner, on transistors with the extracted
-   core, buffer and clamp. The dotted lines are the limits of 1 dB either way and 10 degrees.
-   ``signoff run signoff/satbalun.toml`` at commit 8394da1, 2026-12-23.
+   for each of the 20 mismatch samples at every corner, on transistors with the four
+   extracted blocks. The dotted lines are the limits of 1 dB either way and 10 degrees.
+   ``signoff run signoff/satbalun.toml`` at commit 45f300b, 2026-12-23.
 
 .. figure:: datasheet/compression.png
 
    Gain at 3.5 GHz against the available power of a 51 ohm source at every corner. Solid:
-   the stepped-power transient on transistors with the extracted core, buffer and clamp, with its 1 dB
+   the stepped-power transient on transistors with the four extracted blocks, with its 1 dB
    compression point marked. Dashed: the Python model's compressed gain. The dotted line is
-   the -20 dBm limit. ``signoff run signoff/satbalun.toml`` at commit 8394da1, 2026-12-23.
+   the -20 dBm limit. ``signoff run signoff/satbalun.toml`` at commit 45f300b, 2026-12-23.
 
 The compression curves are referred to the open-circuit voltage of the source, because the
 testbench steps that voltage, so they read 7.0 to 7.6 dB below the gain over v(RFIN) at
@@ -223,6 +247,11 @@ Layout
 .. figure:: layout/clamp.png
 
    The drawn clamp, 10 um by 14 um.
+
+.. figure:: layout/bias.png
+
+   The drawn bias block, 116 um by 84 um: the PMOS mirror interleaved in four rows above, the
+   reference pair, the power-down switches and the line pull-downs below.
 
 The floorplans, the routing, the devices and the extracted capacitance are described in
 *Layout*. Each drawn block has a LEF abstract, written with its GDS.
@@ -260,17 +289,30 @@ Each drawn block is signed off alone by its own configuration, at the same corne
      - 16.77
      - 17.10
      - 15.5 min
+   * - bias lines' current against their share of IREF, worst of the four (%)
+     - **7.48**
+     - 1.84
+     - 3.61
+     - **14.19**
+     - 5 max
 
 They come from ``signoff run signoff/buffer.toml``, ``signoff/clamp.toml`` and
-``signoff/balun_core.toml`` at commit 8394da1. Note that the clamp is written by the
-extraction finger by finger, and the kit's model then gives each finger the gate fringe of the
+``signoff/balun_core.toml`` at commit 8394da1, and ``signoff run signoff/bias.toml`` at
+commit 45f300b. The bias lines run 2 to 14 % over their share of the reference, because the
+NMOS mirror's output drain sits on the PMOS diode, 0.26 to 0.46 V above the reference diode,
+and each PMOS output sits at its own replica's level. Every row of the chain was taken with
+these currents.
+
+Note that the clamp is written by the extraction finger by finger, and the kit's model then gives each finger the gate fringe of the
 whole device. Written as one device of eight fingers the clamp reads 18.4 to 19.4 fF.
 
 Open items
 ----------
 
-The run misses two rows of the specification: the gain at slow_hot, and the noise figure at
-slow_hot and tt. signoff/pending lists every open item, and doc/corner_record.rst keeps the
+The run misses two rows of the specification, the gain and the noise figure, both at slow_hot
+only. With the bias block drawn the noise figure at tt reads 5.497 dB, back under its row by
+3 mdB, because the drawn PGATE line's wiring filters the mirror's noise (5.506 dB with the bias
+block from its schematic). signoff/pending lists every open item, and doc/corner_record.rst keeps the
 figures of every corner, the attempts at these rows and the bound that holds them.
 
 .. list-table:: Open items
@@ -287,12 +329,11 @@ figures of every corner, the attempts at these rows and the bound that holds the
        gain-bandwidth of each core output. The variants that gain 0.5 to 0.7 dB each break a
        headroom row.
    * - noise figure, 2 to 5 GHz
-     - 6.99 dB at slow_hot and 5.51 dB at tt, against 5.5 dB max
+     - 6.98 dB at slow_hot, against 5.5 dB max
      - The same bound holds R_B and the gain of each path. The CS channel, R_B, the loads and
-       the followers each give 0.4 to 0.9 of F - 1 at slow_hot. At tt the drawn buffer's
-       coupling plates add about 10 fF to each core output.
+       the followers each give 0.4 to 0.9 of F - 1 at slow_hot.
    * - stretch noise figure
-     - 4.73 to 6.99 dB, against 4 dB max
+     - 4.72 to 6.98 dB, against 4 dB max
      - Missed at every corner. It gates nothing.
    * - stretch gain to 6 GHz
      - 10.98 dB at slow_hot, against 14 dB min
@@ -306,8 +347,13 @@ figures of every corner, the attempts at these rows and the bound that holds the
      - signoff's schematic reader knows no isolbox. The kit's KLayout LVS deck matches the
        buffer in the layout build instead, except the tie of each deep n-well to its output,
        which that deck cannot see.
+   * - bias lines' ratio, the bias block's own sign-off
+     - 14.2 % at fast_cold and 7.5 % at tt, against 5 % max
+     - The NMOS mirror's output drain sits 0.26 to 0.46 V above the reference diode, and the
+       PMOS outputs sit at their replicas' levels. Longer devices left 10.5 % at fast_cold, and
+       a cascoded reference does not fit under 1.08 V.
    * - mirror-ratio fault
-     - 11.01 dB gain at slow_hot under the fault
+     - 11.00 dB gain at slow_hot under the fault
      - The fault cannot be counted as caught by the gain row while that row misses without it.
        The imbalance row catches the same patch.
    * - the crossings

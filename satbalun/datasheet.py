@@ -488,7 +488,7 @@ def plot_wake(spec, corners, run, invocation):
         gate_axes.plot((time - fall) * 1e6, wake["v(xdut.ibcg)"].real, color=colour, linestyle="--")
     burst_axes.axhline(-1, color="black", linestyle=":", linewidth=1)
     burst_axes.axvline(2, color="black", linestyle=":", linewidth=1)
-    burst_axes.set_ylabel("burst at 3.5 GHz over the last one (dB)")
+    burst_axes.set_ylabel("burst over the last one (dB)")
     gate_axes.set_ylabel("bias level (V)")
     for axes in (burst_axes, gate_axes):
         axes.set_xlabel("time after PD falls (us)")

@@ -18,6 +18,7 @@ common-gate device's channel noise cancels at the differential output.
                           +-- balun_core --CP--> buffer --> OUTP --| 100 fF
                           |   (CG, CS + cascode)  --CN-->        --> OUTN --| 100 fF
  IREF 100 uA ---------------- bias --> IBCG, IBCS, IBCAS (core replicas), IBBUF (follower sinks)
+ PD (high = off) ------------/
 
  model: op of the chain -> buffer, core, clamp, bias alone -> fitted nodal equations
         -> gain, NF, imbalance, phase, compression, beside the chain on transistors
@@ -27,72 +28,96 @@ The common-gate gate and the cascode gate have biases of their own, set by repli
 the bias block, and are joined for AC by a MIM. The followers sit in isolboxes with their
 bodies and deep n-wells at their sources.
 
+PD high turns the IP off (doc/power_down.rst). The bias block then opens the IREF pin from
+its reference diode, pulls the PMOS mirror's gate to VDD and pulls every bias line to VSS,
+so that no RF node carries a switch.
+
+| mode | PD | supply and reference current | outputs |
+|---|---|---|---|
+| operation | VSS | 13.5 mA at tt | OUTP, OUTN near 0.51 V, 14 dB or more over RFIN |
+| power-down | VDD | under 0.1 uA at every locked corner | OUTP, OUTN near VDD less a threshold, RFIN at VSS |
+
 ## Results
 
-doc/datasheet.rst is the datasheet: pinout, operating conditions, every row at every corner
-with its source, and the main curves. The balun core, the buffer and the clamp are drawn and
-extracted (capacitance only), the bias block is simulated from its schematic, and the routes
-between blocks are 10 fF estimates in the top level. Every figure comes from
-`signoff run signoff/satbalun.toml` at commit 8394da1 (the imbalance and phase rows from 20 mismatch samples
-at each corner), and the buffer's and clamp's own rows from their own configurations.
+doc/datasheet.rst is the datasheet: pinout, modes, operating conditions, every row at every
+corner with its source, and the main curves. All four blocks (the balun core, the buffer, the
+clamp and the bias block) are drawn and extracted (capacitance only), and the routes between
+blocks are 10 fF estimates in the top level. Every figure comes from
+`signoff run signoff/satbalun.toml` at commit 45f300b with PD held low (the imbalance and phase
+rows from 20 mismatch samples at each corner), and the blocks' own rows from their own
+configurations.
 
 | figure | tt | worst corner | limit | bench |
 |---|---|---|---|---|
-| voltage gain, worst 2 to 5 GHz, rsens 38, 51 and 64 ohm | 14.31 dB | 12.26 dB, slow_hot | 14 dB min | ac |
+| voltage gain, worst 2 to 5 GHz, rsens 38, 51 and 64 ohm | 14.30 dB | 12.26 dB, slow_hot | 14 dB min | ac |
 | voltage gain, worst 2 to 6 GHz (stretch) | 13.05 dB | 10.98 dB, slow_hot | 14 dB min | ac |
-| S11, worst 2 to 5 GHz | -8.33 dB | -8.22 dB, fast_cold | -8 dB max | sp |
-| noise figure, worst 2 to 5 GHz | 5.51 dB | 6.99 dB, slow_hot | 5.5 dB max | noise |
-| gain imbalance, worst of 20 mismatch samples | 0.72 dB | 0.90 dB, slow_cold | 1 dB max | balance |
-| phase error, worst of 20 mismatch samples | 6.02 deg | 7.49 deg, slow_hot | 10 deg max | balance |
-| input 1 dB compression at 3.5 GHz | -7.90 dBm | -11.09 dBm, slow_cold | -20 dBm min | p1db |
-| stability factor K, 10 MHz to 30 GHz | 63 | 52, fast_cold | above 1 | sp |
+| S11, worst 2 to 5 GHz | -8.26 dB | -8.15 dB, fast_cold | -8 dB max | sp |
+| noise figure, worst 2 to 5 GHz | 5.50 dB | 6.98 dB, slow_hot | 5.5 dB max | noise |
+| gain imbalance, worst of 20 mismatch samples | 0.68 dB | 0.88 dB, slow_cold | 1 dB max | balance |
+| phase error, worst of 20 mismatch samples | 7.28 deg | 8.88 deg, slow_hot | 10 deg max | balance |
+| input 1 dB compression at 3.5 GHz | -7.89 dBm | -11.09 dBm, slow_cold | -20 dBm min | p1db |
+| stability factor K, 10 MHz to 30 GHz | 63 | 51, fast_cold | above 1 | sp |
 | power, supply and reference | 16.15 mW | | 20 mW max, tt | power |
-| chain transient gain, -40 dBm swinging sensor at 3.5 GHz | 16.03 dB | | 14 dB min, tt | chain |
-| chain output level, referred to 50 ohm | -25.17 dBm | -26.86 dBm, slow_hot | -30 dBm min | chain |
-| Python model's gain against the transistors' at 3.5 GHz | 0.010 dB | 0.033 dB, fast_cold | 1 dB max | model |
+| chain transient gain, -40 dBm swinging sensor at 3.5 GHz | 16.01 dB | | 14 dB min, tt | chain |
+| chain output level, referred to 50 ohm | -25.16 dBm | -26.85 dBm, slow_hot | -30 dBm min | chain |
+| Python model's gain against the transistors' at 3.5 GHz | 0.011 dB | 0.035 dB, fast_cold | 1 dB max | model |
+| standby current, supply and reference, PD high | 0.033 uA | 0.083 uA, slow_hot | 1 uA max | pd_static |
+| PD threshold over VDD | 0.52 | 0.48 to 0.52 | 0.3 to 0.7 | pd_static |
+| power-down time, until under 10 uA | 0.026 us | 0.035 us, slow_hot | 1 us max | pd_wake |
+| wake-up time, until within 1 dB | 0.80 us | 1.20 us, slow_cold | 2 us max | pd_wake |
 | buffer loss into the two loads, worst 2 to 5 GHz | 1.35 dB | 1.79 dB, slow_hot | 2.0 dB max | buffer_ac |
 | clamp capacitance at 3.5 GHz | 22.6 fF | 23.6 fF, slow_cold | 20 to 40 fF | clamp_load |
+| bias lines' current against their share of IREF | 7.5 % | 14.2 %, fast_cold | 5 % max | bias_ratio |
 
-The gain misses its row at slow_hot, and the noise figure at slow_hot and, since the buffer
-was drawn, at tt. Both stay open in signoff/pending with these figures, as out of reach: the
-bound is the 1.08 V stack of the CG stage and its bias, beside the gain-bandwidth of each
-core output. The planted bias fault (a mirror output with half its fingers) is caught by the
-imbalance row. It also takes the gain row to 13.12 dB at tt and 13.22 dB at slow_cold, but
-that row cannot count it as a catch because it already misses at slow_hot without the fault,
-so the fault's gain entry is open in signoff/pending too. The buffer's LVS is open as a
-'tool:' item, because signoff's schematic reader knows no isolbox; the kit's KLayout LVS deck
-stands in for it in `make layout`. doc/corner_record.rst keeps the figures of every corner,
-the attempts at the two rows and the bound that holds them, the noise breakdown and the runs
-at the crossings of the specification's ranges. doc/design_review.rst keeps the review
-findings and the rows that cover them, and doc/failures/ a note on each design failure met.
+The gain and the noise figure miss their rows at slow_hot. Both stay open in signoff/pending
+with these figures, as out of reach: the bound is the 1.08 V stack of the CG stage and its
+bias, beside the gain-bandwidth of each core output. With the bias block drawn the noise
+figure at tt is back under its row by 3 mdB. The planted bias fault (a mirror output with
+half its fingers, drawn in the schematic and the layout alike) is caught by the imbalance row.
+It also takes the gain row to 13.11 dB at tt and 13.21 dB at slow_cold, but that row cannot
+count it as a catch because it already misses at slow_hot without the fault, so the fault's
+gain entry is open in signoff/pending too. The planted power-down fault (the reference's
+series switch left out) is caught by the standby row. The bias lines run 2 to 14 % over their
+share of the reference (doc/failures/bias_ratio.rst), so the bias block's own row is open; the
+chain's rows were all taken with these currents. The buffer's LVS is open as a 'tool:' item,
+because signoff's schematic reader knows no isolbox; the kit's KLayout LVS deck stands in for
+it in `make layout`. doc/corner_record.rst keeps the figures of every corner, the attempts at
+the two rows and the bound that holds them, the noise breakdown and the runs at the crossings
+of the specification's ranges, and doc/power_down.rst the mode. doc/design_review.rst keeps
+the review findings and the rows that cover them, and doc/failures/ a note on each design
+failure met.
 
 ## Blocks
 
 | file | subcircuit | ports |
 |---|---|---|
-| ip/satbalun.sp | satbalun | VDD VSS RFIN IREF OUTP OUTN |
+| ip/satbalun.sp | satbalun | VDD VSS RFIN IREF PD OUTP OUTN |
 | ip/clamp.sp | clamp | VDD VSS PAD |
 | ip/balun_core.sp | balun_core | VDD VSS IN CP CN IBCS IBCG IBCAS |
-| ip/bias.sp | bias | VDD VSS IREF IBCS IBCG IBCAS IBBUF |
+| ip/bias.sp | bias | VDD VSS IREF PD IBCS IBCG IBCAS IBBUF |
 | ip/buffer.sp | buffer | VDD VSS INP INN OUTP OUTN IBBUF |
 
-The balun core, the buffer and the clamp are drawn, each by its own script in layout/ with
-the helpers of layout/draw.py, which also writes each block's LEF abstract (doc/layout.rst).
-Each is signed off alone by its own configuration (signoff/balun_core.toml,
-signoff/buffer.toml, signoff/clamp.toml) with DRC, LVS, capacitance-only extraction, the LEF
+All four blocks are drawn, each by its own script in layout/ with the helpers of
+layout/draw.py, which also writes each block's LEF abstract (doc/layout.rst). Each is signed
+off alone by its own configuration (signoff/balun_core.toml, signoff/buffer.toml,
+signoff/clamp.toml, signoff/bias.toml) with DRC, LVS, capacitance-only extraction, the LEF
 check and one row: the core's gain from the core_ac testbench, the buffer's loss from
-buffer_ac and the clamp's capacitance from clamp_load. The buffer's followers sit in the
+buffer_ac, the clamp's capacitance from clamp_load and the bias lines' currents against the
+reference from bias_ratio. The buffer's followers sit in the
 kit's isolbox, which neither signoff's LVS nor Magic can handle, so layout/buffer_deck.py
 checks the buffer with the kit's KLayout LVS deck and writes its extracted netlist from that
 deck's devices and Magic's wiring capacitance. The testbenches supply VDD, the 100 uA
-reference into IREF, the sensor with its 20 pF coupling capacitor, and the 100 fF loads.
+reference into IREF, PD held at VSS, the sensor with its 20 pF coupling capacitor, and the
+100 fF loads.
 
 ## Testbenches
 
 The testbenches are plain ngspice decks in benches/, with Python post scripts that use the
 measurement code in satbalun/. Every deck of the chain includes benches/testbench.sp, which
-holds VDD, the 100 uA reference into IREF, the chip as xdut and the 100 fF loads, and adds
-one sensor from benches/sensor.sp behind its 20 pF coupling capacitor. The AC sensor is a
+holds VDD, the 100 uA reference into IREF, PD held at VSS, the chip as xdut and the 100 fF
+loads, and adds one sensor from benches/sensor.sp behind its 20 pF coupling capacitor. The
+reference gives out as the IREF pin comes within about 60 mV of VDD, as a bench PMOS mirror
+would, so that the pin opened in power-down stops it. The AC sensor is a
 Thevenin source whose resistor is noiseless, so that the noise figure is referred to 290 K
 by the post script.
 
@@ -108,6 +133,10 @@ by the post script.
 | loads | none (buffer alone) | AC at 3.5 GHz | input capacitance of the buffer |
 | buffer_ac | the core's outputs in antiphase through 312 and 156 ohm, buffer alone | AC | loss into the loads, input capacitance |
 | clamp_load | none (clamp alone, pad at 0.3 V) | AC at 3.5 GHz | capacitance of the clamp |
+| bias_ratio | none (bias block alone, lines held at their chain levels) | operating point | each line's current against its share of IREF |
+| pd_static | AC, 51 ohm, quiet | DC sweep of PD, transient with PD high | standby current, PD threshold, pin levels in power-down |
+| pd_wake | -40 dBm at 3.5 GHz in bursts every 0.2 us | transient from power-down with PD falling, transient of the running chain with PD rising | wake-up and power-down times, each bias line's rise |
+| pd_tone | swinging junction at 3.5 GHz, continuous | transient from power-down with PD falling, outside CI | wake-up time |
 | core_ac | AC, 51 ohm, core alone into the buffer | AC | differential core gain |
 | model | AC, 51 ohm, and stepped power at 3.5 GHz | a command (benches/model.py) that runs the decks of benches/model/ through the corner's header and netlist: the chain's operating point, the buffer, the core, the clamp and the bias block alone, each block's compression, then the chain on transistors | gain_err_db, the model's gain, NF, imbalance, phase error and P1dB beside the transistors' |
 
@@ -122,12 +151,13 @@ is the Python model and satbalun/fit.py turns the block decks' results into its 
 | `make` | the whole chain in transient at tt, and its table of results |
 | `make check` | the test command: pytest, the layouts, then `signoff run` on every configuration in signoff/, then the open items |
 | `make setup` | the Python packages of requirements.txt, which every other target installs first |
-| `make layout` | the GDS and LEF of the balun core, the buffer and the clamp in build/layout, the buffer's LVS by the kit's deck and its extracted netlist |
+| `make layout` | the GDS and LEF of the balun core, the buffer, the clamp and the bias block in build/layout, the buffer's LVS by the kit's deck and its extracted netlist |
 | `make picture` | doc/layout/NAME.png of each drawn block from its GDS |
 | `make gmid` | gm/ID, fT, current density and gds tables of sg13_lv_nmos and sg13_lv_pmos in build/gmid |
 | `make records` | the model testbench at every corner and again on a copy with the bias fault, written to doc/model_record.rst, outside CI |
 | `make datasheet RUN=build/signoff/satbalun` | the plots and the row table of doc/datasheet.rst from a finished `signoff run`, named by the commit that it ran at |
-| `make crossings` | the chain's loads, ac and sp testbenches and each drawn block's own testbench at the crossings outside the locked corners (benches/crossing_corners.toml), outside CI |
+| `make wake-tone` | the pd_tone testbench at tt and slow_cold (benches/wake_tone.toml), outside CI |
+| `make crossings` | the chain's loads, ac, sp and pd_static testbenches and each drawn block's own testbench at the crossings outside the locked corners (benches/crossing_corners.toml), outside CI |
 | `signoff sim signoff/satbalun.toml BENCH --corner tt` | one testbench at one corner |
 
 The project needs ngspice, KLayout, Magic, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with the
