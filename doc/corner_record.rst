@@ -168,6 +168,87 @@ the imbalance row at slow_cold, and the plates were resized to 30 um (failure no
 plates on the core's outputs). The noise figure at tt rose to 5.51 dB, over its row, and the
 gain at slow_hot to 12.26 dB.
 
+Power-down and the bias block drawn
+-----------------------------------
+
+Every row was read again with the power-down switches in the bias block, PD held at VSS, the
+testbench reference that gives out at VDD, and the bias block drawn and extracted, so that all
+four blocks are extractions (``signoff run signoff/satbalun.toml`` at commit 45f300b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - limit
+   * - gain, worst 2 to 5 GHz (dB)
+     - 14.30
+     - **12.26**
+     - 14.34
+     - 15.60
+     - 14 min
+   * - S11, worst 2 to 5 GHz (dB)
+     - -8.26
+     - -8.31
+     - -8.22
+     - -8.15
+     - -8 max
+   * - noise figure, worst 2 to 5 GHz (dB)
+     - 5.497
+     - **6.98**
+     - 5.09
+     - 4.72
+     - 5.5 max
+   * - imbalance, worst of 20 samples (dB)
+     - 0.68
+     - 0.69
+     - 0.88
+     - 0.66
+     - 1 max
+   * - phase error, worst of 20 samples (deg)
+     - 7.28
+     - 8.88
+     - 8.09
+     - 6.39
+     - 10 max
+   * - input P1dB at 3.5 GHz (dBm)
+     - -7.89
+     - -9.17
+     - -11.09
+     - -7.61
+     - -20 min
+   * - K, least
+     - 62.6
+     - 81.3
+     - 57.8
+     - 51.2
+     - 1 min
+   * - model against transistors (dB)
+     - 0.011
+     - 0.010
+     - 0.003
+     - 0.035
+     - 1 max
+
+The switches cost no measurable gain. At slow_hot the ac testbench reads 12.258 dB with them
+and with the bias block from its schematic, as without them at commit bb080ca, and each
+line's pull-down adds 0.44 to 0.47 fF (figures pulldown_*_ff). The drawn bias block moves the
+gain at tt by -0.005 dB and the noise figure at tt from 5.506 to 5.497 dB, because its PGATE
+line carries 457 fF of wiring, 354 fF of it to VDD, which filters the mirror's noise. That
+puts the noise figure at tt back under its row, by 3 mdB. S11 at fast_cold reads -8.15 dB
+against -8.22 dB before. The phase error's worst sample (sample 15 in both runs) moved from 7.61 to
+8.88 degrees at slow_hot, and the nominal phase error at 5 GHz from 6.58 to 7.24 degrees (ac
+testbench, phase_err_5g_deg), against the same chain with the bias block from its schematic
+(``signoff sim signoff/satbalun.toml balance --corner slow_hot`` and ``ac`` on a copy without
+the bias block's layout key). IBCG and IBCAS are the joined gates of M_CG and M_CAS, which
+are decoupled by only 0.15 pF, and the drawn block puts 66 fF and 57 fF of wiring on them,
+part of it coupling to the other lines, so the share of v(RFIN) on those gates and with it the
+phase between the paths moves. The phase row keeps 1.1 degrees of margin. Every headroom row is unchanged, and VDD -
+V(PGATE) reads 0.38 to 0.47 V.
+
 Imbalance over the band
 -----------------------
 
@@ -392,3 +473,56 @@ above its slow-corner value (CP sits 0.51 V under VDD against 0.48 V at slow_col
 R_CG), so R_CG's drop eats the drain margin. Mending it would lower R_CG or the CG current, and
 with them the gain that already misses at slow_hot, so the two margins are listed in
 signoff/pending with the misses at fast_hot_low and slow_res_low.
+
+With the power-down mode and the bias block drawn, ``make crossings`` was run again at commit
+f0c5b24 (the pd_static testbench with the gear integration of the next commit). It adds
+pd_static on the chain and bias_ratio on the drawn bias block, and one more crossing,
+fast_hot_high (ff, 1.32 V, 85 C, res, cap and hbt bcs), where the power-down leakage is
+largest. The chain's figures at the five earlier crossings are unchanged to within 0.01 dB
+and 1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - chain and drawn blocks
+     - standby (uA)
+     - PD threshold over VDD
+     - bias_ratio (%)
+   * - slow_cold_high
+     - every row met
+     - 0.0014
+     - 0.516
+     - **7.6**
+   * - fast_hot_low
+     - gain 12.67 dB and core_ac 14.69 dB missed
+     - **1.82**
+     - 0.533
+     - **7.7**
+   * - slow_res_low
+     - gain 13.83 dB missed
+     - 0.0040
+     - 0.515
+     - 4.4
+   * - fast_res_high
+     - every row met
+     - 0.18
+     - 0.522
+     - **10.8**
+   * - fast_cold_low
+     - M_CG and M_CAS drain margins 0.110 and 0.141 V missed
+     - 0.046
+     - 0.529
+     - **7.3**
+   * - fast_hot_high
+     - gain 13.51 dB and core_ac 15.04 dB missed; every margin met
+     - **2.04**
+     - 0.518
+     - **13.2**
+
+The gain at fast_hot_high misses for the reason it misses at slow_hot and fast_hot_low: 85 C
+with the lowest load resistance. The standby current misses at the two fast, hot crossings
+through the leakage of M_CG, the sinks and the bias block (power-down record), and the bias
+lines run over their ratio wherever the NMOS mirror's drains sit far apart (failure note, bias
+lines off their ratio). Each is listed in signoff/pending. The buffer's loss stays between 1.31
+and 1.74 dB and the clamp between 22.7 and 23.3 fF at every crossing.

@@ -357,8 +357,11 @@ figures of every corner, the attempts at these rows and the bound that holds the
      - The fault cannot be counted as caught by the gain row while that row misses without it.
        The imbalance row catches the same patch.
    * - the crossings
-     - gain 12.67 dB at ff, 1.08 V, 85 C and 13.84 dB at ss, 1.2 V, 27 C, resistors bcs; core
-       gain 14.69 dB at ff, 1.08 V, 85 C; M_CG and M_CAS drain margins 0.110 and 0.141 V at ff,
-       1.08 V, 0 C, resistors wcs
-     - The same bound as the gain row. The crossings of the specification's ranges are run
-       outside continuous integration.
+     - gain 12.67 dB at ff, 1.08 V, 85 C, 13.51 dB at ff, 1.32 V, 85 C and 13.83 dB at ss,
+       1.2 V, 27 C, resistors bcs; core gain 14.69 and 15.04 dB at ff, 85 C; M_CG and M_CAS
+       drain margins 0.110 and 0.141 V at ff, 1.08 V, 0 C, resistors wcs; standby 1.82 and
+       2.04 uA at ff, 85 C, 1.08 and 1.32 V
+     - The same bound as the gain row. The standby current at fast, hot crossings is the
+       leakage of M_CG and the follower sinks with their gates at VSS, which no switch off the
+       RF nodes can stop. The crossings of the specification's ranges are run outside
+       continuous integration.

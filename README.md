@@ -78,7 +78,7 @@ It also takes the gain row to 13.11 dB at tt and 13.21 dB at slow_cold, but that
 count it as a catch because it already misses at slow_hot without the fault, so the fault's
 gain entry is open in signoff/pending too. The planted power-down fault (the reference's
 series switch left out) is caught by the standby row. The bias lines run 2 to 14 % over their
-share of the reference (doc/failures/bias_ratio.rst), so the bias block's own row is open; the
+share of the reference (failure note, bias lines off their ratio), so the bias block's own row is open; the
 chain's rows were all taken with these currents. The buffer's LVS is open as a 'tool:' item,
 because signoff's schematic reader knows no isolbox; the kit's KLayout LVS deck stands in for
 it in `make layout`. doc/corner_record.rst keeps the figures of every corner, the attempts at
