@@ -127,8 +127,8 @@ CI. Its output is taken in windows of 20 periods every 50 ns.
      - 0.80
      - 16.78
    * - slow_cold
-     - SLOW_COLD_TONE
-     - SLOW_COLD_TONE_MV
+     - 1.15
+     - 18.08
      - 1.20
      - 17.30
 
@@ -137,7 +137,7 @@ on the circuit of commit 66aaf4d, with the bias block from its schematic because
 not drawn yet, and those at slow_cold from the same command at commit 537c964, with the four
 blocks extracted. The pd_wake figures are those of ``signoff run signoff/satbalun.toml`` at
 commit 45f300b. The continuous tone settles within 0.05 us of the bursts' reading, which is
-known only to 0.2 us, and the bursts read the settled output 0.3 dB low, because their coarse
+known only to 0.2 us, and the bursts read the settled output 0.3 to 0.4 dB low, because their coarse
 steps resolve the tone less finely. The rows judge the output against its own last burst, so
 that offset cancels.
 
