@@ -116,26 +116,24 @@ let cn_ff = imag(1 / v(xdut.cn)) / (2 * pi * 3.5e9) * 1e15
 echo "cn_ff = $&cn_ff"
 alter @icn[acmag] = 0
 
-* capacitance of each line's pull-down, the switches' part of the line's load
+* capacitance of each line's pull-down, the switches' part of the line's load; the copies are
+* driven together, because each test source sees only its own copy while the chain is quiet
 alter @vpdcg[acmag] = 1
-ac lin 1 3.5e9 3.5e9
-let pull_ff = -imag(i(vpdcg)) / (2 * pi * 3.5e9) * 1e15
-echo "pulldown_ibcg_ff = $&pull_ff"
-alter @vpdcg[acmag] = 0
 alter @vpdcs[acmag] = 1
-ac lin 1 3.5e9 3.5e9
-let pull_ff = -imag(i(vpdcs)) / (2 * pi * 3.5e9) * 1e15
-echo "pulldown_ibcs_ff = $&pull_ff"
-alter @vpdcs[acmag] = 0
 alter @vpdcas[acmag] = 1
-ac lin 1 3.5e9 3.5e9
-let pull_ff = -imag(i(vpdcas)) / (2 * pi * 3.5e9) * 1e15
-echo "pulldown_ibcas_ff = $&pull_ff"
-alter @vpdcas[acmag] = 0
 alter @vpdbuf[acmag] = 1
 ac lin 1 3.5e9 3.5e9
-let pull_ff = -imag(i(vpdbuf)) / (2 * pi * 3.5e9) * 1e15
-echo "pulldown_ibbuf_ff = $&pull_ff"
+let pull_cg_ff = -imag(i(vpdcg)) / (2 * pi * 3.5e9) * 1e15
+let pull_cs_ff = -imag(i(vpdcs)) / (2 * pi * 3.5e9) * 1e15
+let pull_cas_ff = -imag(i(vpdcas)) / (2 * pi * 3.5e9) * 1e15
+let pull_buf_ff = -imag(i(vpdbuf)) / (2 * pi * 3.5e9) * 1e15
+echo "pulldown_ibcg_ff = $&pull_cg_ff"
+echo "pulldown_ibcs_ff = $&pull_cs_ff"
+echo "pulldown_ibcas_ff = $&pull_cas_ff"
+echo "pulldown_ibbuf_ff = $&pull_buf_ff"
+alter @vpdcg[acmag] = 0
+alter @vpdcs[acmag] = 0
+alter @vpdcas[acmag] = 0
 alter @vpdbuf[acmag] = 0
 alter @v.xsensor.vsig[acmag] = 1
 

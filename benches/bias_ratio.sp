@@ -24,16 +24,7 @@ let err_cg = 100 * abs(i(vcg) / iref - 1)
 let err_cs = 100 * abs(i(vcs) / (3 * iref) - 1)
 let err_cas = 100 * abs(i(vcas) / iref - 1)
 let err_buf = 100 * abs(i(vbuf) / iref - 1)
-let worst = err_cg
-if err_cs > worst
-  let worst = err_cs
-end
-if err_cas > worst
-  let worst = err_cas
-end
-if err_buf > worst
-  let worst = err_buf
-end
+let worst = max(max(err_cg, err_cs), max(err_cas, err_buf))
 
 let iref_ua = iref * 1e6
 echo "iref_ua = $&iref_ua"

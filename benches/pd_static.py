@@ -1,8 +1,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from satbalun import bench, measure, raw, report
 
@@ -18,12 +16,9 @@ threshold = measure.falling_crossing(level, current, current[0] / 2)
 report.emit("on_ma", 1e3 * current[0])
 report.emit("pd_threshold_frac", threshold / supply)
 
-# standby: mean over the last half, by the trapezoid rule because the steps are uneven
-time = standby.scale
+# standby: mean over the last half of the transient
 if standby["v(pd)"].real.min() < 0.99 * supply:
     raise SystemExit("pd was not held high through the standby transient")
-late = time >= time[-1] / 2
-mean_current = np.trapezoid(-standby["i(vdd)"].real[late], time[late]) / (time[late][-1] - time[late][0])
-report.emit("standby_ua", 1e6 * mean_current)
+report.emit("standby_ua", 1e6 * measure.late_mean(standby.scale, -standby["i(vdd)"].real))
 for node in ("rfin", "outp", "outn", "iref"):
     report.emit(f"off_{node}_v", standby[f"v({node})"].real[-1])

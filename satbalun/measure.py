@@ -293,3 +293,12 @@ def burst_windows(freq, first, spacing, bursts, burst_periods, settle_periods):
         raise MeasureError(f"{bursts} bursts of {burst_periods} periods cannot settle for {settle_periods} or overlap")
     period = 1 / freq
     return [(first + k * spacing + settle_periods * period, first + k * spacing + burst_periods * period) for k in range(bursts)]
+
+
+def late_mean(time, values):
+    """Mean of values over the last half of the run, by the trapezoid rule because the steps are uneven."""
+    time, values = _curve("time", time, "values", values)
+    late = time >= time[-1] / 2
+    if np.count_nonzero(late) < 2:
+        raise MeasureError("the last half of the run holds fewer than two points")
+    return float(np.trapezoid(values[late], time[late]) / (time[late][-1] - time[late][0]))

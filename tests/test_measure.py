@@ -565,3 +565,19 @@ def test_burst_windows_of_the_wake_up_bursts():
 def test_burst_windows_refuses(args):
     with pytest.raises(MeasureError):
         measure.burst_windows(*args)
+
+
+def test_late_mean_over_uneven_steps():
+    time = np.concatenate((np.linspace(0.0, 1e-6, 11), np.linspace(1.05e-6, 2e-6, 4)))
+    current = np.where(time < 1e-6, 5.0, 2.0) + 1e5 * (time - 1e-6) * (time >= 1e-6)
+    # 2 + 1e5 (t - 1 us) over 1 to 2 us has the mean 2.05
+    assert measure.late_mean(time, current) == pytest.approx(2.05, rel=1e-9)
+
+
+def test_late_mean_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.late_mean([0.0, 1.0, 2.0], [1.0, float("nan"), 1.0])
+    with pytest.raises(MeasureError):
+        measure.late_mean([0.0, 2.0, 1.0], [1.0, 1.0, 1.0])
+    with pytest.raises(MeasureError):
+        measure.late_mean([0.0, 1.0], [1.0, 1.0, 1.0])
