@@ -98,7 +98,8 @@ every burst stays within 1 dB, so it is known to 0.2 us. The testbench also prin
 line's level in power-down and the time at which it comes within a tenth of its step after
 PD falls, which shows every line coming up from zero at every corner.
 
-The figures of each corner are in the datasheet's mode table. At every locked corner the
+The figures of each corner are in the datasheet's mode table, from ``signoff run
+signoff/satbalun.toml`` at commit 45f300b. At every locked corner the
 standby current is under 0.1 uA and the power-down time under 40 ns. The wake-up takes 0.6 to
 1.2 us, the longest at slow_cold, over the 1 us aimed at. It is set by the common-source gate,
 which charges the 7.3 pF coupling capacitor through both of its rhigh resistors (about

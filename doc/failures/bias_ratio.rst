@@ -13,8 +13,10 @@ and 10.3 % more than the reference there. The PMOS outputs then differ from thei
 and IBCAS 0.2 to 0.4 V under VDD) while the diode sits at PGATE. The chain's rows are met
 with these currents, since every corner figure of the chain was taken with them.
 
-Three attempts were run on the bias block alone, with its lines held at the chain's levels
-(bias_ratio testbench, scratch copies of ip/bias.sp):
+Three attempts were run on the bias block alone, with its lines held at the chain's levels:
+the bias_ratio testbench run by ngspice with each corner's model sections on copies of
+ip/bias.sp, on the circuit of commit 66aaf4d. The as-built figures are those of ``signoff run
+signoff/bias.toml`` at commit 45f300b.
 
 .. list-table::
    :header-rows: 1

@@ -32,6 +32,8 @@ PD high turns the IP off (doc/power_down.rst). The bias block then opens the IRE
 its reference diode, pulls the PMOS mirror's gate to VDD and pulls every bias line to VSS,
 so that no RF node carries a switch.
 
+Figures from `signoff run signoff/satbalun.toml` at commit 45f300b:
+
 | mode | PD | supply and reference current | outputs |
 |---|---|---|---|
 | operation | VSS | 13.5 mA at tt | OUTP, OUTN near 0.51 V, 14 dB or more over RFIN |
