@@ -41,7 +41,7 @@ def main():
     parts.update({name: resistor(name, *sizes) for name, sizes in RESISTORS.items()})
     parts.update({name: capacitor(name, *sizes) for name, sizes in CAPACITORS.items()})
     layout(top, parts)
-    draw.write()
+    draw.write({"IN": "INPUT", "CP": "OUTPUT", "CN": "OUTPUT", "IBCS": "INPUT", "IBCG": "INPUT", "IBCAS": "INPUT"})
 
 
 def load_pattern():
@@ -55,6 +55,8 @@ def load_pattern():
 def layout(top, parts):
     lane_vbcs = (0.2, 0.6)  # Metal3
     lane_ibcas = (0.9, 1.3)  # Metal4
+    lane_ibcs = (-0.6, -0.2)  # Metal4, drawn after the tap ring, which it would push down
+    lane_vdd = (3.0, 4.0)  # Metal5, drawn after the tap ring, which it would push right
     pitch = parts["load"].size[0] + 1.0
     gcs_drops = []
 
@@ -128,7 +130,7 @@ def layout(top, parts):
     gate = mcsr["g"]
     head = rfil.ports["b"]
     res_fil = place(rfil, x_rfil, center(gate)[1] - center(head)[1])
-    ibcs_bus = metal(M1, gate[0], gate[1], res_fil["b"][2], gate[3])
+    metal(M1, gate[0], gate[1], res_fil["b"][2], gate[3])
     d = mcasr["d"]
     metal(M2, d[0], d[1], x_ibcs + 0.15, d[3])
     metal(M2, x_ibcs - 0.15, center(gate)[1], x_ibcs + 0.15, d[3])
@@ -325,15 +327,64 @@ def layout(top, parts):
         metal(M5, x - 1.0, plate[3] - 0.5, x + 1.0, ry1 + 0.9)
         stack((x - 1.0, ry1 + 0.1, x + 1.0, ry1 + 0.9), M1, M5)
 
-    # ports
-    label(M4, "VDD", vdd_bus)
+    # pins on the edges that face their routes, drawn after the ring so that it keeps its size
+    edges = [snap(value) for point in top.bounding_box() for value in point]
+    left, bottom, right, _ = edges
+
+    # in on TopMetal1 from the top plate of xccs to the left edge
+    plate = cap_cs["top"]
+    y_in = plate[3] - 3.0
+    metal(TM1, left, y_in - 1.0, plate[0] + 1.0, y_in + 1.0)
+    label(TM1, "IN", (left, y_in - 1.0, left + 2.0, y_in + 1.0))
+
+    # cp down from the left end of the cg drain bus
+    d = mcg["d"]
+    metal(M2, d[0], bottom, d[0] + 0.3, d[3])
+    label(M2, "CP", (d[0], bottom, d[0] + 0.3, bottom + 2.0))
+
+    # cn from the right end of the cascode drain bus into the gap before the replica stack and down,
+    # clear of x under the cascode's source bus and of the replicas' buses
+    d = mcas["d"]
+    x_cn = (d[2] + mcasr["d"][0]) / 2
+    y_cn = center(d)[1]
+    metal(M2, d[2] - 0.3, y_cn - 0.15, x_cn + 0.15, y_cn + 0.15)
+    metal(M2, x_cn - 0.15, bottom, x_cn + 0.15, y_cn + 0.15)
+    label(M2, "CN", (x_cn - 0.15, bottom, x_cn + 0.15, bottom + 2.0))
+
+    # vdd down beside the loads and under the band to the right edge
+    x = vdd_bus[0]
+    stack((x, vdd_bus[1], x + 1.0, vdd_bus[3]), M4, M5)
+    metal(M5, x, lane_vdd[0], x + 1.0, vdd_bus[3])
+    metal(M5, x, lane_vdd[0], right, lane_vdd[1])
+    label(M5, "VDD", (right - 2.0, lane_vdd[0], right, lane_vdd[1]))
+
+    # ibcas: its lane on to the right edge, past the vbcs riser
+    metal(M4, x_ibcas_up, lane_ibcas[0], right, lane_ibcas[1])
+    label(M4, "IBCAS", (right - 2.0, lane_ibcas[0], right, lane_ibcas[1]))
+
+    # ibcs down to a lane of its own under the others
+    y_ibcs = sum(lane_ibcs) / 2
+    metal(M2, x_ibcs - 0.15, y_ibcs, x_ibcs + 0.15, center(mcsr["g"])[1])
+    node(x_ibcs, y_ibcs, M2, M4)
+    metal(M4, x_ibcs - 0.2, lane_ibcs[0], right, lane_ibcs[1])
+    label(M4, "IBCS", (right - 2.0, lane_ibcs[0], right, lane_ibcs[1]))
+
+    # ibcg on Metal5 over the ibcas and vbcs risers
+    y_ibcg = (center(gate_r)[1] + y_node) / 2
+    node(x_ibcg, y_ibcg, M4, M5)
+    metal(M5, x_ibcg, y_ibcg - 0.3, right, y_ibcg + 0.3)
+    label(M5, "IBCG", (right - 2.0, y_ibcg - 0.3, right, y_ibcg + 0.3))
+
+    # vss on three sides of the ring, each clear of the pins above it
     label(M1, "VSS", vss_side)
-    label(M1, "IN", mcg["s"])
-    label(M2, "CP", mcg["d"])
-    label(M2, "CN", mcas["d"])
-    label(M1, "IBCS", ibcs_bus)
-    label(M1, "IBCG", mcg["g"])
-    label(M1, "IBCAS", mcas["g"])
+    y = (ry0 + ry1) / 2
+    label(M1, "VSS", (rx1 + 0.08, y - 1.0, rx1 + 0.92, y + 1.0))
+    x = (rx0 + rx1) / 2
+    label(M1, "VSS", (x - 1.0, ry0 - 0.92, x + 1.0, ry0 - 0.08))
+
+    grown = [snap(value) for point in top.bounding_box() for value in point]
+    if grown != edges:
+        sys.exit(f"balun_core: the pins moved the edges from {edges} to {grown}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 import sys
 
 import draw
-from draw import M1, M2, M3, box, center, label, metal, mos, net_label, node, ntap, place, tap_ring
+from draw import M1, M2, M3, box, center, label, metal, mos, net_label, node, ntap, place, stack, tap_ring
 
 # sizes in um, as in ip/bias.sp
 MOS = {
@@ -41,6 +41,7 @@ ROWS = [
 TRACKS = ["PGATE", "IBCG", "IBCS", "IBBUF", "IBCAS"]  # metal3 tracks between two rows, from the bottom
 LANES = ["PGATE", "PDB", "PD", "NREF", "IREF"]  # metal3 lanes under the n-well, from the top
 OUTPUTS = ["IBCG", "IBCS", "IBBUF", "IBCAS"]
+EXITS = ["IBBUF", "IBCS", "IBCAS", "IBCG", "VDD"]  # metal3 exits on the right edge between the track bands, from the bottom
 PULLDOWNS = {"IBCG": "xpdcg", "IBCS": "xpdcs", "IBBUF": "xpdbuf", "IBCAS": "xpdcas"}
 
 NWELL = 31
@@ -64,7 +65,7 @@ def main():
         parts[name] = mos(f"unit_{w}u_{ng}", w=w, l=size["l"], ng=ng, kind="pmos")
     parts["dummy"] = mos("dummy", **DUMMY)
     layout(top, parts)
-    draw.write()
+    draw.write({"IREF": "INPUT", "PD": "INPUT", "IBCG": "OUTPUT", "IBCS": "OUTPUT", "IBBUF": "OUTPUT", "IBCAS": "OUTPUT"})
 
 
 def exit_gate(device, x):
@@ -145,7 +146,7 @@ def layout(top, parts):
     x0, x1 = -1.0, x_dummy + dummy.size[0] + 1.0
     y0 = min(y_small.values()) - 1.5
     y1 = ys[3] + height + TIE_SPACE
-    vdd_side = draw.ring(ntap, "well", x0, y0, x1, y1)
+    draw.ring(ntap, "well", x0, y0, x1, y1)
     place(ntap("well_middle", x1 - x0 - 0.8, TIE_WIDTH), x0 + 0.4, ys[2] - TIE_SPACE - TIE_WIDTH)
     box(top, NWELL, x0 - 1.24, y0 - 1.24, x1 + 1.24, y1 + 1.24)
     for low, high in (vdd_buses[0], (vdd_buses[1][0], vdd_buses[2][1]), vdd_buses[3]):
@@ -274,15 +275,36 @@ def layout(top, parts):
         lane_rects[net] = metal(M3, min(reach[net]) - 0.2, low, max(reach[net]) + 0.2, high)
 
     # substrate ring
-    _, vss_side = tap_ring(straps)
+    (rx0, ry0, rx1, ry1), vss_side = tap_ring(straps)
+    left, right = rx0 - 1.0, rx1 + 1.0
 
-    # ports, and the inner nets by name for the testbenches' probes
-    label(M1, "VDD", vdd_side)
+    # iref and pd out to the left edge on their lanes
+    for net in ("IREF", "PD"):
+        lane = lane_rects[net]
+        lane_rects[net] = metal(M3, left, lane[1], lane[2], lane[3])
+
+    # outputs and vdd out to the right edge between the two track bands, over the spines on metal3
+    middle = (max(high for _, high in tracks[0].values()) + min(low for low, _ in tracks[1].values())) / 2
+    exits = {}
+    for i, net in enumerate(EXITS):
+        y = middle + (i - (len(EXITS) - 1) / 2) * 1.0
+        if net == "VDD":
+            stack((x1 + 0.08, y - 0.2, x1 + 0.92, y + 0.2), M1, M3)
+            start = x1 + 0.08
+        else:
+            x = center(spines[net])[0]
+            node(x, y, M2, M3)
+            start = x - 0.2
+        exits[net] = metal(M3, start, y - 0.2, right, y + 0.2)
+
+    # ports at the edges, and the inner nets by name for the testbenches' probes
+    label(M3, "VDD", (right - 1.5, exits["VDD"][1], right, exits["VDD"][3]))
     label(M1, "VSS", vss_side)
-    label(M3, "IREF", lane_rects["IREF"])
-    label(M3, "PD", lane_rects["PD"])
+    label(M1, "VSS", (rx1 + 0.08, vss_side[1], rx1 + 0.92, vss_side[3]))
+    for net in ("IREF", "PD"):
+        label(M3, net, (left, lane_rects[net][1], left + 1.5, lane_rects[net][3]))
     for net in OUTPUTS:
-        label(M2, net, spines[net])
+        label(M3, net, (right - 1.5, exits[net][1], right, exits[net][3]))
     for net in ("PGATE", "NREF", "PDB"):
         net_label(M3, net, lane_rects[net])
 

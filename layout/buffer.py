@@ -35,7 +35,7 @@ def main():
     parts["xisop"] = Part(box, {}, (ISOLBOX["w"] - 2 * WELL, ISOLBOX["l"] - 2 * WELL))
     parts["tap"] = ptap("xtapp", 0.5, parts["xmfp"].size[1] + 0.5)
     layout(top, parts)
-    draw.write()
+    draw.write({"INP": "INPUT", "INN": "INPUT", "OUTP": "OUTPUT", "OUTN": "OUTPUT", "IBBUF": "INPUT"})
 
 
 def mirror(polygons, references):
@@ -157,12 +157,10 @@ def layout(top, parts):
         metal(M2, x - 0.2, center(gate)[1], x + 0.2, drain[3])
     metal(M2, -1.2, drain[1], 1.2, drain[3])
 
-    # vdd across both sides
-    vdd = metal(M3, p["vdd_end"] - 0.3, p["vdd"][0], -p["vdd_end"] + 0.3, p["vdd"][1])
-
-    # tap ring, then the pins out to the block's edges
+    # tap ring, then the pins out to the block's edges, vdd across both sides and out at either end
     (rx0, ry0, rx1, ry1), vss_side = tap_ring(straps)
     edge_low, edge_high = ry0 - 1.0, ry1 + 1.0
+    vdd = metal(M3, rx0 - 1.0, p["vdd"][0], rx1 + 1.0, p["vdd"][1])
     lane = p["outp_lane"]
     outp = metal(M2, lane[0], edge_low, lane[1], p["outp_low"])
     metal(M2, -lane[1], edge_low, -lane[0], p["outp_low"])
@@ -174,7 +172,9 @@ def layout(top, parts):
     # ports, and the inner nets named as in the schematic
     pin = lambda rect: (rect[0], rect[1], rect[2], rect[1] + 2.0)
     port(M1, "VSS", vss_side)
-    port(M3, "VDD", (-2.0, vdd[1], 2.0, vdd[3]))
+    port(M1, "VSS", flipped(vss_side))
+    port(M3, "VDD", (vdd[0], vdd[1], vdd[0] + 2.0, vdd[3]))
+    port(M3, "VDD", (vdd[2] - 2.0, vdd[1], vdd[2], vdd[3]))
     port(TM1, "INP", (inp[0], edge_high - 2.0, inp[2], edge_high))
     port(TM1, "INN", flipped((inp[0], edge_high - 2.0, inp[2], edge_high)))
     port(M2, "OUTP", pin(outp))

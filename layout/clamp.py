@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 import draw
-from draw import M1, M2, box, label, metal, mos, ntap, place
+from draw import M1, M2, box, label, metal, mos, ntap, place, stack
 
 # sizes in um, as in ip/clamp.sp
 MOS = {
@@ -18,7 +18,7 @@ def main():
     top = draw.start("clamp")
     parts = {name: mos(name, **size) for name, size in MOS.items()}
     layout(top, parts)
-    draw.write()
+    draw.write({"PAD": "INOUT"})
 
 
 def layout(top, parts):
@@ -55,12 +55,19 @@ def layout(top, parts):
     # ptap ring, strapped to the nmos source bus
     s = mn["s"]
     straps = [(x - 0.3, s[1], x + 0.3) for x in (width / 4, 3 * width / 4)]
-    _, vss_side = draw.tap_ring(straps)
+    (rx0, ry0, rx1, ry1), vss_side = draw.tap_ring(straps)
+
+    # pad out to the right edge and vdd to the left edge, over the ring
+    right, left = rx1 + 1.0, rx0 - 1.0
+    pad_edge = metal(M2, pad[2], pad[1], right, pad[1] + 1.0)
+    y_vdd = (vdd_bus[1] + vdd_bus[3]) / 2
+    stack((0.2, y_vdd - 0.3, 1.4, y_vdd + 0.3), M1, M2)
+    vdd_edge = metal(M2, left, y_vdd - 0.3, 1.4, y_vdd + 0.3)
 
     # ports
     label(M1, "VSS", vss_side)
-    label(M1, "VDD", vdd_bus)
-    label(M2, "PAD", pad)
+    label(M2, "VDD", (left, vdd_edge[1], left + 1.5, vdd_edge[3]))
+    label(M2, "PAD", (right - 1.5, pad_edge[1], right, pad_edge[3]))
 
 
 if __name__ == "__main__":

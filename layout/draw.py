@@ -290,16 +290,24 @@ def net_label(level, text, rect):
     top.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=METAL[level], texttype=TEXT))
 
 
-def write():
-    """Writes the top cell as build/layout/NAME.gds and its abstract as NAME.lef."""
+def write(directions):
+    """Writes the top cell as build/layout/NAME.gds and its abstract as NAME.lef.
+
+    directions maps each signal port to its LEF direction (INPUT, OUTPUT or INOUT); supplies are INOUT.
+    """
+    names = dict.fromkeys(text for text, *_ in ports)
+    missing = [name for name in names if name not in SUPPLIES and name not in directions]
+    unknown = [name for name in directions if name not in names]
+    if missing or unknown:
+        sys.exit(f"{top.name}: no direction for {missing}, or a direction for no port {unknown}")
     OUT.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(top.name, unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
     library.write_gds(str(OUT / f"{top.name}.gds"))
-    (OUT / f"{top.name}.lef").write_text(abstract())
+    (OUT / f"{top.name}.lef").write_text(abstract(directions))
 
 
-def abstract():
+def abstract(directions):
     """LEF of the top cell: its bounding box, each port's pin shape on its metal, and all other metal as obstruction."""
     flat = top.copy(top.name + "_flat").flatten()
     (x0, y0), (x1, y1) = flat.bounding_box()
@@ -315,7 +323,8 @@ def abstract():
         f"  SIZE {fmt(x1 - x0)} BY {fmt(y1 - y0)} ;",
     ]
     for name in dict.fromkeys(text for text, *_ in ports):
-        lines += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {SUPPLIES.get(name, 'SIGNAL')} ;", "    PORT"]
+        direction = directions.get(name, "INOUT")
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {SUPPLIES.get(name, 'SIGNAL')} ;", "    PORT"]
         for level, rect in ((level, rect) for text, level, rect in ports if text == name):
             lines += [f"      LAYER {METAL_NAMES[level]} ;", f"        RECT {' '.join(map(fmt, rect))} ;"]
         lines += ["    END", f"  END {name}"]
