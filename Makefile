@@ -1,11 +1,17 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCKS := balun_core buffer clamp bias
-SETUP := build/setup.stamp
+SETUP := build/venv/setup.stamp
 
-.PHONY: all chain check test signoff layout picture gmid crossings wake-tone records datasheet setup clean
+# every target, and the testbenches' scripts that signoff starts, run in a virtual environment of
+# their own, because a distribution's python refuses pip (externally managed)
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
+
+.PHONY: all chain check test signoff layout $(addprefix layout-,$(BLOCKS) wiring) macro picture gmid crossings wake-tone records \
+	datasheet setup clean
 
 all: chain
 
@@ -13,8 +19,9 @@ all: chain
 setup: $(SETUP)
 
 $(SETUP): requirements.txt
+	test -x $(PYTHON) || python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
-	@mkdir -p $(dir $@) && touch $@
+	@touch $@
 
 chain: layout
 	$(SIGNOFF) sim signoff/satbalun.toml chain --corner tt
@@ -26,20 +33,38 @@ test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the open items print even when one fails
-signoff: layout
+signoff: macro
 	@status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
+# the leaves alone, the routes last since they land on the others' pins; a planted fault redraws
+# its own leaf only
+layout: $(addprefix layout-,$(BLOCKS))
+	$(PYTHON) layout/satbalun.py wiring
+
+$(addprefix layout-,clamp balun_core bias): layout-%: $(SETUP)
+	$(PYTHON) layout/$*.py
+
 # the buffer's isolboxes are beyond signoff's lvs and magic, so the kit's lvs deck checks it and the
 # project writes its extracted netlist
-layout: $(SETUP)
-	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
+layout-buffer: $(SETUP)
+	$(PYTHON) layout/buffer.py
 	$(PYTHON) layout/buffer_deck.py
 
-picture: layout
-	@for block in $(BLOCKS); do \
+layout-wiring: $(SETUP)
+	$(PYTHON) layout/satbalun.py wiring
+
+# the whole ip as one cell, its netlist joined from the leaves' extracted ones, and the kit's lvs deck
+# on it, since signoff's lvs and magic cannot read the buffer's isolboxes
+macro: layout
+	$(PYTHON) layout/satbalun.py macro
+	$(SIGNOFF) extract signoff/satbalun.toml clamp balun_core bias wiring
+	$(PYTHON) layout/macro_deck.py
+
+picture: macro
+	@for block in $(BLOCKS) satbalun; do \
 	  GDS=build/layout/$$block.gds PNG=doc/layout/$$block.png \
 	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py || exit 1; \
 	done

@@ -170,11 +170,9 @@ def main():
     drive, buffer_gain = stepped_gains(plot, plot["v(inp)"], plot["v(outp)"] - plot["v(outn)"], plot["v(inp)"] - plot["v(inn)"])
     buffer_compression = fit.compression(drive, buffer_gain, must_compress=False)
 
-    # the routes between blocks, which the top level holds and no block deck sees
+    # the routes between blocks, which no block deck sees, each taken whole to ground
     nodes = {"rfin": "in", "cp": "cp", "cn": "cn", "outp": "pout", "outn": "nout"}
-    routes = netlist.capacitances(netlist.subckt(top.read_text(), "satbalun"), "cparasitic")
-    if set(routes) - set(nodes):
-        raise BenchError(f"a route estimate on {', '.join(sorted(set(routes) - set(nodes)))}, which the model has no node for")
+    routes = netlist.wire_capacitances(cells, "wiring", nodes)
     routes = {nodes[net]: c for net, c in routes.items()}
 
     chain = Chain(core, buffer, clamp, kelvin, bias, core_compression=core_compression, buffer_compression=buffer_compression, routes=routes)

@@ -50,9 +50,11 @@ Pins
      - output
      - Output in antiphase with RFIN, otherwise as OUTP.
 
-The subcircuit is made of four blocks: clamp, balun_core, bias and buffer. All four are
-drawn and extracted. The routes between blocks are 10 fF estimates on RFIN, CP, CN, OUTP and
-OUTN until a top level is drawn.
+The subcircuit is made of four blocks, clamp, balun_core, bias and buffer, and the routes
+between them with the supply decoupling, wiring. All five are drawn and extracted, and placed
+as one macro of 280 um by 163 um with a LEF abstract. RFIN enters on the macro's top edge,
+OUTP and OUTN leave on its bottom edge, IREF and PD enter on its right edge, and VDD and VSS
+are at the left end of the bottom edge.
 
 Modes
 -----
@@ -236,6 +238,12 @@ leaves the range that its stages were fitted on.
 Layout
 ------
 
+.. figure:: layout/satbalun.png
+
+   The macro, 280 um by 163 um: the clamp and the balun core at the top left, the buffer under
+   the core, the bias block on the right, and the wiring leaf's routes, supply trunks and
+   decoupling MIMs between them.
+
 .. figure:: layout/balun_core.png
 
    The drawn balun core, 128 um by 91 um.
@@ -254,7 +262,8 @@ Layout
    reference pair, the power-down switches and the line pull-downs below.
 
 The floorplans, the routing, the devices and the extracted capacitance are described in
-*Layout*. Each drawn block has a LEF abstract, written with its GDS.
+*Layout*. Each drawn block and the macro have a LEF abstract with their pin directions, written
+with their GDS.
 
 Block rows
 ----------

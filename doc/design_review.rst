@@ -200,9 +200,10 @@ The power-down circuit (the inverter, the transmission gate on the reference, th
 PGATE pull-up and the four line pull-downs, with their sizes and the testbench's reference)
 was reviewed before it was built by one more reviewer, who had the specification, the changed
 plan and the netlists. The reviewer ran small ngspice decks of its own at the four locked
-corners and at ff, 85 C. Its two findings are R5.5 and R5.6. R6.1 and R6.5 come from the review
-of the whole macro and had to be mended before the bias block was drawn. The circuit was built
-as reviewed, since neither finding is mended by a change of the switches.
+corners and at ff, 85 C. Its two findings are R5.5 and R5.6. The circuit was built as reviewed,
+since neither finding is mended by a change of the switches. R6.1 to R6.5 come from the review
+of the whole macro (the wiring leaf, the macro's configuration and the build targets). R6.1 and
+R6.5 were mended before the bias block was drawn, and R6.2 to R6.4 as the macro was built.
 
 .. list-table::
    :header-rows: 1
@@ -275,12 +276,37 @@ as reviewed, since neither finding is mended by a change of the switches.
        as the core's and the sinks' margins are read.
      - rows gcg_mirror_saturation and cas_mirror_saturation, every corner, with the bias
        block extracted
+   * - R6.2
+     - serious
+     - The model testbench took the route capacitances from the cparasitic estimates of the
+       top level, which are gone once the wiring is drawn, and its top level instantiates
+       ``wiring``, which was not among its cells, so its decks stop and the model row goes
+       unmeasured.
+     - The model testbench lists ``wiring`` among its cells and takes each route's
+       capacitance from the wiring subcircuit of the sign-off's netlist, every capacitor on
+       the route taken to ground.
+     - row model, every corner, on the five extracted leaves
+   * - R6.3
+     - serious
+     - Drawn routes of 15 to 20 um read 1.0 to 1.4 fF, so a detour three times as long
+       (3.1 to 4.1 fF) passes a 5 fF row, and the planted wiring fault is not caught.
+     - The row is the drawn budget, 3 fF for each core output's route, and the fault takes
+       the CP route the long way round, about 90 um more Metal2.
+     - row route_load and fault wiring_detour in signoff/wiring.toml
+   * - R6.4
+     - serious
+     - If ``make layout`` also built the macro and its stand-in LVS, the core's short_load
+       fault would stop the build before signoff's lvs judged it, and a crash is no catch.
+     - ``make layout`` draws the leaves only, ``make macro`` builds the macro, its joined
+       netlist and the stand-in after it, and each leaf's fault redraws its own leaf
+       (``make layout-balun_core``, ``make layout-bias``, ``make layout-wiring``).
+     - the faults of every configuration in ``signoff run``
    * - R6.5
      - serious
      - The mirror-ratio patch edited ip/bias.sp only, on the old gate-line name. With the
        bias block drawn the chain simulates it from an unpatched GDS, and the fault is no
        longer caught.
      - The patch halves xmp1's fingers in the schematic and in the layout script alike, on
-       the PGATE names, and its build redraws the layouts.
+       the PGATE names, and its build redraws the bias block.
      - faults mirror_ratio_balance (caught by imbalance) and mirror_ratio (listed while the
        gain row misses at slow_hot)

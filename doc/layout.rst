@@ -5,17 +5,26 @@ Four blocks are drawn: the balun core, the buffer, the clamp and the bias block.
 layout/ that draws its devices with the kit's SG13_dev PCells in KLayout, one device a run,
 reads the cells with gdstk and wires them with straight shapes at worked-out coordinates. The
 scripts share ``layout/draw.py``, which holds the PCell, MOS wiring, via-stack, tap-ring and
-label helpers and writes each block's GDS and LEF abstract. ``make layout`` writes
-``build/layout/NAME.gds`` and ``build/layout/NAME.lef`` for every block, and the buffer's
-extracted netlist (see below). None of these files is committed. The device sizes of each
+label helpers and writes each block's GDS and LEF abstract. The device sizes of each
 block are kept in one table at the top of its script, and every placement is worked out from
-the drawn sizes, so a resize is an edit of that table.
+the drawn sizes, so a resize is an edit of that table. A fifth leaf, ``wiring``, holds the
+routes between the four and the supply decoupling, and ``layout/satbalun.py`` places all five
+as one macro (see below).
 
-Each drawn block is signed off alone by its own configuration (signoff/balun_core.toml,
-signoff/buffer.toml, signoff/clamp.toml, signoff/bias.toml) with DRC, LVS, capacitance-only extraction, the LEF
-check and one row. In the chain's configuration every drawn block is simulated from its
-extracted netlist. The routes between blocks are held in ip/satbalun.sp as 10 fF estimates on
-RFIN, CP, CN, OUTP and OUTN until a top level is drawn.
+Each leaf brings every pin that a route lands on to the edge that faces that route, so that no
+route between leaves passes over a leaf. Each port's LEF pin carries its direction: inputs,
+outputs, and INOUT for the supplies, the clamp's PAD and the routes of the wiring leaf.
+
+``make layout`` draws the five leaves into ``build/layout/NAME.gds`` and ``NAME.lef``, and writes
+the buffer's extracted netlist. Each leaf has its own target as well (``make layout-bias``), which
+a planted fault uses to redraw its own leaf only. ``make macro`` then writes the macro, its
+joined netlist and the kit's LVS deck's verdict on it. None of these files is committed.
+
+Each drawn leaf is signed off alone by its own configuration (signoff/balun_core.toml,
+signoff/buffer.toml, signoff/clamp.toml, signoff/bias.toml, signoff/wiring.toml) with DRC, LVS,
+capacitance-only extraction, the LEF check and one row, and the macro by
+signoff/satbalun_macro.toml. In the chain's configuration every leaf is simulated from its
+extracted netlist, so no estimated wire load is left in ip/.
 
 The pictures are made by ``make picture`` (``klayout -zz -r layout/picture.py`` on each built
 GDS).
@@ -134,38 +143,48 @@ beside M_CG, xmcsr beside M_CS, and xmcasr and xmcasb on either side of M_CAS.
 Ports
 ~~~~~
 
-Every port is labelled on its metal in the top cell.
+Every port is labelled on its metal in the top cell, at the edge that faces its route in the
+macro. The pins are drawn after the tap ring, so that the block keeps its size.
 
 .. list-table::
    :header-rows: 1
 
    * - port
-     - metal
+     - direction
+     - edge and metal
      - shape
-   * - VDD
-     - Metal4
-     - bus over the bottom ends of the load array
-   * - VSS
-     - Metal1
-     - tap ring
    * - IN
-     - Metal1
-     - source bus of M_CG
+     - input
+     - left, TopMetal1
+     - 2 um strip from the top plate of Ccs, 3 um below its top edge
    * - CP
-     - Metal2
-     - drain bus of M_CG
+     - output
+     - bottom, Metal2
+     - 0.3 um strip down from the left end of the drain bus of M_CG
    * - CN
-     - Metal2
-     - drain bus of M_CAS
+     - output
+     - bottom, Metal2
+     - 0.3 um strip from the end of the drain bus of M_CAS, down the 1 um gap before the replicas
+   * - VDD
+     - supply
+     - right, Metal5
+     - 1 um lane under the band from the left end of the bus over the load heads
    * - IBCS
-     - Metal1
-     - gate bus of xmcsr, to xrfil
-   * - IBCG
-     - Metal1
-     - gate bus of M_CG and xmcgr
+     - input
+     - right, Metal4
+     - lane under the IBCAS lane, from the gate of xmcsr
    * - IBCAS
-     - Metal1
-     - gate line of xmcasb, M_CAS and xmcasr
+     - input
+     - right, Metal4
+     - the IBCAS lane along the bottom edge, carried on
+   * - IBCG
+     - input
+     - right, Metal5
+     - strip from the IBCG riser, over the IBCAS and VBCS risers
+   * - VSS
+     - ground
+     - left, right and bottom, Metal1
+     - tap ring
 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
@@ -180,17 +199,17 @@ and the gate rails from ``signoff extract signoff/balun_core.toml``.
      - extracted (fF)
      - largest parts
    * - CP
-     - 18.4
-     - 9.9 fF to IN, 3.7 fF to IBCG, 3.4 fF to VSS
+     - 19.5
+     - 9.9 fF to IN, 4.2 fF to VSS, 3.7 fF to IBCG
    * - CN
-     - 24.9
-     - 14.7 fF to X, 4.3 fF to IBCAS, 4.0 fF to VSS
+     - 26.1
+     - 14.7 fF to X, 4.7 fF to VSS, 4.4 fF to IBCAS
    * - X
      - 48.8
      - 22.3 fF to VSS, 14.7 fF to CN, 8.1 fF to GCS
    * - IN
-     - 31.8
-     - 13.2 fF to VSS, 9.9 fF to CP, 4.7 fF to GCS
+     - 32.2
+     - 13.4 fF to VSS, 9.9 fF to CP, 4.8 fF to GCS
    * - GCS
      - 68.6
      - 53.9 fF to VSS, mostly the bottom plate of Ccs
@@ -278,19 +297,19 @@ Ports
      - shape
    * - VDD
      - Metal3
-     - bus across the block, above the band
+     - bus across the block above the band, out to the left and the right edge
    * - VSS
      - Metal1
-     - tap ring
+     - tap ring, on its left and right sides
    * - INP, INN
      - TopMetal1
-     - strip from the top plate of each MIM to the top edge
+     - strip from the top plate of each MIM to the top edge, inputs
    * - OUTP, OUTN
      - Metal2
-     - strip from each follower's source to the bottom edge
+     - strip from each follower's source to the bottom edge, outputs
    * - IBBUF
      - Metal2
-     - strip from the reference's drain to the bottom edge, on the axis
+     - strip from the reference's drain to the bottom edge, on the axis, input
 
 GP, GN, SP, SN and SR are labelled on Metal1 as net names, without LEF pins, so that the
 extracted netlist carries the schematic's names for the testbenches' probes.
@@ -361,8 +380,9 @@ Clamp
 the two drain buses meet in one Metal2 bar, which is PAD, between the two gate buses. Each gate
 bus is tied to its source bus by a Metal1 strap outside the diffusion, VSS on the left and VDD
 on the right. A 1 um ntap1 above the PMOS is merged on Metal1 with its source bus, and one
-NWell covers both. Two straps join the NMOS source bus to the VSS ring. The block is 10 um by
-14 um.
+NWell covers both. Two straps join the NMOS source bus to the VSS ring. PAD leaves on Metal2 to
+the right edge, which faces the RFIN route in the macro, and VDD on Metal2 to the left edge,
+which faces the supply trunks. The block is 10 um by 14 um.
 
 .. list-table::
    :header-rows: 1
@@ -371,16 +391,16 @@ NWell covers both. Two straps join the NMOS source bus to the VSS ring. The bloc
      - metal
      - shape
    * - VDD
-     - Metal1
-     - PMOS source bus and its tie
+     - Metal2
+     - strip from the PMOS source bus and its tie to the left edge
    * - VSS
      - Metal1
-     - tap ring
+     - tap ring, left side
    * - PAD
      - Metal2
-     - bar between the two drain buses
+     - bar between the two drain buses, out to the right edge (INOUT)
 
-PAD carries 5.1 fF of wiring, 2.4 fF to VDD and 2.8 fF to VSS, of which about 4.1 fF lies
+PAD carries 5.5 fF of wiring, 2.4 fF to VDD and 3.1 fF to VSS, of which about 4.1 fF lies
 inside the PCells' own drain strips. The clamp's row (20 to 40 fF at 3.5 GHz, testbench
 clamp_load) reads 22.6 to 23.6 fF extracted against 17.0 to 17.8 fF on the schematic. Note
 that Magic writes each finger as a device of its own, and the kit's model divides its gate
@@ -467,20 +487,23 @@ Ports
      - metal
      - shape
    * - VDD
-     - Metal1
-     - left side of the ntap1 ring
+     - Metal3
+     - from the right side of the ntap1 ring to the right edge, between the two track bands
    * - VSS
      - Metal1
-     - left side of the ptap1 ring
+     - left and right sides of the ptap1 ring
    * - IREF
      - Metal3
-     - IREF lane
+     - IREF lane, out to the left edge, input
    * - PD
      - Metal3
-     - PD lane, from xinvp to the last pull-down
+     - PD lane, from the last pull-down out to the left edge, input
    * - IBCG, IBCS, IBBUF, IBCAS
-     - Metal2
-     - spine of each line, from its pull-down to the upper pair of rows
+     - Metal3
+     - strip from the spine of each line to the right edge, between the two track bands, outputs
+
+The right edge faces the core in the macro, where the block is placed turned over, and the left
+edge is the macro's own edge.
 
 PGATE, NREF and PDB are named on their Metal3 lanes as net labels without LEF pins, so that
 the extracted netlist keeps them for the testbenches' probes (v(xdut.xbias.pgate)).
@@ -566,3 +589,134 @@ drawn bounding box with ORIGIN and FOREIGN at its lower left, one PIN for each l
 on its metal (USE POWER for VDD, GROUND for VSS), and every other piece of metal, merged by
 layer, under OBS. Each configuration names it in ``lef``, and signoff's lef check holds it to
 the layout.
+
+Macro
+-----
+
+.. image:: layout/satbalun.png
+
+``layout/satbalun.py`` places the four leaves' GDS as references and draws the fifth leaf,
+``wiring``, which holds every route between them, the supply trunks, two decoupling MIMs and a
+ptap1 tie. Each route is a listed Manhattan path from one leaf's edge pin to another's; there
+is no router. ``python3 layout/satbalun.py wiring`` writes ``build/layout/wiring.gds`` and its
+LEF, and ``python3 layout/satbalun.py macro`` writes ``build/layout/satbalun.gds`` and its LEF
+as well. The macro is 280 um by 163 um, in the core's own frame.
+
+Floorplan
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - leaf
+     - place
+     - edges that meet a route
+   * - balun_core
+     - at the origin
+     - IN on the left, CP and CN at the bottom, VDD and the bias lines on the right
+   * - clamp
+     - left of the core's top corner, 4 um from it, PAD level with IN
+     - PAD on the right, VDD and VSS on the left
+   * - buffer
+     - under the core, 5 um from it, turned over about its axis and centred between CP and CN
+     - INP under CP and INN under CN at the top, OUTP, OUTN and IBBUF at the bottom
+   * - bias
+     - right of the core, 14.5 um from it, turned over so that its outputs face the core
+     - the bias lines and VDD toward the core, IREF and PD on the macro's right edge
+   * - wiring
+     - over the whole macro, outside every other leaf
+     -
+
+RFIN enters at the top edge between the clamp and the core and drops on TopMetal1 to a tee
+level with IN, which takes the clamp's PAD on Metal2 and the core's IN on TopMetal1. CP and CN
+each leave the core on Metal2, run 1.5 um under its bottom edge toward the axis and climb to
+the buffer's input on a via stack and TopMetal1. The two runs are each about 16 um long, on the
+same layers and 15 um apart, with nothing between them. OUTP and OUTN drop straight from the
+buffer to the bottom edge. The bias lines cross the gap to the bias block on Metal3 with their
+jogs on Metal2, nested so that none crosses another on one metal, and IBBUF runs down the gap
+and under the buffer to its pin.
+
+VDD runs on TopMetal1 and VSS on Metal5, in trunks left of the clamp and the core, in the gap
+between the core and the bias block, and along the bottom edge under the buffer. Each leaf's
+supply pins reach the nearest trunk on their own metal and a via stack. A MIM of 30 um by 28 um
+left of the buffer and one of 22 um by 28 um right of it sit between the trunks, beside the
+followers, which draw the largest current.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - edge
+     - metal
+   * - RFIN
+     - input
+     - top
+     - TopMetal1
+   * - OUTP, OUTN
+     - output
+     - bottom
+     - Metal2
+   * - IREF, PD
+     - input
+     - right
+     - Metal3
+   * - VDD
+     - power
+     - bottom, left corner
+     - TopMetal1
+   * - VSS
+     - ground
+     - bottom, left corner
+     - Metal5
+
+Checks and netlist
+~~~~~~~~~~~~~~~~~~
+
+The wiring leaf passes DRC, LVS (its two MIMs, the tie taken as a wire), extraction and the LEF
+check in signoff/wiring.toml, whose row holds each core output's route to 3 fF at 3.5 GHz
+(testbench wiring_load, every other net at AC ground). The macro passes DRC and the LEF check in
+signoff/satbalun_macro.toml. Its LVS is open there as a tool item, because signoff's schematic
+reader knows no isolbox, so ``make macro`` runs the kit's KLayout LVS deck on the whole macro,
+flat, through the same function that checks the buffer (``layout/macro_deck.py``) and stops
+unless it matches. For that deck the ties' texts are taken out, so that ptap1 and ntap1 count
+as wires, and the core's four shorted dummy load units are added to its schematic. The bias
+block's dummy units have every terminal on VDD, and the deck drops them.
+
+Magic cannot extract the isolboxes either, so the macro's netlist is the leaves' extracted
+netlists (``signoff extract`` for the core, the clamp, the bias block and the wiring, the
+project's own for the buffer) expanded flat under the top level of ip/satbalun.sp, with inner
+nets named as signoff names them (xcore_x). Its one row in signoff/satbalun_macro.toml is the
+chain's gain at tt.
+
+Route capacitance, extracted from the wiring leaf alone (``signoff extract``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - route
+     - drawn (fF)
+     - estimate before the macro (fF)
+   * - RFIN
+     - 1.85
+     - 10
+   * - CP, CN
+     - 1.84 each
+     - 10
+   * - OUTP, OUTN
+     - 1.24 each
+     - 10
+
+What the macro leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each leaf and the wiring are extracted alone, so two couplings are not in any netlist: a route
+to a leaf's own shapes where it lands on that leaf's pin, and one leaf to its neighbour. The
+clearances keep both small. The CP and CN runs pass 1.25 um under the core's edge and 3.25 um
+over the buffer's, and touch no other net's shape of either leaf. The RFIN tee stands 1 um from
+the core's edge and 1 um from the clamp's. The leaves are 4 um (clamp to core), 5 um (core
+to buffer) and 14.5 um (core to bias) apart, with only their tie rings facing each other.
+Capacitance only is extracted, so the supply trunks' resistance is not simulated either.

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 import math
+import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import gdstk
 
@@ -12,12 +14,14 @@ sys.path.insert(0, str(draw.ROOT))
 from satbalun.netlist import logical_lines, value
 
 LVS = draw.KLAYOUT_PATH / "tech" / "lvs" / "run_lvs.py"
+# the kit's deck runs in the tools' own python, which has the klayout module; the project's has not
+KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 MAGICRC = draw.KLAYOUT_PATH.parent / "magic" / "ihp-sg13g2.magicrc"
 SCHEMATIC = draw.ROOT / "ip" / "buffer.sp"
 WORK = draw.ROOT / "build" / "pex" / "buffer"
 TAP = "xtapp"  # the tie of each isolated p-well to its follower's source
 ISOLBOX_NETS = {"OUTP": "NWP", "OUTN": "NWN"}  # the deep n-well of each box, by the box's p-well net
-KINDS = {"M": "sg13_lv_nmos", "R": ("rppd", "rhigh"), "C": "cap_cmim", "D": "isolbox"}
+KINDS = {"M": ("sg13_lv_nmos", "sg13_lv_pmos"), "R": ("rppd", "rhigh"), "C": ("cap_cmim",), "D": ("isolbox",)}
 
 
 def run(command, log, cwd=WORK):
@@ -27,10 +31,12 @@ def run(command, log, cwd=WORK):
         sys.exit(f"{command[0]} failed, see {log}")
 
 
-def schematic():
-    """The buffer's instances as (name, nets, model, {parameter: text})."""
-    text = SCHEMATIC.read_text()
-    body = text[text.lower().index(".subckt buffer"):text.lower().index(".ends")]
+def schematic(path=SCHEMATIC, name="buffer"):
+    """A subcircuit's ports and instances as (name, nets, model, {parameter: text})."""
+    text = path.read_text()
+    lower = text.lower()
+    start = lower.index(f".subckt {name}")
+    body = text[start:lower.index(".ends", start)]
     lines = logical_lines(body)
     ports = lines[0].split()[2:]
     found = []
@@ -40,30 +46,38 @@ def schematic():
     return ports, found
 
 
-def deck_schematic(path, ports, instances):
-    """The schematic as the kit's deck reads it: one letter a device, and each box's deep n-well on a net of its own.
+def deck_form(name, ports, instances):
+    """A subcircuit as the kit's deck reads it: one letter a device, and each box's deep n-well on a net of its own.
 
     The deck joins a drawn nBuLay to nothing but the isolbox's own terminal, so the tie of the deep n-well to the output
-    is not seen by it; that tie is drawn as the ring's Metal1 on the follower's source bus.
+    is not seen by it; that tie is drawn as the ring's Metal1 on the follower's source bus. Instances of the project's
+    own subcircuits stay as they are.
     """
-    lines = [f".subckt buffer {' '.join(ports)}"]
-    for name, nets, model, params in instances:
-        letter = next(letter for letter, kinds in KINDS.items() if model in kinds)
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for instance, nets, model, params in instances:
+        letter = next((letter for letter, kinds in KINDS.items() if model in kinds), "X")
         if letter == "D":
             nets = [nets[0], ISOLBOX_NETS[nets[0]], nets[2]]
         values = " ".join(f"{key}={value}" for key, value in params.items())
-        lines.append(f"{letter}{name[1:]} {' '.join(nets)} {model} {values}")
-    path.write_text("\n".join(lines + [".ends buffer", ""]))
+        lines.append(f"{letter}{instance[1:]} {' '.join(nets)} {model} {values}".rstrip())
+    return lines + [f".ends {name}", ""]
+
+
+def without_tie_texts(source, target, texts=("sub!",)):
+    """A copy of a GDS with the ties' texts (sub! on a ptap1, well on an ntap1) taken out, so that the deck takes the
+    taps for wires."""
+    library = gdstk.read_gds(str(source))
+    for cell in library.cells:
+        for text in [text for text in cell.labels if text.text.lower() in texts]:
+            cell.remove(text)
+    library.write_gds(str(target))
+    return library
 
 
 def copies():
-    """The drawn GDS for the deck, with the ties' sub! texts taken out so that taps are wires, and for Magic, without
-    the ties in the boxes, since Magic takes an isolated p-well for the substrate and would short each output to VSS."""
-    library = gdstk.read_gds(str(draw.OUT / "buffer.gds"))
-    for cell in library.cells:
-        for text in [text for text in cell.labels if text.text == "sub!"]:
-            cell.remove(text)
-    library.write_gds(str(WORK / "deck.gds"))
+    """The drawn GDS for the deck, and for Magic without the ties in the boxes, since Magic takes an isolated p-well for
+    the substrate and would short each output to VSS."""
+    library = without_tie_texts(draw.OUT / "buffer.gds", WORK / "deck.gds")
     top = next(cell for cell in library.cells if cell.name == "buffer")
     ties = [reference for reference in top.references if reference.cell.name == TAP]
     if len(ties) != 2:
@@ -73,15 +87,15 @@ def copies():
     library.write_gds(str(WORK / "magic.gds"))
 
 
-def compare():
-    """The kit's KLayout LVS deck, layout against the deck's form of the schematic. Returns its extracted netlist."""
-    folder = WORK / "lvs"
-    run([sys.executable, str(LVS), "--layout=deck.gds", "--netlist=buffer.cir", f"--run_dir={folder}", "--topcell=buffer",
-         "--run_mode=deep"], WORK / "lvs.log")
-    log = (WORK / "lvs.log").read_text()
-    if not re.search(r"\|\s*Status\s*\|\s*PASS\s*\|", log):
-        sys.exit(f"the buffer's layout does not match its schematic in the kit's LVS deck, see {WORK / 'lvs.log'}")
-    return (folder / "deck_extracted.cir").read_text()
+def kit_lvs(work, layout, netlist, cell, mode="deep"):
+    """The kit's KLayout LVS deck on a layout against the deck's form of its schematic. Returns the extracted netlist."""
+    folder = work / "lvs"
+    log = work / "lvs.log"
+    run([KIT_PYTHON, str(LVS), f"--layout={layout}", f"--netlist={netlist}", f"--run_dir={folder}",
+         f"--topcell={cell}", f"--run_mode={mode}"], log, cwd=work)
+    if not re.search(r"\|\s*Status\s*\|\s*PASS\s*\|", log.read_text()):
+        sys.exit(f"the layout of {cell} does not match its schematic in the kit's LVS deck, see {log}")
+    return (folder / f"{Path(layout).stem}_extracted.cir").read_text()
 
 
 def magic_capacitors():
@@ -165,9 +179,9 @@ def main():
     target = draw.OUT / "buffer.spice"
     target.unlink(missing_ok=True)
     ports, instances = schematic()
-    deck_schematic(WORK / "buffer.cir", ports, instances)
+    (WORK / "buffer.cir").write_text("\n".join(deck_form("buffer", ports, instances)))
     copies()
-    extracted = compare()
+    extracted = kit_lvs(WORK, "deck.gds", "buffer.cir", "buffer")
     target.write_text(netlist(ports, instances, extracted, magic_capacitors()))
 
 

@@ -31,10 +31,10 @@ GAIN_CORNERS = ("tt", "slow_hot", "fast_cold")
 COLOURS = {"tt": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purple", "fast_cold": "tab:green"}
 DPI = 100
 EXTRACTED = re.compile(r"^\* (\w+), extracted by (Magic|the project)$")
-BLOCKS = ("balun_core", "buffer", "clamp", "bias")
+BLOCKS = ("balun_core", "buffer", "clamp", "bias", "wiring")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-TRANSISTORS = "Transistors, extracted core, buffer, clamp and bias"
+TRANSISTORS = "Transistors, extracted core, buffer, clamp, bias and routes"
 MODEL = "Python model"
 
 

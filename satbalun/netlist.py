@@ -119,15 +119,33 @@ def value(text):
     return float(number) * SCALES.get((scale or "").lower(), 1.0)
 
 
-def capacitances(instances, model):
-    """{net: farads} of the two-terminal `model` instances with a c parameter, each taken from its first net to ground."""
-    found = {}
-    for instance in instances:
-        if instance.model != model.lower():
+def wire_capacitances(text, name, nets):
+    """{net: farads} of the plain capacitors (C lines) of subcircuit `name` on each of `nets`, whatever the other end."""
+    wanted = {net.lower(): 0.0 for net in nets}
+    seen = set()
+    inside = False
+    found_subckt = False
+    for line in logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == name.lower()
+            found_subckt = found_subckt or inside
             continue
-        if "c" not in instance.params:
-            raise NetlistError(f"{instance.name}: no c parameter")
-        found[instance.nodes[0]] = found.get(instance.nodes[0], 0.0) + value(instance.params["c"])
-    if not found:
-        raise NetlistError(f"no {model} instance")
-    return found
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("c"):
+            continue
+        if len(fields) < 4:
+            raise NetlistError(f"bad capacitor line {line!r}")
+        farads = value(fields[3])
+        for net in {fields[1].lower(), fields[2].lower()} & set(wanted):
+            wanted[net] += farads
+            seen.add(net)
+    if not found_subckt:
+        raise NetlistError(f"no subcircuit {name}")
+    missing = sorted(set(wanted) - seen)
+    if missing:
+        raise NetlistError(f"no capacitor on {', '.join(missing)} in {name}")
+    return wanted

@@ -132,13 +132,17 @@ def test_subckt_refuses(text, name, match):
         netlist.subckt(text, name)
 
 
-TOP = """.subckt satbalun VDD VSS RFIN OUTP OUTN
-xcore VDD VSS RFIN CP CN balun_core
-xwrfin RFIN VSS cparasitic c=10f
-xwcp CP VSS cparasitic c=12.5f
-xwcp2 cp vss cparasitic c=2.5e-15
-xwoutp OUTP VSS cparasitic c=0.01p
-.ends satbalun
+ROUTES = """.subckt wiring VDD VSS RFIN CP CN
+X0 VDD VSS cap_cmim w=30u l=28u
+Cw0 CN VSS 1.5f
+Cw1 CP VSS 2e-15
+Cw2 vss cp 0.5f
+Cw3 CP CN 0.25f
+Cw4 RFIN VDD 1f
+.ends wiring
+.subckt other CP VSS
+C1 CP VSS 1p
+.ends other
 """
 
 
@@ -153,15 +157,17 @@ def test_value_refuses(text):
         netlist.value(text)
 
 
-def test_capacitances_sum_each_net():
-    found = netlist.capacitances(netlist.subckt(TOP, "satbalun"), "cparasitic")
-    assert found == pytest.approx({"rfin": 10e-15, "cp": 15e-15, "outp": 10e-15})
+def test_wire_capacitances_sum_each_net_whichever_end():
+    found = netlist.wire_capacitances(ROUTES, "wiring", ["CP", "CN", "RFIN"])
+    assert found == pytest.approx({"cp": 2.75e-15, "cn": 1.75e-15, "rfin": 1e-15})
 
 
-def test_capacitances_refuse():
-    with pytest.raises(NetlistError, match="no cap_cmim"):
-        netlist.capacitances(netlist.subckt(TOP, "satbalun"), "cap_cmim")
-    with pytest.raises(NetlistError, match="no c parameter"):
-        netlist.capacitances(netlist.subckt(TOP.replace("c=12.5f", "w=1u"), "satbalun"), "cparasitic")
+def test_wire_capacitances_refuse():
+    with pytest.raises(NetlistError, match="no capacitor on outp"):
+        netlist.wire_capacitances(ROUTES, "wiring", ["CP", "OUTP"])
+    with pytest.raises(NetlistError, match="no subcircuit"):
+        netlist.wire_capacitances(ROUTES, "satbalun", ["CP"])
     with pytest.raises(NetlistError):
-        netlist.capacitances(netlist.subckt(TOP.replace("c=12.5f", "c=big"), "satbalun"), "cparasitic")
+        netlist.wire_capacitances(ROUTES.replace("0.5f", "big"), "wiring", ["CP"])
+    with pytest.raises(NetlistError, match="bad capacitor"):
+        netlist.wire_capacitances(ROUTES.replace("Cw1 CP VSS 2e-15", "Cw1 CP VSS"), "wiring", ["CP"])

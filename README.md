@@ -98,17 +98,24 @@ failure met.
 | ip/balun_core.sp | balun_core | VDD VSS IN CP CN IBCS IBCG IBCAS |
 | ip/bias.sp | bias | VDD VSS IREF PD IBCS IBCG IBCAS IBBUF |
 | ip/buffer.sp | buffer | VDD VSS INP INN OUTP OUTN IBBUF |
+| ip/wiring.sp | wiring | VDD VSS RFIN CP CN OUTP OUTN IREF PD IBCS IBCG IBCAS IBBUF |
 
 All four blocks are drawn, each by its own script in layout/ with the helpers of
-layout/draw.py, which also writes each block's LEF abstract (doc/layout.rst). Each is signed
-off alone by its own configuration (signoff/balun_core.toml, signoff/buffer.toml,
-signoff/clamp.toml, signoff/bias.toml) with DRC, LVS, capacitance-only extraction, the LEF
-check and one row: the core's gain from the core_ac testbench, the buffer's loss from
-buffer_ac, the clamp's capacitance from clamp_load and the bias lines' currents against the
-reference from bias_ratio. The buffer's followers sit in the
-kit's isolbox, which neither signoff's LVS nor Magic can handle, so layout/buffer_deck.py
-checks the buffer with the kit's KLayout LVS deck and writes its extracted netlist from that
-deck's devices and Magic's wiring capacitance. The testbenches supply VDD, the 100 uA
+layout/draw.py, which also writes each block's LEF abstract with its pin directions
+(doc/layout.rst). A fifth leaf, wiring, holds the routes between them, the supply trunks and
+two decoupling MIMs, and layout/satbalun.py draws it and places all five as one macro with its
+own LEF. Each leaf brings the pins that a route lands on to the edge that faces that route. Each
+leaf is signed off alone by its own configuration (signoff/balun_core.toml, signoff/buffer.toml,
+signoff/clamp.toml, signoff/bias.toml, signoff/wiring.toml) with DRC, LVS, capacitance-only
+extraction, the LEF check and one row: the core's gain from the core_ac testbench, the buffer's
+loss from buffer_ac, the clamp's capacitance from clamp_load, the bias lines' currents against
+the reference from bias_ratio and each core output's route capacitance from wiring_load. The
+buffer's followers sit in the kit's isolbox, which neither signoff's LVS nor Magic can handle,
+so layout/buffer_deck.py checks the buffer with the kit's KLayout LVS deck and writes its
+extracted netlist from that deck's devices and Magic's wiring capacitance. For the same reason
+layout/macro_deck.py runs that deck on the whole macro through the same function, and writes
+the macro's netlist from the leaves' extracted ones, which signoff/satbalun_macro.toml signs off
+with DRC, the LEF check and the chain's gain at tt. The testbenches supply VDD, the 100 uA
 reference into IREF, PD held at VSS, the sensor with its 20 pF coupling capacitor, and the
 100 fF loads.
 
@@ -135,6 +142,7 @@ by the post script.
 | loads | none (buffer alone) | AC at 3.5 GHz | input capacitance of the buffer |
 | buffer_ac | the core's outputs in antiphase through 312 and 156 ohm, buffer alone | AC | loss into the loads, input capacitance |
 | clamp_load | none (clamp alone, pad at 0.3 V) | AC at 3.5 GHz | capacitance of the clamp |
+| wiring_load | none (wiring alone, every other net at AC ground) | AC at 3.5 GHz | capacitance of the CP and the CN route |
 | bias_ratio | none (bias block alone, lines held at their chain levels) | operating point | each line's current against its share of IREF |
 | pd_static | AC, 51 ohm, quiet | DC sweep of PD, transient with PD high | standby current, PD threshold, pin levels in power-down |
 | pd_wake | -40 dBm at 3.5 GHz in bursts every 0.2 us | transient from power-down with PD falling, transient of the running chain with PD rising | wake-up and power-down times, each bias line's rise |
@@ -151,10 +159,11 @@ is the Python model and satbalun/fit.py turns the block decks' results into its 
 | command | what it does |
 |---|---|
 | `make` | the whole chain in transient at tt, and its table of results |
-| `make check` | the test command: pytest, the layouts, then `signoff run` on every configuration in signoff/, then the open items |
-| `make setup` | the Python packages of requirements.txt, which every other target installs first |
-| `make layout` | the GDS and LEF of the balun core, the buffer, the clamp and the bias block in build/layout, the buffer's LVS by the kit's deck and its extracted netlist |
-| `make picture` | doc/layout/NAME.png of each drawn block from its GDS |
+| `make check` | the test command: pytest, the layouts and the macro, then `signoff run` on every configuration in signoff/, then the open items |
+| `make setup` | a virtual environment in build/venv with the Python packages of requirements.txt, which every other target creates first and runs in |
+| `make layout` | the GDS and LEF of the five leaves in build/layout, the buffer's LVS by the kit's deck and its extracted netlist; `make layout-NAME` draws one leaf |
+| `make macro` | the macro's GDS and LEF, its netlist joined from the leaves' extracted ones, and the kit's LVS deck on it |
+| `make picture` | doc/layout/NAME.png of each drawn block and of the macro from its GDS |
 | `make gmid` | gm/ID, fT, current density and gds tables of sg13_lv_nmos and sg13_lv_pmos in build/gmid |
 | `make records` | the model testbench at every corner and again on a copy with the bias fault, written to doc/model_record.rst, outside CI |
 | `make datasheet RUN=build/signoff/satbalun` | the plots and the row table of doc/datasheet.rst from a finished `signoff run`, named by the commit that it ran at |
@@ -162,8 +171,10 @@ is the Python model and satbalun/fit.py turns the block decks' results into its 
 | `make crossings` | the chain's loads, ac, sp and pd_static testbenches and each drawn block's own testbench at the crossings outside the locked corners (benches/crossing_corners.toml), outside CI |
 | `signoff sim signoff/satbalun.toml BENCH --corner tt` | one testbench at one corner |
 
-The project needs ngspice, KLayout, Magic, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with the
-packages of requirements.txt, and `signoff`, the sign-off tool that judges every row of the
+The project needs ngspice, KLayout with its Python module for the kit's LVS deck ($PYTHON_EXE),
+Magic, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with its venv module (make setup installs the
+packages of requirements.txt into build/venv, so a distribution's own Python serves), and
+`signoff`, the sign-off tool that judges every row of the
 specification over the corners. Its last line is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the list of open items in
 signoff/pending, and SIGNOFF FAIL or ERROR fails the check.
