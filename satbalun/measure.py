@@ -241,6 +241,36 @@ def noise_shares(contributions, inoise, onoise, source_ohm, depth=3):
     return shares
 
 
+def device_shares(shares, devices):
+    """({device: part of F - 1}, remainder) from the parts of each device's instances.
+
+    shares maps instance paths to their parts, as noise_shares gives them, and devices maps each device to its
+    instance paths. A device none of whose instances makes noise (a capacitor) is left out, and the remainder is
+    the sum of the parts that no device claims.
+    """
+    if not shares:
+        raise MeasureError("no noise shares")
+    for name, value in shares.items():
+        if not (np.isfinite(value) and value >= 0):
+            raise MeasureError(f"{name}: {value!r} is not a part of F - 1")
+    owner = {}
+    for device, instances in devices.items():
+        if not instances:
+            raise MeasureError(f"device {device} has no instance")
+        for instance in instances:
+            if instance in owner:
+                raise MeasureError(f"{instance} belongs to both {owner[instance]} and {device}")
+            owner[instance] = device
+    parts = {}
+    remainder = 0.0
+    for instance, value in shares.items():
+        if instance in owner:
+            parts[owner[instance]] = parts.get(owner[instance], 0.0) + value
+        else:
+            remainder += value
+    return parts, remainder
+
+
 def falling_crossing(x, y, level):
     """First x at which y falls through level, interpolated linearly."""
     x, y = _curve("x", x, "y", y)

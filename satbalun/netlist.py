@@ -149,3 +149,67 @@ def wire_capacitances(text, name, nets):
     if missing:
         raise NetlistError(f"no capacitor on {', '.join(missing)} in {name}")
     return wanted
+
+
+def _is_transistor(instance):
+    if not instance.model.endswith(("nmos", "pmos")):
+        return False
+    if len(instance.nodes) != 4:
+        raise NetlistError(f"{instance.name}: a transistor needs four nodes, not {len(instance.nodes)}")
+    return True
+
+
+def _signature(instance, nets):
+    """A device's model and nets as the match compares them, each net renamed through `nets` where it is listed."""
+    nodes = [nets.get(node, node) for node in instance.nodes]
+    if _is_transistor(instance):
+        return instance.model, nodes[1], tuple(sorted((nodes[0], nodes[2])))
+    if len(nodes) < 2:
+        raise NetlistError(f"{instance.name}: a device needs two nodes")
+    return instance.model, tuple(sorted(nodes[:2]))
+
+
+def match(schematic, extracted):
+    """{schematic device: [extracted instances]}, each extracted instance given to the schematic device of its model on its nets.
+
+    A transistor is known by its gate and its two channel nets in either order, any other device by its first two
+    nodes in either order. Schematic devices on the same nets are one device, their names joined by "_". An inner
+    net that the extraction renamed is taken to be the one unnamed extracted net on which its devices all find a
+    partner. Extracted instances that fit no schematic device (dummies) are left out.
+    """
+    if not schematic:
+        raise NetlistError("the schematic holds no device")
+    if not extracted:
+        raise NetlistError("the extraction holds no device")
+    schematic_nets = {node for instance in schematic for node in instance.nodes}
+    extracted_nets = {node for instance in extracted for node in instance.nodes}
+    found = {_signature(instance, {}) for instance in extracted}
+
+    # renamed inner nets
+    renamed = {}
+    for net in sorted(schematic_nets - extracted_nets):
+        candidates = extracted_nets - schematic_nets
+        on_net = [instance for instance in schematic if net in instance.nodes]
+        for instance in on_net:
+            candidates = {other for other in candidates if _signature(instance, renamed | {net: other}) in found}
+        if len(candidates) != 1:
+            devices = ", ".join(instance.name for instance in on_net)
+            raise NetlistError(f"net {net} of {devices} is on {'no' if not candidates else 'more than one'} extracted net")
+        other = candidates.pop()
+        if other in renamed.values():
+            raise NetlistError(f"extracted net {other} stands for two nets of the schematic")
+        renamed[net] = other
+
+    # schematic devices by their nets, parallel ones together
+    names = {}
+    for instance in schematic:
+        names.setdefault(_signature(instance, renamed), []).append(instance.name)
+    devices = {"_".join(group): [] for group in names.values()}
+    for instance in extracted:
+        group = names.get(_signature(instance, {}))
+        if group:
+            devices["_".join(group)].append(instance.name)
+    missing = [name for name, instances in devices.items() if not instances]
+    if missing:
+        raise NetlistError(f"no extracted device for {', '.join(missing)}")
+    return devices

@@ -485,6 +485,42 @@ def test_noise_shares_refuse_bad_input(contributions, inoise, onoise):
         measure.noise_shares(contributions, inoise, onoise, 51.0)
 
 
+
+# noise shares by device
+
+DEVICES = {"core_xmcs": ["xdut.xcore.x3", "xdut.xcore.x7"], "core_xrb": ["xdut.xcore.x1"], "core_xccs": ["xdut.xcore.x9"]}
+
+
+def test_device_shares_add_fingers_and_keep_the_rest():
+    shares = {"xdut.xcore.x3": 0.3, "xdut.xcore.x7": 0.4, "xdut.xcore.x1": 0.25, "xdut.xcore.x20": 0.02, "rpad": 0.01}
+    parts, remainder = measure.device_shares(shares, DEVICES)
+    assert parts == pytest.approx({"core_xmcs": 0.7, "core_xrb": 0.25})
+    assert remainder == pytest.approx(0.03)
+
+
+def test_device_shares_do_not_depend_on_order():
+    shares = {"xdut.xcore.x1": 0.5, "xdut.xcore.x3": 0.1, "xdut.xcore.x7": 0.2}
+    backwards = dict(reversed(list(shares.items())))
+    devices = dict(reversed(list(DEVICES.items())))
+    assert measure.device_shares(shares, DEVICES) == measure.device_shares(backwards, devices)
+    assert measure.device_shares(shares, DEVICES)[0] == pytest.approx({"core_xmcs": 0.3, "core_xrb": 0.5})
+
+
+@pytest.mark.parametrize(
+    "shares, devices",
+    [
+        ({}, DEVICES),
+        ({"xdut.xcore.x1": float("nan")}, DEVICES),
+        ({"xdut.xcore.x1": -0.1}, DEVICES),
+        ({"xdut.xcore.x1": 0.1}, {"core_xrb": []}),
+        ({"xdut.xcore.x1": 0.1}, {"core_xrb": ["xdut.xcore.x1"], "core_xrcs": ["xdut.xcore.x1"]}),
+    ],
+)
+def test_device_shares_refuse_bad_input(shares, devices):
+    with pytest.raises(MeasureError):
+        measure.device_shares(shares, devices)
+
+
 # power-down mode: crossings, settling and the settled burst
 
 def test_falling_crossing_of_a_known_ramp():

@@ -171,3 +171,75 @@ def test_wire_capacitances_refuse():
         netlist.wire_capacitances(ROUTES.replace("0.5f", "big"), "wiring", ["CP"])
     with pytest.raises(NetlistError, match="bad capacitor"):
         netlist.wire_capacitances(ROUTES.replace("Cw1 CP VSS 2e-15", "Cw1 CP VSS"), "wiring", ["CP"])
+
+
+# extracted devices against the schematic
+
+SCHEMATIC = """.subckt core VDD VSS IN CP CN
+xmcg CP IBCG IN VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xrcg1 VDD CPM VSS rppd w=4u l=2u
+xrcg2 CPM CP VSS rppd w=4u l=2u
+xmp2a CN PGATE VDD VDD sg13_lv_pmos w=2u l=1u
+xmp2b CN PGATE VDD VDD sg13_lv_pmos w=2u l=1u
+xccs IN GCS cap_cmim w=70u l=70u
+.ends core
+"""
+
+EXTRACTED = """.subckt core VDD VSS IN CP CN
+X0 in IBCG cp VSS sg13_lv_nmos w=2u l=0.13u
+X1 cp IBCG in VSS sg13_lv_nmos w=2u l=0.13u
+X2 net_53_48_12_12 VDD VSS rppd w=4u l=2u
+X3 cp net_53_48_12_12 VSS rppd w=4u l=2u
+X4 VDD VDD VSS rppd w=4u l=2u
+X5 vdd pgate cn vdd sg13_lv_pmos w=2u l=1u
+X6 cn pgate vdd vdd sg13_lv_pmos w=2u l=1u
+X7 vdd vdd vdd vdd sg13_lv_pmos w=2u l=1u
+X8 gcs in cap_cmim w=70u l=70u
+Rfloat0 net_0_6_2_1 0 1e15
+.ends core
+"""
+
+
+def test_match_known_answer():
+    found = netlist.match(netlist.subckt(SCHEMATIC, "core"), netlist.subckt(EXTRACTED, "core"))
+    assert found == {"xmcg": ["x0", "x1"], "xrcg1": ["x2"], "xrcg2": ["x3"], "xmp2a_xmp2b": ["x5", "x6"], "xccs": ["x8"]}
+
+
+def test_match_does_not_depend_on_order():
+    schematic = netlist.subckt(SCHEMATIC, "core")
+    extracted = netlist.subckt(EXTRACTED, "core")
+
+    def plain(found):
+        return {"_".join(sorted(name.split("_"))): sorted(instances) for name, instances in found.items()}
+
+    backwards = netlist.match(schematic[::-1], extracted[::-1])
+    assert plain(backwards) == plain(netlist.match(schematic, extracted))
+    assert backwards["xrcg2"] == ["x3"] and backwards["xrcg1"] == ["x2"]
+
+
+def test_match_of_a_schematic_against_itself():
+    schematic = netlist.subckt(SCHEMATIC, "core")
+    found = netlist.match(schematic, schematic)
+    assert found["xmp2a_xmp2b"] == ["xmp2a", "xmp2b"]
+    assert found["xrcg1"] == ["xrcg1"]
+
+
+@pytest.mark.parametrize(
+    "extracted, message",
+    [
+        (EXTRACTED.replace("X8 gcs in", "X8 gcs vss"), "no extracted device for xccs"),
+        (EXTRACTED.replace("X1 cp IBCG in", "X1 cp IBCG cn").replace("X0 in IBCG cp", "X0 in IBCG vss"), "no extracted device for xmcg"),
+        (EXTRACTED.replace("X3 cp net_53_48_12_12", "X3 cp net_9"), "net cpm"),
+        (EXTRACTED.replace("X4 VDD VDD VSS", "X4 VDD net_7 VSS").replace("X5", "X9 net_7 cp VSS rppd w=4u l=2u\nX5"), "more than one"),
+        (EXTRACTED.replace("X5 vdd pgate cn vdd", "X5 vdd pgate cn"), "four nodes"),
+        (".subckt core VDD VSS\n.ends core\n", "no device"),
+    ],
+)
+def test_match_refuses(extracted, message):
+    with pytest.raises(NetlistError, match=message):
+        netlist.match(netlist.subckt(SCHEMATIC, "core"), netlist.subckt(extracted, "core"))
+
+
+def test_match_refuses_an_empty_schematic():
+    with pytest.raises(NetlistError, match="schematic holds no device"):
+        netlist.match([], netlist.subckt(EXTRACTED, "core"))
