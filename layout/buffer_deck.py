@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -91,9 +92,15 @@ def kit_lvs(work, layout, netlist, cell, mode="deep"):
     """The kit's KLayout LVS deck on a layout against the deck's form of its schematic. Returns the extracted netlist."""
     folder = work / "lvs"
     log = work / "lvs.log"
+    # KLayout appends to the deck's log in the run folder, and the kit's runner takes the first verdict in that log.
+    # The folder is emptied first, so that a match left by an earlier run cannot hide a mismatch.
+    shutil.rmtree(folder, ignore_errors=True)
     run([KIT_PYTHON, str(LVS), f"--layout={layout}", f"--netlist={netlist}", f"--run_dir={folder}",
          f"--topcell={cell}", f"--run_mode={mode}"], log, cwd=work)
-    if not re.search(r"\|\s*Status\s*\|\s*PASS\s*\|", log.read_text()):
+    deck_log = folder / f"{Path(layout).stem}.log"
+    verdict = deck_log.read_text() if deck_log.exists() else ""
+    passed = re.search(r"\|\s*Status\s*\|\s*PASS\s*\|", log.read_text())
+    if not passed or "Netlists match" not in verdict or "Netlists don't match" in verdict:
         sys.exit(f"the layout of {cell} does not match its schematic in the kit's LVS deck, see {log}")
     return (folder / f"{Path(layout).stem}_extracted.cir").read_text()
 
