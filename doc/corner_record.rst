@@ -1,18 +1,19 @@
 Corner record
 =============
 
-The chain meets every row at every locked corner with the balun core, the buffer and the clamp
-drawn and extracted, except the gain at slow_hot and the noise figure at slow_hot and tt. Both
-rows stay open in signoff/pending with the figures below. This page keeps the figures of each
-corner, the attempts made at the two open rows, the bound that holds them, the noise
+The chain meets every row at every locked corner with all five leaves drawn and extracted (the
+balun core, the buffer, the clamp, the bias block and the routes between them), except the
+gain and the noise figure at slow_hot. Both rows stay open in signoff/pending with their
+figures. This page keeps the figures of each corner at each step of the drawing, the attempts
+made at the two open rows and at the noise figure at tt, the bound that holds them, the noise
 breakdown and the runs at the crossings.
 
-Unless a row says otherwise, the figures come from ``signoff run signoff/satbalun.toml`` at
-commit 6c495b3: capacitance-only extractions of the three drawn blocks (the buffer's netlist
+The first table comes from ``signoff run signoff/satbalun.toml`` at commit 6c495b3:
+capacitance-only extractions of the core, the buffer and the clamp (the buffer's netlist
 written by layout/buffer_deck.py), the bias block from its schematic, and the routes between
 blocks as 10 fF estimates in the top level, with 20 mismatch samples for the imbalance and the
 phase. The buffer's and the clamp's own rows come from ``signoff run signoff/buffer.toml`` and
-``signoff run signoff/clamp.toml`` at the same commit.
+``signoff run signoff/clamp.toml`` at the same commit. Later sections name their own runs.
 
 Figures at the locked corners
 -----------------------------
@@ -249,6 +250,82 @@ part of it coupling to the other lines, so the share of v(RFIN) on those gates a
 phase between the paths moves. The phase row keeps 1.1 degrees of margin. Every headroom row is unchanged, and VDD -
 V(PGATE) reads 0.38 to 0.47 V.
 
+The macro drawn
+---------------
+
+Every row was read again on the macro: the four leaves with their pins brought to their edges,
+and the routes and the supply decoupling drawn and extracted as the fifth leaf, wiring, in
+place of the five 10 fF estimates (``signoff run signoff/satbalun.toml`` at commit 9e5d7ed,
+whose simulated files equal those of the working tree it ran on; PD held at VSS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - limit
+   * - gain, worst 2 to 5 GHz (dB)
+     - 14.51
+     - **12.49**
+     - 14.60
+     - 15.78
+     - 14 min
+   * - S11, worst 2 to 5 GHz (dB)
+     - -8.33
+     - -8.40
+     - -8.30
+     - -8.20
+     - -8 max
+   * - noise figure, worst 2 to 5 GHz (dB)
+     - 5.453
+     - **6.92**
+     - 5.04
+     - 4.68
+     - 5.5 max
+   * - imbalance, worst of 20 samples (dB)
+     - 0.70
+     - 0.71
+     - 0.79
+     - 0.61
+     - 1 max
+   * - phase error, worst of 20 samples (deg)
+     - 7.59
+     - 9.23
+     - 8.40
+     - 6.66
+     - 10 max
+   * - input P1dB at 3.5 GHz (dBm)
+     - -7.96
+     - -9.28
+     - -11.22
+     - -7.68
+     - -20 min
+   * - K, least
+     - 60.4
+     - 78.1
+     - 55.4
+     - 49.6
+     - 1 min
+   * - model against transistors (dB)
+     - 0.010
+     - 0.008
+     - 0.018
+     - 0.014
+     - 1 max
+
+The drawn routes hold 1.84 fF on CP and on CN, 1.85 fF on RFIN and 1.24 fF on OUTP and OUTN
+(signoff/wiring.toml), and the leaves' pin stubs add about 1.1 fF on CP, 1.2 fF on CN and
+0.4 fF on IN. Against the estimates the gain rises by 0.21 dB at tt and 0.23 dB at slow_hot,
+and the noise figure falls by 0.044 dB at tt and 0.06 dB at slow_hot. Taking 7 fF off CP and
+off CN moves CP's pole, which is three times as sensitive to its load as CN's, so the phase
+error's worst sample at slow_hot rises from 8.88 to 9.23 degrees, with 0.77 degrees of margin.
+Every headroom row, the power (16.15 mW), the mode rows and the model's agreement are
+unchanged within a few mV or a few thousandths of a dB. The macro's own netlist, the leaves'
+extractions joined (signoff/satbalun_macro.toml), gives the same 14.51 dB at tt.
+
 Imbalance over the band
 -----------------------
 
@@ -393,47 +470,112 @@ slow_hot into 110 fF, their wells and the sinks. With the followers replaced by 
 unity-gain buffers in an analysis copy (step 3's netlists) the chain gave 15.27 dB and 5.94 dB,
 so even a perfect buffer left the noise figure above 5.5 dB at slow_hot. The rows stay open in
 signoff/pending with the figures as built. The drawn core's own row (core_ac, 15.5 dB) misses
-at slow_hot for the same reason, with 14.71 dB from ``signoff run signoff/balun_core.toml``.
+at slow_hot for the same reason, with 14.69 dB from ``signoff run signoff/balun_core.toml``.
 
-Noise breakdown at slow_hot, 5 GHz
-----------------------------------
+Noise breakdown at 5 GHz
+------------------------
 
-The noise testbench prints each instance's part of F - 1 at 5 GHz (noise_share_*). The table
-is from step 3's netlists with ``signoff sim signoff/satbalun.toml noise --corner slow_hot
---schematic``, the schematic without the core's wiring, where the devices keep their names
-(NF 6.44 dB, F - 1 = 3.41); it was not rerun on the present design. With the three drawn
-blocks extracted (``signoff run``) the core gives 2.86, the buffer 1.12 and the bias 0.02 of
-F - 1 = 4.00 at slow_hot, and the core 1.98, the buffer 0.56 and the bias 0.01 of
-F - 1 = 2.55 at tt.
+The noise testbench prints each schematic device's part of F - 1 at 5 GHz
+(noise_share_core_xmcs and so on) and what no device claims (noise_share_rest). An extracted
+leaf renumbers its devices, so benches/noise.py finds the fingers of each schematic device in
+the simulated netlist by their model and nets (``satbalun.netlist.match``). The table is from
+``signoff sim signoff/satbalun.toml noise`` at tt and at slow_hot on the macro's five extracted
+leaves (commit faf37dc).
 
 .. list-table::
    :header-rows: 1
 
    * - source
-     - part of F - 1
+     - tt
+     - slow_hot
    * - M_CS channel (xmcs)
-     - 0.86
+     - 0.696
+     - 0.893
    * - R_B (xrb)
-     - 0.39
-   * - R_CS (xrcs)
-     - 0.36
+     - 0.302
+     - 0.394
    * - M_CG, not cancelled at 5 GHz (xmcg)
-     - 0.33
+     - 0.273
+     - 0.439
+   * - R_CS (xrcs)
+     - 0.252
+     - 0.401
    * - R_CG (xrcg1, xrcg2)
-     - 0.44
+     - 0.290
+     - 0.474
    * - M_CAS (xmcas)
-     - 0.17
+     - 0.148
+     - 0.227
    * - followers (xmfp, xmfn)
-     - 0.43
-   * - sinks with their degeneration (xmsp, xmsn, xrsp, xrsn)
-     - 0.38
-   * - bias
-     - 0.02
+     - 0.291
+     - 0.561
+   * - sinks (xmsp, xmsn)
+     - 0.111
+     - 0.262
+   * - sink degeneration (xrsp, xrsn)
+     - 0.128
+     - 0.234
+   * - bias block
+     - 0.010
+     - 0.018
+   * - every other device, and the rest
+     - 0.009
+     - 0.016
+   * - F - 1 (noise figure)
+     - 2.510 (5.45 dB)
+     - 3.920 (6.92 dB)
 
 The CS channel is the largest term. It falls as 1/gm_CS, but more CS width loads RFIN, and
-S11 is within 0.3 dB of its row at fast_cold. R_B is not cancelled and is bounded as above.
+S11 is within 0.2 dB of its row at fast_cold. R_B is not cancelled and is bounded as above.
 The loads fall with a larger gm R, which the CS stack and the CP headroom bound at slow_cold.
 
+Noise figure at tt
+------------------
+
+The noise figure at tt met its row by 3 mdB with the bias block drawn (5.497 dB), and the drawn
+routes take it to 5.453 dB. The aim was 5.4 dB at no cost to another row at any corner. Three
+attempts were read, numbered on from the attempts at slow_hot above since each also moves the
+noise figure there. They were run with ``signoff sim`` on copies with the four blocks
+extracted and the routes as the 10 fF estimates (the macro was being drawn), against the same
+runs without the change (5.497 dB at tt, 6.980 dB at slow_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - NF at tt, slow_hot (dB)
+     - what it costs
+   * - 7
+     - 31 % more sink current: sinks of 54 fingers, 15 ohm of degeneration to keep its drop, eight
+       follower fingers
+     - 5.437, 6.900
+     - 19.16 mW at tt; gain 0.13 dB lower at slow_hot and 0.11 to 0.15 dB lower at the other
+       corners, since the sinks' output conductance and the followers' capacitance on CP and CN
+       rise; the isolbox, still 9 um wide, fails DRC
+   * - 8
+     - more degeneration at the same current: 27 ohm (rppd 9 um by 0.65 um) instead of 20 ohm,
+       the reference's rppd 1.85 um long so that the mirror keeps its ratio, eight follower
+       fingers for the larger drop, the isolbox 9.7 um wide; schematic and layout redrawn
+     - 5.458, 6.908
+     - gain 0.05, 0.04 and 0.09 dB lower at tt, slow_cold and fast_cold (unchanged at
+       slow_hot); sink saturation margin at slow_cold 0.058 V against 0.069 V (0.05 V row); K at
+       fast_cold 47.3 against 51.2; every other row unchanged, buffer loss 1.71 dB against
+       1.79 dB
+   * - 9
+     - M_CS and M_CAS 1.1 and 1.2 times wider, R_CS divided by the same factor, on copies of the
+       extracted core's netlist
+     - 5.33, 6.77 (1.1); 5.22, 6.67 (1.2)
+     - S11 at fast_cold -7.86 and -7.58 dB (-8 dB row); imbalance at 2 GHz at slow_hot 0.7 to
+       0.8 dB nominal; M_CAS drain margin at slow_cold 0.181 V (0.17 V row)
+
+With the five route estimates at 2 fF, about what the drawn routes hold, attempt 8 read
+5.411 dB at tt and 6.847 dB at slow_hot. None of the three reaches 5.4 dB at no cost. Attempt 8
+spends gain margin at three corners and a third of the sink saturation margin at slow_cold for
+about 0.04 dB, attempt 7 spends gain and power, and attempt 9 breaks S11, so none is built and
+the design stays as drawn, 5.453 dB at tt, under its row by 0.047 dB. The CS path holds the
+largest lever (0.95 of F - 1 in M_CS and R_CS) but needs the input match reworked first, since
+the CS gate is the largest capacitance on RFIN.
 
 Runs at the crossings
 ---------------------
