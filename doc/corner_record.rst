@@ -255,8 +255,8 @@ The macro drawn
 
 Every row was read again on the macro: the four leaves with their pins brought to their edges,
 and the routes and the supply decoupling drawn and extracted as the fifth leaf, wiring, in
-place of the five 10 fF estimates (``signoff run signoff/satbalun.toml`` at commit 9e5d7ed,
-whose simulated files equal those of the working tree it ran on; PD held at VSS).
+place of the five 10 fF estimates (``signoff run signoff/satbalun.toml`` at commit 9158bbb, PD
+held at VSS).
 
 .. list-table::
    :header-rows: 1
@@ -668,3 +668,42 @@ through the leakage of M_CG, the sinks and the bias block (power-down record), a
 lines run over their ratio wherever the NMOS mirror's drains sit far apart (failure note, bias
 lines off their ratio). Each is listed in signoff/pending. The buffer's loss stays between 1.31
 and 1.74 dB and the clamp between 22.7 and 23.3 fF at every crossing.
+
+With the macro drawn, the chain's ac testbench was run again at the four crossings where a row
+was listed (fast_hot_low, slow_res_low, fast_cold_low, fast_hot_high), core_ac on the drawn core
+at fast_hot_low and fast_hot_high, and pd_static at fast_hot_low and fast_hot_high
+(``signoff sim benches/crossings.toml ac --corner NAME`` and the same for core_ac and
+pd_static, at commit 9158bbb). The other benches and crossings, met before, were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain (dB)
+     - core_ac (dB)
+     - M_CG, M_CAS drain margins (V)
+     - standby (uA)
+   * - fast_hot_low
+     - **12.84**
+     - **14.66**
+     - 0.186, 0.220
+     - **1.82**
+   * - slow_res_low
+     - 14.03
+     - not run
+     - 0.361, 0.395
+     - not run
+   * - fast_cold_low
+     - 14.82
+     - not run
+     - **0.110**, **0.141**
+     - not run
+   * - fast_hot_high
+     - **13.67**
+     - **15.01**
+     - 0.368, 0.413
+     - **2.04**
+
+The drawn routes take the gain at slow_res_low from 13.83 to 14.03 dB, over the row, so that
+crossing is no longer listed. The drain margins at fast_cold_low and the standby current at
+85 C are unchanged.

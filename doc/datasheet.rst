@@ -76,7 +76,7 @@ through its rhigh bias resistors with a time constant of about 0.44 us at slow_c
    each over the last burst, against the time after PD falls through half VDD, at every
    corner. The dotted lines are the 1 dB window and the 2 us limit. Right: the common-source
    gate and the IBCG line over the same time. From the pd_wake testbench of
-   ``signoff run signoff/satbalun.toml``, with all four blocks extracted.
+   ``signoff run signoff/satbalun.toml``, with all five leaves extracted.
 
 Operating conditions
 --------------------
@@ -172,7 +172,7 @@ worst.
 Results
 -------
 
-Every figure on this page comes from ``signoff run signoff/satbalun.toml`` at commit 45f300b
+Every figure on this page comes from ``signoff run signoff/satbalun.toml`` at commit 9158bbb
 on 2026-12-23, whose verdict was SIGNOFF OPEN. The table below is generated from that run's
 values by ``make datasheet``. Gain is the differential output voltage over the voltage at the
 RFIN pin. Where a corner holds several values (the three source resistances of the gain rows,
@@ -181,9 +181,9 @@ them, which is the least for a lower limit and the greatest for an upper limit. 
 bold miss their limit. The stretch rows are printed for information and gate nothing.
 
 The source column names what the row's testbench simulated. For "extracted core, buffer,
-clamp, bias" the four blocks are the capacitance-only extractions of their layouts (the
+clamp, bias, wiring" the five leaves are the capacitance-only extractions of their layouts (the
 buffer's written by the project from the kit's LVS deck and Magic, because Magic cannot
-extract its isolboxes). Every row is taken with PD held at VSS. The load row simulates the
+extract its isolboxes), wiring being the routes between the blocks and the supply decoupling. Every row is taken with PD held at VSS. The load row simulates the
 extracted buffer alone. The model row compares the Python model, whose parameters come from each block
 simulated alone at the corner, with the chain on transistors. The buffer's loss and the
 clamp's capacitance are rows of the blocks' own configurations, given after the table.
@@ -198,37 +198,37 @@ Curves
 ------
 
 The curves are drawn by the same script from the same run. Solid curves are the chain on
-transistors with all four blocks extracted, and dashed curves are the Python model rebuilt from the
-parameters that the run fitted at each corner. Across the band the model's gain is within
-0.06 dB of the transistors' and its noise figure reads 0.11 to 0.17 dB low.
+transistors with all five leaves extracted, and dashed curves are the Python model rebuilt from the
+parameters that the run fitted at each corner. At 3.5 GHz the model's gain is within 0.02 dB of
+the transistors' at every corner and its noise figure reads 0.11 to 0.13 dB low.
 
 .. figure:: datasheet/gain_nf.png
 
    Differential gain over v(RFIN) and noise figure from a 51 ohm source at tt, slow_hot and
-   fast_cold, without mismatch. Solid: transistors with the four extracted blocks, from the model
+   fast_cold, without mismatch. Solid: transistors with the five extracted leaves, from the model
    testbench's AC and noise run. Dashed: Python model. The band is shaded and the dotted
    lines are the 14 dB and 5.5 dB limits. ``signoff run signoff/satbalun.toml`` at commit
-   45f300b, 2026-12-23.
+   9158bbb, 2026-12-23.
 
 .. figure:: datasheet/s11.png
 
    Input reflection with 51 ohm ports at every corner, from the S-parameter testbench on
-   transistors with the four extracted blocks. S11 rises through -8 dB between 5.3 and 5.6 GHz, just
-   above the band. ``signoff run signoff/satbalun.toml`` at commit 45f300b, 2026-12-23.
+   transistors with the five extracted leaves. S11 rises through -8 dB between 5.3 and 5.6 GHz, just
+   above the band. ``signoff run signoff/satbalun.toml`` at commit 9158bbb, 2026-12-23.
 
 .. figure:: datasheet/balance.png
 
    Gain imbalance of OUTP over OUTN and distance of their phase difference from 180 degrees,
-   for each of the 20 mismatch samples at every corner, on transistors with the four
-   extracted blocks. The dotted lines are the limits of 1 dB either way and 10 degrees.
-   ``signoff run signoff/satbalun.toml`` at commit 45f300b, 2026-12-23.
+   for each of the 20 mismatch samples at every corner, on transistors with the five
+   extracted leaves. The dotted lines are the limits of 1 dB either way and 10 degrees.
+   ``signoff run signoff/satbalun.toml`` at commit 9158bbb, 2026-12-23.
 
 .. figure:: datasheet/compression.png
 
    Gain at 3.5 GHz against the available power of a 51 ohm source at every corner. Solid:
-   the stepped-power transient on transistors with the four extracted blocks, with its 1 dB
+   the stepped-power transient on transistors with the five extracted leaves, with its 1 dB
    compression point marked. Dashed: the Python model's compressed gain. The dotted line is
-   the -20 dBm limit. ``signoff run signoff/satbalun.toml`` at commit 45f300b, 2026-12-23.
+   the -20 dBm limit. ``signoff run signoff/satbalun.toml`` at commit 9158bbb, 2026-12-23.
 
 The compression curves are referred to the open-circuit voltage of the source, because the
 testbench steps that voltage, so they read 7.0 to 7.6 dB below the gain over v(RFIN) at
@@ -281,22 +281,22 @@ Each drawn block is signed off alone by its own configuration, at the same corne
      - fast_cold
      - limit
    * - buffer loss into the two loads, worst 2 to 5 GHz (dB)
-     - 1.35
+     - 1.47
      - 1.79
      - 1.54
-     - 1.47
+     - 1.35
      - 2.0 max
    * - clamp capacitance at 3.5 GHz (fF)
-     - 22.6
      - 23.4
-     - 23.6
-     - 23.1
+     - 23.9
+     - 23.8
+     - 23.0
      - 20 to 40
    * - core gain into the buffer inputs, worst 2 to 5 GHz (dB)
-     - 16.18
-     - **14.71**
-     - 16.77
-     - 17.10
+     - 16.15
+     - **14.69**
+     - 16.73
+     - 17.06
      - 15.5 min
    * - bias lines' current against their share of IREF, worst of the four (%)
      - **7.48**
@@ -304,24 +304,31 @@ Each drawn block is signed off alone by its own configuration, at the same corne
      - 3.61
      - **14.19**
      - 5 max
+   * - capacitance of the CP route and of the CN route at 3.5 GHz (fF)
+     - 1.84
+     - 1.84
+     - 1.84
+     - 1.84
+     - 3 max
 
-They come from ``signoff run signoff/buffer.toml``, ``signoff/clamp.toml`` and
-``signoff/balun_core.toml`` at commit 8394da1, and ``signoff run signoff/bias.toml`` at
-commit 45f300b. The bias lines run 2 to 14 % over their share of the reference, because the
+They come from ``signoff run`` on signoff/buffer.toml, signoff/clamp.toml,
+signoff/balun_core.toml, signoff/bias.toml and signoff/wiring.toml at commit 9158bbb. The
+macro's own configuration (signoff/satbalun_macro.toml) passes DRC and the LEF check, and its
+netlist, the five leaves' extractions joined, gives the chain 14.51 dB of gain at tt. The bias lines run The bias lines run 2 to 14 % over their share of the reference, because the
 NMOS mirror's output drain sits on the PMOS diode, 0.26 to 0.46 V above the reference diode,
 and each PMOS output sits at its own replica's level. Every row of the chain was taken with
 these currents.
 
 Note that the clamp is written by the extraction finger by finger, and the kit's model then gives each finger the gate fringe of the
-whole device. Written as one device of eight fingers the clamp reads 18.4 to 19.4 fF.
+whole device. Written as one device of eight fingers the clamp read 18.4 to 19.4 fF before its
+pad was brought out to its edge.
 
 Open items
 ----------
 
 The run misses two rows of the specification, the gain and the noise figure, both at slow_hot
-only. With the bias block drawn the noise figure at tt reads 5.497 dB, back under its row by
-3 mdB, because the drawn PGATE line's wiring filters the mirror's noise (5.506 dB with the bias
-block from its schematic). signoff/pending lists every open item, and doc/corner_record.rst keeps the
+only. With the routes drawn the noise figure at tt reads 5.453 dB, under its row by 0.047 dB
+(5.497 dB with the routes as 10 fF estimates). signoff/pending lists every open item, and doc/corner_record.rst keeps the
 figures of every corner, the attempts at these rows and the bound that holds them.
 
 .. list-table:: Open items
@@ -332,23 +339,23 @@ figures of every corner, the attempts at these rows and the bound that holds the
      - figure
      - cause
    * - gain, 2 to 5 GHz
-     - 12.26 dB at slow_hot, against 14 dB min
+     - 12.49 dB at slow_hot, against 14 dB min
      - The 1.08 V stack of the CG stage and its bias (V(IN) + V_GS of M_CG + the feed of its
        replica at slow_cold, R_CG's drop against M_CG's drain margin at slow_hot), beside the
        gain-bandwidth of each core output. The variants that gain 0.5 to 0.7 dB each break a
        headroom row.
    * - noise figure, 2 to 5 GHz
-     - 6.98 dB at slow_hot, against 5.5 dB max
+     - 6.92 dB at slow_hot, against 5.5 dB max
      - The same bound holds R_B and the gain of each path. The CS channel, R_B, the loads and
        the followers each give 0.4 to 0.9 of F - 1 at slow_hot.
    * - stretch noise figure
-     - 4.72 to 6.98 dB, against 4 dB max
+     - 4.68 to 6.92 dB, against 4 dB max
      - Missed at every corner. It gates nothing.
    * - stretch gain to 6 GHz
-     - 10.98 dB at slow_hot, against 14 dB min
+     - 11.27 dB at slow_hot, against 14 dB min
      - Missed at tt, slow_hot and slow_cold, met at fast_cold. It gates nothing.
    * - core gain, the core's own sign-off
-     - 14.71 dB at slow_hot, against 15.5 dB min
+     - 14.69 dB at slow_hot, against 15.5 dB min
      - The same gain-bandwidth bound. This figure is from the core's configuration, not from
        the run above.
    * - buffer LVS
@@ -356,18 +363,22 @@ figures of every corner, the attempts at these rows and the bound that holds the
      - signoff's schematic reader knows no isolbox. The kit's KLayout LVS deck matches the
        buffer in the layout build instead, except the tie of each deep n-well to its output,
        which that deck cannot see.
+   * - macro LVS
+     - not run by signoff
+     - The macro holds the buffer's isolboxes. The kit's KLayout LVS deck matches the whole
+       macro, flat, in ``make macro`` instead.
    * - bias lines' ratio, the bias block's own sign-off
      - 14.2 % at fast_cold and 7.5 % at tt, against 5 % max
      - The NMOS mirror's output drain sits 0.26 to 0.46 V above the reference diode, and the
        PMOS outputs sit at their replicas' levels. Longer devices left 10.5 % at fast_cold, and
        a cascoded reference does not fit under 1.08 V.
    * - mirror-ratio fault
-     - 11.00 dB gain at slow_hot under the fault
+     - 11.24 dB gain at slow_hot under the fault
      - The fault cannot be counted as caught by the gain row while that row misses without it.
        The imbalance row catches the same patch.
    * - the crossings
-     - gain 12.67 dB at ff, 1.08 V, 85 C, 13.51 dB at ff, 1.32 V, 85 C and 13.83 dB at ss,
-       1.2 V, 27 C, resistors bcs; core gain 14.69 and 15.04 dB at ff, 85 C; M_CG and M_CAS
+     - gain 12.84 dB at ff, 1.08 V, 85 C and 13.67 dB at ff, 1.32 V, 85 C, resistors bcs;
+       core gain 14.66 and 15.01 dB at ff, 85 C; M_CG and M_CAS
        drain margins 0.110 and 0.141 V at ff, 1.08 V, 0 C, resistors wcs; standby 1.82 and
        2.04 uA at ff, 85 C, 1.08 and 1.32 V
      - The same bound as the gain row. The standby current at fast, hot crossings is the

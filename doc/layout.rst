@@ -341,7 +341,7 @@ output to VSS. ``layout/buffer_deck.py``, run by ``make layout``, stands in for 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
-The buffer holds 123 fF of wiring capacitance (``build/layout/buffer.spice``).
+The buffer holds 124 fF of wiring capacitance (``build/layout/buffer.spice``).
 
 .. list-table::
    :header-rows: 1
@@ -366,7 +366,7 @@ Through the coupling plate, the gate side's wiring lands on the core's output al
 so the buffer's input reads 51 to 52 fF drawn against 35 fF as a schematic (testbench
 buffer_ac at 3.5 GHz, ``signoff run signoff/buffer.toml`` and ``signoff sim
 signoff/buffer.toml buffer_ac --corner NAME --schematic``). Its loss into the two loads is
-1.35 dB at tt and 1.79 dB at slow_hot against the 2.0 dB row (1.33 and 1.64 dB on the
+1.47 dB at tt and 1.79 dB at slow_hot against the 2.0 dB row (1.33 and 1.64 dB on the
 schematic). The first drawing, with the
 schematic's 40 um plates, put 17 fF of bottom plate on each gate and broke the imbalance row
 (doc/failures/buffer_input_capacitance.rst).
@@ -402,11 +402,11 @@ which faces the supply trunks. The block is 10 um by 14 um.
 
 PAD carries 5.5 fF of wiring, 2.4 fF to VDD and 3.1 fF to VSS, of which about 4.1 fF lies
 inside the PCells' own drain strips. The clamp's row (20 to 40 fF at 3.5 GHz, testbench
-clamp_load) reads 22.6 to 23.6 fF extracted against 17.0 to 17.8 fF on the schematic. Note
+clamp_load) reads 23.0 to 23.9 fF extracted against 17.0 to 17.8 fF on the schematic. Note
 that Magic writes each finger as a device of its own, and the kit's model divides its gate
 fringe parameter by the finger count (cfrw = 2e-16/ng), so each one-finger device carries the
-fringe of the whole device. Written as one device of eight fingers each, the same drawn areas
-and wiring read 18.4 to 19.4 fF, under the row. The core's extracted devices are written the
+fringe of the whole device. Written as one device of eight fingers each, the drawn areas and
+wiring read 18.4 to 19.4 fF, under the row, before PAD was brought out to the edge. The core's extracted devices are written the
 same way.
 
 Bias block

@@ -32,7 +32,7 @@ PD high turns the IP off (doc/power_down.rst). The bias block then opens the IRE
 its reference diode, pulls the PMOS mirror's gate to VDD and pulls every bias line to VSS,
 so that no RF node carries a switch.
 
-Figures from `signoff run signoff/satbalun.toml` at commit 45f300b:
+Figures from `signoff run signoff/satbalun.toml` at commit 9158bbb:
 
 | mode | PD | supply and reference current | outputs |
 |---|---|---|---|
@@ -43,48 +43,52 @@ Figures from `signoff run signoff/satbalun.toml` at commit 45f300b:
 
 doc/datasheet.rst is the datasheet: pinout, modes, operating conditions, every row at every
 corner with its source, and the main curves. All four blocks (the balun core, the buffer, the
-clamp and the bias block) are drawn and extracted (capacitance only), and the routes between
-blocks are 10 fF estimates in the top level. Every figure comes from
-`signoff run signoff/satbalun.toml` at commit 45f300b with PD held low (the imbalance and phase
-rows from 20 mismatch samples at each corner), and the blocks' own rows from their own
-configurations.
+clamp and the bias block) and the routes between them are drawn and extracted (capacitance
+only), and placed as one macro of 280 um by 163 um. Every figure comes from
+`signoff run signoff/satbalun.toml` at commit 9158bbb, on the five extracted leaves, with PD
+held low (the imbalance and phase rows from 20 mismatch samples at each corner), and the
+leaves' own rows from their own configurations at the same commit.
 
 | figure | tt | worst corner | limit | bench |
 |---|---|---|---|---|
-| voltage gain, worst 2 to 5 GHz, rsens 38, 51 and 64 ohm | 14.30 dB | 12.26 dB, slow_hot | 14 dB min | ac |
-| voltage gain, worst 2 to 6 GHz (stretch) | 13.05 dB | 10.98 dB, slow_hot | 14 dB min | ac |
-| S11, worst 2 to 5 GHz | -8.26 dB | -8.15 dB, fast_cold | -8 dB max | sp |
-| noise figure, worst 2 to 5 GHz | 5.50 dB | 6.98 dB, slow_hot | 5.5 dB max | noise |
-| gain imbalance, worst of 20 mismatch samples | 0.68 dB | 0.88 dB, slow_cold | 1 dB max | balance |
-| phase error, worst of 20 mismatch samples | 7.28 deg | 8.88 deg, slow_hot | 10 deg max | balance |
-| input 1 dB compression at 3.5 GHz | -7.89 dBm | -11.09 dBm, slow_cold | -20 dBm min | p1db |
-| stability factor K, 10 MHz to 30 GHz | 63 | 51, fast_cold | above 1 | sp |
+| voltage gain, worst 2 to 5 GHz, rsens 38, 51 and 64 ohm | 14.51 dB | 12.49 dB, slow_hot | 14 dB min | ac |
+| voltage gain, worst 2 to 6 GHz (stretch) | 13.31 dB | 11.27 dB, slow_hot | 14 dB min | ac |
+| S11, worst 2 to 5 GHz | -8.33 dB | -8.20 dB, fast_cold | -8 dB max | sp |
+| noise figure, worst 2 to 5 GHz | 5.45 dB | 6.92 dB, slow_hot | 5.5 dB max | noise |
+| gain imbalance, worst of 20 mismatch samples | 0.70 dB | 0.79 dB, slow_cold | 1 dB max | balance |
+| phase error, worst of 20 mismatch samples | 7.59 deg | 9.23 deg, slow_hot | 10 deg max | balance |
+| input 1 dB compression at 3.5 GHz | -7.96 dBm | -11.22 dBm, slow_cold | -20 dBm min | p1db |
+| stability factor K, 10 MHz to 30 GHz | 60 | 50, fast_cold | above 1 | sp |
 | power, supply and reference | 16.15 mW | | 20 mW max, tt | power |
-| chain transient gain, -40 dBm swinging sensor at 3.5 GHz | 16.01 dB | | 14 dB min, tt | chain |
-| chain output level, referred to 50 ohm | -25.16 dBm | -26.85 dBm, slow_hot | -30 dBm min | chain |
-| Python model's gain against the transistors' at 3.5 GHz | 0.011 dB | 0.035 dB, fast_cold | 1 dB max | model |
+| chain transient gain, -40 dBm swinging sensor at 3.5 GHz | 16.14 dB | | 14 dB min, tt | chain |
+| chain output level, referred to 50 ohm | -25.00 dBm | -26.68 dBm, slow_hot | -30 dBm min | chain |
+| Python model's gain against the transistors' at 3.5 GHz | 0.010 dB | 0.018 dB, slow_cold | 1 dB max | model |
 | standby current, supply and reference, PD high | 0.033 uA | 0.083 uA, slow_hot | 1 uA max | pd_static |
 | PD threshold over VDD | 0.52 | 0.48 to 0.52 | 0.3 to 0.7 | pd_static |
 | power-down time, until under 10 uA | 0.026 us | 0.035 us, slow_hot | 1 us max | pd_wake |
 | wake-up time, until within 1 dB | 0.80 us | 1.20 us, slow_cold | 2 us max | pd_wake |
-| buffer loss into the two loads, worst 2 to 5 GHz | 1.35 dB | 1.79 dB, slow_hot | 2.0 dB max | buffer_ac |
-| clamp capacitance at 3.5 GHz | 22.6 fF | 23.6 fF, slow_cold | 20 to 40 fF | clamp_load |
+| buffer loss into the two loads, worst 2 to 5 GHz | 1.47 dB | 1.79 dB, slow_hot | 2.0 dB max | buffer_ac |
+| clamp capacitance at 3.5 GHz | 23.4 fF | 23.9 fF, slow_hot | 20 to 40 fF | clamp_load |
 | bias lines' current against their share of IREF | 7.5 % | 14.2 %, fast_cold | 5 % max | bias_ratio |
+| capacitance of the CP route and of the CN route at 3.5 GHz | 1.84 fF | 1.84 fF | 3 fF max | wiring_load |
 
 The gain and the noise figure miss their rows at slow_hot. Both stay open in signoff/pending
 with these figures, as out of reach: the bound is the 1.08 V stack of the CG stage and its
-bias, beside the gain-bandwidth of each core output. With the bias block drawn the noise
-figure at tt is back under its row by 3 mdB. The planted bias fault (a mirror output with
+bias, beside the gain-bandwidth of each core output. With the routes drawn the noise figure at
+tt reads 5.45 dB, under its row by 0.047 dB. Three attempts at 5.4 dB (more sink current, more
+sink degeneration, a wider CS stage) each cost gain margin, sink margin or S11 elsewhere, so
+none is built (doc/corner_record.rst). The planted bias fault (a mirror output with
 half its fingers, drawn in the schematic and the layout alike) is caught by the imbalance row.
-It also takes the gain row to 13.11 dB at tt and 13.21 dB at slow_cold, but that row cannot
+It also takes the gain row to 13.33 dB at tt and 13.48 dB at slow_cold, but that row cannot
 count it as a catch because it already misses at slow_hot without the fault, so the fault's
 gain entry is open in signoff/pending too. The planted power-down fault (the reference's
 series switch left out) is caught by the standby row. The bias lines run 2 to 14 % over their
 share of the reference (failure note, bias lines off their ratio), so the bias block's own row is open; the
 chain's rows were all taken with these currents. The buffer's LVS is open as a 'tool:' item,
 because signoff's schematic reader knows no isolbox; the kit's KLayout LVS deck stands in for
-it in `make layout`. doc/corner_record.rst keeps the figures of every corner, the attempts at
-the two rows and the bound that holds them, the noise breakdown and the runs at the crossings
+it in `make layout`, and for the whole macro's, open for the same reason, in `make macro`. The
+planted routes fault (the CP route the long way round, 6.95 fF) is caught by the wiring row.
+doc/corner_record.rst keeps the figures of every corner, the attempts at the two rows and the bound that holds them, the noise breakdown and the runs at the crossings
 of the specification's ranges, and doc/power_down.rst the mode. doc/design_review.rst keeps
 the review findings and the rows that cover them, and doc/failures/ a note on each design
 failure met.
