@@ -33,10 +33,10 @@ def logical_lines(text):
     return lines
 
 
-def subckt(text, name):
-    """Instances of subcircuit `name`, with lower-case names, nodes and models."""
-    body = None
-    instances = []
+def body(text, name):
+    """The lines of subcircuit `name`, each with its fields, between its .subckt and .ends lines."""
+    state = None
+    found = []
     for line in logical_lines(text):
         fields = line.split()
         keyword = fields[0].lower()
@@ -44,17 +44,30 @@ def subckt(text, name):
             if len(fields) < 2:
                 raise NetlistError(f"bad subcircuit line {line!r}")
             if fields[1].lower() == name.lower():
-                if body is not None:
+                if state is not None:
                     raise NetlistError(f"subcircuit {name} is defined twice")
-                body = True
-            elif body is True:
+                state = True
+            elif state is True:
                 raise NetlistError(f"subcircuit {fields[1]} opens inside {name}")
             continue
         if keyword == ".ends":
-            if body is True:
-                body = False
+            if state is True:
+                state = False
             continue
-        if body is not True or not keyword.startswith("x"):
+        if state is True:
+            found.append((line, fields))
+    if state is None:
+        raise NetlistError(f"no subcircuit {name}")
+    if state is True:
+        raise NetlistError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def subckt(text, name):
+    """Instances of subcircuit `name`, with lower-case names, nodes and models."""
+    instances = []
+    for line, fields in body(text, name):
+        if not fields[0].lower().startswith("x"):
             continue
         positional = [field for field in fields if "=" not in field]
         params = {}
@@ -72,10 +85,6 @@ def subckt(text, name):
                 params,
             )
         )
-    if body is None:
-        raise NetlistError(f"no subcircuit {name}")
-    if body is True:
-        raise NetlistError(f"subcircuit {name} has no .ends")
     return instances
 
 
@@ -123,19 +132,8 @@ def wire_capacitances(text, name, nets):
     """{net: farads} of the plain capacitors (C lines) of subcircuit `name` on each of `nets`, whatever the other end."""
     wanted = {net.lower(): 0.0 for net in nets}
     seen = set()
-    inside = False
-    found_subckt = False
-    for line in logical_lines(text):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == name.lower()
-            found_subckt = found_subckt or inside
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or not keyword.startswith("c"):
+    for line, fields in body(text, name):
+        if not fields[0].lower().startswith("c"):
             continue
         if len(fields) < 4:
             raise NetlistError(f"bad capacitor line {line!r}")
@@ -143,8 +141,6 @@ def wire_capacitances(text, name, nets):
         for net in {fields[1].lower(), fields[2].lower()} & set(wanted):
             wanted[net] += farads
             seen.add(net)
-    if not found_subckt:
-        raise NetlistError(f"no subcircuit {name}")
     missing = sorted(set(wanted) - seen)
     if missing:
         raise NetlistError(f"no capacitor on {', '.join(missing)} in {name}")
