@@ -64,21 +64,21 @@ def deck_form(name, ports, instances):
     return lines + [f".ends {name}", ""]
 
 
-def without_tie_texts(source, target, texts=("sub!",)):
-    """A copy of a GDS with the ties' texts (sub! on a ptap1, well on an ntap1) taken out, so that the deck takes the
-    taps for wires."""
+def without_tie_texts(source, texts=("sub!",)):
+    """A GDS read with the ties' texts (sub! on a ptap1, well on an ntap1) taken out, so that the deck takes the taps
+    for wires."""
     library = gdstk.read_gds(str(source))
     for cell in library.cells:
         for text in [text for text in cell.labels if text.text.lower() in texts]:
             cell.remove(text)
-    library.write_gds(str(target))
     return library
 
 
 def copies():
     """The drawn GDS for the deck, and for Magic without the ties in the boxes, since Magic takes an isolated p-well for
     the substrate and would short each output to VSS."""
-    library = without_tie_texts(draw.OUT / "buffer.gds", WORK / "deck.gds")
+    library = without_tie_texts(draw.OUT / "buffer.gds")
+    library.write_gds(str(WORK / "deck.gds"))
     top = next(cell for cell in library.cells if cell.name == "buffer")
     ties = [reference for reference in top.references if reference.cell.name == TAP]
     if len(ties) != 2:

@@ -99,7 +99,7 @@ def schematic():
 
 def deck_layout():
     """The macro for the deck: ties as wires, and each port's label also on the purpose that the deck reads."""
-    library = buffer_deck.without_tie_texts(draw.OUT / "satbalun.gds", WORK / "deck.gds", texts=("sub!", "well"))
+    library = buffer_deck.without_tie_texts(draw.OUT / "satbalun.gds", texts=("sub!", "well"))
     top = next(cell for cell in library.cells if cell.name == "satbalun")
     for text in [text for text in top.labels if text.texttype == draw.PIN]:
         top.add(gdstk.Label(text.text, text.origin, layer=text.layer, texttype=draw.TEXT))
