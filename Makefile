@@ -1,4 +1,6 @@
 SIGNOFF ?= signoff
+space := $(subst ,, )
+comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCKS := balun_core buffer clamp bias
@@ -10,8 +12,8 @@ VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all chain check test signoff layout $(addprefix layout-,$(BLOCKS) wiring) macro picture gmid crossings wake-tone records \
-	datasheet setup clean
+.PHONY: all chain check test signoff supply supply-resistances currents layout $(addprefix layout-,$(BLOCKS) wiring) macro \
+	macro-gds picture gmid crossings wake-tone records datasheet setup clean
 
 all: chain
 
@@ -27,7 +29,7 @@ chain: layout
 	$(SIGNOFF) sim signoff/satbalun.toml chain --corner tt
 	@cat build/signoff/satbalun.sim.chain/spec/table.md
 
-check: test signoff
+check: test signoff supply
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
@@ -58,8 +60,7 @@ layout-wiring: $(SETUP)
 
 # the whole ip as one cell, its netlist joined from the leaves' extracted ones, and the kit's lvs deck
 # on it, since signoff's lvs and magic cannot read the buffer's isolboxes
-macro: layout
-	$(PYTHON) layout/satbalun.py macro
+macro: layout macro-gds
 	$(SIGNOFF) extract signoff/satbalun.toml clamp balun_core bias wiring
 	$(PYTHON) layout/macro_deck.py
 
@@ -68,6 +69,18 @@ picture: macro
 	  GDS=build/layout/$$block.gds PNG=doc/layout/$$block.png \
 	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py || exit 1; \
 	done
+
+macro-gds: $(SETUP)
+	$(PYTHON) layout/satbalun.py macro
+
+# current density and drop of the drawn supply paths in the built macro, against the resistances that
+# the testbenches take
+supply: $(SETUP)
+	$(PYTHON) -m satbalun.supply build/layout/satbalun.gds --against benches/supply.sp
+
+# outside ci: those resistances, written from the built macro
+supply-resistances: $(SETUP)
+	$(PYTHON) -m satbalun.supply build/layout/satbalun.gds --write benches/supply.sp --table doc/layout/supply.rst
 
 gmid:
 	$(PYTHON) -m satbalun.gmid build --out build/gmid
@@ -87,6 +100,16 @@ crossings: layout
 	  $(call CROSSING,benches/crossings_clamp.toml clamp_load); \
 	  $(call CROSSING,benches/crossings_bias.toml bias_ratio); \
 	done
+
+# outside ci: the current budget of the supply paths, from the chain's operating point at the locked
+# corners and the crossings
+CURRENTS_RUN := signoff sim benches/crossings.toml currents
+
+# a missed budget row (exit 1) is what the new budget mends, while an error (exit 2) stops the target
+currents: layout
+	$(SIGNOFF) sim benches/crossings.toml currents || [ $$? -eq 1 ]
+	$(PYTHON) -m satbalun.budget build/signoff/crossings.sim.currents layout/supply/currents.toml \
+	  --corners tt,slow_hot,slow_cold,fast_cold,$(subst $(space),$(comma),$(CROSSINGS)) --command "$(CURRENTS_RUN)"
 
 # outside ci: the wake-up with a continuous tone, about 600,000 steps a corner
 WAKE_CORNERS := tt slow_cold

@@ -53,7 +53,7 @@ icn 0 xdut.cn dc 0 ac 0
 
 .control
 set filetype=ascii
-save v(vdd) v(rfin) v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.ibcg) v(xdut.ibcas)
+save v(vdd_pin) v(vdd) v(board) v(rfin) v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.ibcg) v(xdut.ibcas)
 + v(xdut.xcore.x) v(xdut.xbuf.sp) v(xdut.xbuf.sn) v(xdut.xbias.pgate) v(xdut.ibcs) v(xdut.ibbuf)
 + @n.xpcg.nsg13_lv_nmos[vdss] @n.xpcs.nsg13_lv_nmos[vdss] @n.xpcas.nsg13_lv_nmos[vdss]
 + @n.xpmpcg.nsg13_lv_pmos[vdss] @n.xpmpcas.nsg13_lv_pmos[vdss]
@@ -94,8 +94,30 @@ echo "cas_mirror_margin_v = $&cas_mirror_margin"
 echo "sink_vds_v = $&sink_vds"
 echo "sink_sat_margin_v = $&sink_margin"
 
+* drop of the drawn supply network on each rail
+let drop_vdd = 1000 * (v(vdd_pin) - v(vdd))
+let drop_vss = -1000 * v(board)
+echo "supply_drop_vdd_mv = $&drop_vdd"
+echo "supply_drop_vss_mv = $&drop_vss"
+
+* the two margins nearest their limits again with the network shorted, to show what its drop costs
+let rvdd_drawn = @rvdd[resistance]
+let rvss_drawn = @rvss[resistance]
+set rvdd_drawn = "$&rvdd_drawn"
+set rvss_drawn = "$&rvss_drawn"
+alter rvdd = 1e-6
+alter rvss = 1e-6
+op
+let vdd_cas_short = v(vdd) - v(xdut.ibcas)
+let cg_margin_short = v(xdut.cp) - v(rfin) - @n.xpcg.nsg13_lv_nmos[vdss]
+echo "vdd_cas_short_supply_v = $&vdd_cas_short"
+echo "cg_vds_margin_short_supply_v = $&cg_margin_short"
+alter rvdd = $rvdd_drawn
+alter rvss = $rvss_drawn
+op
+
 * 0.9 of the corner's supply, for the rerun at the end
-let supply_low = 0.9 * v(vdd)
+let supply_low = 0.9 * (v(vdd_pin) - v(board))
 set supply_low = "$&supply_low"
 
 save v(rfin) v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.ibcg)
@@ -142,7 +164,7 @@ set appendwrite
 alter vdd dc = $supply_low
 op
 * untyped, or write names it v(supply)
-let supply = v(vdd)
+let supply = v(vdd_pin) - v(board)
 settype notype supply
 write ac.raw supply
 ac lin 61 2e9 5e9

@@ -1,8 +1,6 @@
 import dataclasses
 import json
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from satbalun import fit, measure, netlist, raw, report
+from satbalun.deck import BenchError, environment, printed
+from satbalun.deck import simulate as run_deck
 from satbalun.model import Chain
 
 DECKS = ROOT / "benches" / "model"
@@ -20,54 +20,6 @@ STEP_PERIODS = 10
 SOURCE_OHM = 51.0
 LOAD_F = 100e-15  # the converter's input, a side
 MOS_PARAMS = fit.MOS_PARAMS
-TOKEN = re.compile(r"\$([A-Z][A-Z_]*)")
-PRINTED = re.compile(r"^(\S+)\s+=\s+(\S+)$")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def simulate(folder, deck, tokens):
-    """Fill a deck's $TOKENS, run it in the run folder, and return its log."""
-    text = (DECKS / f"{deck}.sp").read_text()
-
-    def fill(match):
-        if match.group(1) not in tokens:
-            raise BenchError(f"{deck}.sp: no value for ${match.group(1)}")
-        return tokens[match.group(1)]
-
-    path = folder / f"{deck}.sp"
-    path.write_text(TOKEN.sub(fill, text))
-    with open(folder / f"{deck}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{deck}.log").read_text()
-    failed = [line for line in text.splitlines() if re.search(r"\berror\b|simulation interrupted|no simulations run", line, re.I)]
-    if done.returncode != 0 or failed:
-        raise BenchError(f"{deck}: ngspice failed ({failed[0] if failed else 'exit ' + str(done.returncode)}), see {folder / (deck + '.log')}")
-    return text
-
-
-def printed(log, names):
-    values = {}
-    for line in log.splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"unreadable value in {line!r}") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"the operating point did not print {', '.join(missing[:3])}")
-    return values
 
 
 def params(values):
@@ -92,7 +44,8 @@ def main():
     # the top level without its includes, since the cells come from the sign-off's netlist
     top = folder / "top.sp"
     top.write_text("".join(line for line in (ROOT / "ip" / "satbalun.sp").read_text().splitlines(True) if not line.lower().startswith(".include")))
-    tokens = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": cells_path, "TOP": str(top), "SENSOR": str(ROOT / "benches" / "sensor.sp")}
+    tokens = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": cells_path, "TOP": str(top), "SENSOR": str(ROOT / "benches" / "sensor.sp"),
+              "SUPPLY": str(ROOT / "benches" / "supply.sp")}
 
     # devices found by their nets, since an extracted core renames them finger by finger
     core_cells = netlist.subckt(cells, "balun_core")
@@ -120,7 +73,7 @@ def main():
     for devices in mirrors.values():
         probes += [f"@n.xdut.{device}.nsg13_lv_pmos[ids]" for device in devices]
     probes += [f"@c.xdut.{plate}.c1[capacitance]" for plate in (ccs, tie, ccp)]
-    log = simulate(folder, "op", tokens | {"PROBES": "\n".join(f"print {name}" for name in probes)})
+    log = run_deck(folder, DECKS / "op.sp", tokens | {"PROBES": "\n".join(f"print {name}" for name in probes)})
     op = printed(log, wanted + probes)
 
     def device_op(devices):
@@ -135,25 +88,25 @@ def main():
 
     # buffer, then the core into the buffer's input load, then the clamp and the bias lines
     buffer_tokens = tokens | {"PARAMS": params({"ibbuf": currents["ibbuf"], "v_cp": levels["cp"], "v_cn": levels["cn"]})}
-    simulate(folder, "buffer", buffer_tokens)
+    run_deck(folder, DECKS / "buffer.sp", buffer_tokens)
     plot = raw.plot(folder / "buffer_ac.raw")
     buffer_ac = {"in": plot["v(inp)"], "gate": plot["v(xbuf.gp)"], "out": plot["v(outp)"], "sink": plot["v(xbuf.sp)"]}
     buffer = fit.buffer(levels, plot.scale, buffer_ac, -plot["i(vinp)"], devices["follower"], devices["sink"], plate(ccp), LOAD_F)
     c_buffer = fit.port(plot.scale, -plot["i(vinp)"], plot["v(inp)"]).c
 
     core_tokens = tokens | {"PARAMS": params({"ibcg": currents["ibcg"], "ibcs": currents["ibcs"], "ibcas": currents["ibcas"], "c_buffer": c_buffer})}
-    simulate(folder, "core", core_tokens)
+    run_deck(folder, DECKS / "core.sp", core_tokens)
     plot = raw.plot(folder / "core_ac.raw")
     names = {"in": "v(in)", "gcs": "v(xcore.gcs)", "cp": "v(cp)", "gcg": "v(ibcg)", "gcas": "v(ibcas)", "x": "v(xcore.x)", "cn": "v(cn)"}
     core_ac = {node: plot[vector] for node, vector in names.items()}
     source_current = (plot["v(src)"] - plot["v(node)"]) / SOURCE_OHM
     core = fit.core(levels, plot.scale, core_ac, devices["cg"], devices["cs"], devices["cas"], plate(ccs), plate(tie), c_buffer, source_current)
 
-    simulate(folder, "clamp", tokens | {"PARAMS": params({"v_in": levels["in"]})})
+    run_deck(folder, DECKS / "clamp.sp", tokens | {"PARAMS": params({"v_in": levels["in"]})})
     plot = raw.plot(folder / "clamp_ac.raw")
     clamp = fit.clamp(plot.scale, -plot["i(vpad)"], np.ones(len(plot)))
 
-    simulate(folder, "bias", tokens | {"PARAMS": params({f"v_{line}": op[f"v(xdut.{line})"] for line in lines})})
+    run_deck(folder, DECKS / "bias.sp", tokens | {"PARAMS": params({f"v_{line}": op[f"v(xdut.{line})"] for line in lines})})
     cg_line, cas_line = raw.read(folder / "bias_ac.raw")
     bias = {
         "gcg": fit.port(cg_line.scale, -cg_line["i(vcg)"], np.ones(len(cg_line))),
@@ -161,11 +114,11 @@ def main():
     }
 
     # compression of each stage on its own input
-    simulate(folder, "core_tran", core_tokens)
+    run_deck(folder, DECKS / "core_tran.sp", core_tokens)
     plot = raw.plot(folder / "core_tran.raw")
     pin, core_gain = stepped_gains(plot, plot["v(in)"], plot["v(cp)"] - plot["v(cn)"], plot["v(in)"])
     core_compression = fit.compression(pin, core_gain)
-    simulate(folder, "buffer_tran", buffer_tokens)
+    run_deck(folder, DECKS / "buffer_tran.sp", buffer_tokens)
     plot = raw.plot(folder / "buffer_tran.raw")
     drive, buffer_gain = stepped_gains(plot, plot["v(inp)"], plot["v(outp)"] - plot["v(outn)"], plot["v(inp)"] - plot["v(inn)"])
     buffer_compression = fit.compression(drive, buffer_gain, must_compress=False)
@@ -178,7 +131,7 @@ def main():
     chain = Chain(core, buffer, clamp, kelvin, bias, core_compression=core_compression, buffer_compression=buffer_compression, routes=routes)
 
     # transistors at the same corner
-    simulate(folder, "chain", tokens)
+    run_deck(folder, DECKS / "chain.sp", tokens)
     ac_plot, noise_plot = raw.read(folder / "chain.raw")
     transistor = ac_plot["v(outp)"] - ac_plot["v(outn)"]
     gain_db, _ = measure.gain_phase(transistor, ac_plot["v(rfin)"])

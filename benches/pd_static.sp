@@ -6,9 +6,9 @@ xsensor rfin sensor_ac r=51
 .control
 set filetype=ascii
 set appendwrite
-save v(vdd) i(vdd) v(pd) v(rfin) v(outp) v(outn) v(iref)
+save v(vdd_pin) v(board) v(vdd) i(vdd) v(pd) v(rfin) v(outp) v(outn) v(iref)
 op
-let high = v(vdd)
+let high = v(vdd_pin) - v(board)
 set high = "$&high"
 
 * supply current against the pd level

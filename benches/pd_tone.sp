@@ -5,9 +5,9 @@ xsensor rfin sensor_sto f=3.5g
 
 .control
 set filetype=ascii
-save v(vdd) v(pd) v(outp) v(outn)
+save v(vdd_pin) v(board) v(vdd) v(pd) v(outp) v(outn)
 op
-let high = v(vdd)
+let high = v(vdd_pin) - v(board)
 set high = "$&high"
 
 * from the power-down state, pd falling at 50 ns

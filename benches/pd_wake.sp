@@ -32,12 +32,12 @@ xsensor rfin env sensor_step f=3.5g
 .control
 set filetype=ascii
 set appendwrite
-save v(vdd) v(pd) i(vdd) v(env) v(level) v(rfin) v(outp) v(outn) v(xdut.ibcg) v(xdut.ibcs) v(xdut.ibcas)
+save v(vdd_pin) v(board) v(vdd) v(pd) i(vdd) v(env) v(level) v(rfin) v(outp) v(outn) v(xdut.ibcg) v(xdut.ibcs) v(xdut.ibcas)
 + v(xdut.ibbuf) v(xdut.xbias.pgate) v(xdut.xcore.gcs)
 * tighter truncation error, for at least ten steps a period within the bursts
 option trtol=1
 op
-let high = v(vdd)
+let high = v(vdd_pin) - v(board)
 set high = "$&high"
 
 * wake-up from the power-down state, pd falling at 50 ns; coarse steps between the bursts

@@ -10,9 +10,11 @@ vport3 port3 0 dc 0 ac 0 portnum 3 z0 51
 cblock3 port3 outn 1u
 
 * the same circuit as the ac testbench sees it, for the operating point only
-vddref vddref 0 {vdd}
-brefref vddref irefref i = 100u * tanh(v(vddref, irefref) / 20m)
-xref vddref 0 rfinref irefref 0 outpref outnref satbalun
+vddref vddref_pin boardref {vdd}
+rvddref vddref_pin vddref {rvdd}
+rvssref 0 boardref {rvss}
+brefref vddref_pin irefref i = 100u * tanh(v(vddref_pin, irefref) / 20m)
+xref vddref 0 rfinref irefref boardref outpref outnref satbalun
 cloadpref outpref 0 100f
 cloadnref outnref 0 100f
 xsensorref rfinref sensor_ac r=51

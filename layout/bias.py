@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
+import math
 import sys
 
 import draw
-from draw import M1, M2, M3, box, center, label, metal, mos, net_label, node, ntap, place, stack, tap_ring
+from draw import (M1, M2, M3, TM1, antenna_diode, box, center, label, marker, metal, mos, net_label, node, ntap, place,
+                  supply_stack, tap_ring)
 
 # sizes in um, as in ip/bias.sp
+ANTENNA = 1.56  # side of the antenna diode on pd
 MOS = {
     "xinvp": dict(w=2, l=0.13, ng=1, kind="pmos"),
     "xinvn": dict(w=1, l=0.13, ng=1),
@@ -41,7 +44,7 @@ ROWS = [
 TRACKS = ["PGATE", "IBCG", "IBCS", "IBBUF", "IBCAS"]  # metal3 tracks between two rows, from the bottom
 LANES = ["PGATE", "PDB", "PD", "NREF", "IREF"]  # metal3 lanes under the n-well, from the top
 OUTPUTS = ["IBCG", "IBCS", "IBBUF", "IBCAS"]
-EXITS = ["IBBUF", "IBCS", "IBCAS", "IBCG", "VDD"]  # metal3 exits on the right edge between the track bands, from the bottom
+EXITS = ["IBBUF", "IBCS", "IBCAS", "IBCG"]  # metal3 exits on the right edge between the track bands, from the bottom
 PULLDOWNS = {"IBCG": "xpdcg", "IBCS": "xpdcs", "IBBUF": "xpdbuf", "IBCAS": "xpdcas"}
 
 NWELL = 31
@@ -53,6 +56,10 @@ TIE_WIDTH = 1.0
 STUB = 1.5  # drain stub from the end of its unit
 EXIT = 0.6  # gate or source exit beside a small device
 SPACE = 2.5  # between small devices
+BAND = 2.5  # metal2 to topmetal1 over each vdd source strip
+PIN = 16.0  # topmetal1 vdd pin along the right edge, and the spine that joins the columns
+COLUMN = 28.0  # widest topmetal1 column over the mirror, under the 30 um that asks for slits (Slt.c)
+SLOT = 2.0  # between two columns
 
 
 def main():
@@ -122,12 +129,15 @@ def layout(top, parts):
     stubs = {net: [] for net in TRACKS}
     gate_lines = []
     vdd_buses = []
+    first_sources = []
     for k, (row, y) in enumerate(zip(rows, ys)):
         turned = k % 2 == 1
         placed = None
         for i, name in enumerate(row):
             x = x_units + i * (unit_width + GAP) + (unit_width - parts[name].size[0]) / 2
             placed = place(parts[name], x, y, turned)
+            if i == 0:
+                first_sources.append((name, placed["s"]))
             d = placed["d"]
             track = tracks[k // 2][MIRROR[name]["net"]]
             x_stub = d[2] - STUB if turned else d[0] + STUB
@@ -149,7 +159,8 @@ def layout(top, parts):
     draw.ring(ntap, "well", x0, y0, x1, y1)
     place(ntap("well_middle", x1 - x0 - 0.8, TIE_WIDTH), x0 + 0.4, ys[2] - TIE_SPACE - TIE_WIDTH)
     box(top, NWELL, x0 - 1.24, y0 - 1.24, x1 + 1.24, y1 + 1.24)
-    for low, high in (vdd_buses[0], (vdd_buses[1][0], vdd_buses[2][1]), vdd_buses[3]):
+    strips = [(strip_bus + 0.25, vdd_buses[0][1]), (vdd_buses[1][0], vdd_buses[2][1]), (vdd_buses[3][0], y1 + 0.92)]
+    for low, high in strips:
         metal(M1, x0 - 0.5, low, x1 + 0.5, high)
 
     # metal3 lanes under the ring
@@ -163,9 +174,10 @@ def layout(top, parts):
         small_placed[name] = place(part, x, y_small[name], turned=True)
         x += part.size[0] + SPACE
     pup, invp, swp = (small_placed[name] for name in small)
-    for device in (pup, invp):
+    # the inverter's strap is wider than its source, since the drop check books the block's whole vdd current on it
+    for device, wider in ((pup, 0.0), (invp, 0.3)):
         s = device["s"]
-        metal(M1, s[0], s[1], s[2], strip_bus + 0.6)
+        metal(M1, s[0] - wider, s[1], s[2] + wider, strip_bus + 0.6)
 
     # pgate: xpup's drain into the riser, which joins the gate lines, the tracks and its lane
     d = pup["d"]
@@ -185,6 +197,8 @@ def layout(top, parts):
         xg, yg = exit_gate(device, g[2] + EXIT if device is pup else g[0] - EXIT)
         drop(xg, yg, lanes[gate])
         reach[gate].append(xg)
+        if device is invp:
+            x_antenna = xg
         if drain:
             d = device["d"]
             xd = center(d)[0]
@@ -202,6 +216,14 @@ def layout(top, parts):
 
     # small nmos devices in a row under the lanes, tops level
     y_top = min(lane[0] for lane in lanes.values()) - 0.5
+
+    # antenna diode on pd, straight under the inverter's gate drop
+    diode = antenna_diode("antenna", ANTENNA, ANTENNA)
+    antenna = place(diode, x_antenna - diode.size[0] / 2, y_top - 1.2 - diode.size[1])
+    y_diode = center(antenna["cathode"])[1]
+    metal(M2, x_antenna - 0.2, y_diode, x_antenna + 0.2, sum(lanes["PD"]) / 2)
+    node(x_antenna, y_diode, M1, M2)
+
     x = xs + 1.0 + SPACE
     nmos = {}
     for name in ("xinvn", "xswn", "xshunt", "xmn0", "xmn1"):
@@ -275,7 +297,7 @@ def layout(top, parts):
         lane_rects[net] = metal(M3, min(reach[net]) - 0.2, low, max(reach[net]) + 0.2, high)
 
     # substrate ring
-    (rx0, ry0, rx1, ry1), vss_side = tap_ring(straps)
+    (rx0, ry0, rx1, ry1), _ = tap_ring(straps)
     left, right = rx0 - 1.0, rx1 + 1.0
 
     # iref and pd out to the left edge on their lanes
@@ -287,20 +309,54 @@ def layout(top, parts):
     middle = (max(high for _, high in tracks[0].values()) + min(low for low, _ in tracks[1].values())) / 2
     exits = {}
     for i, net in enumerate(EXITS):
-        y = middle + (i - (len(EXITS) - 1) / 2) * 1.0
-        if net == "VDD":
-            stack((x1 + 0.08, y - 0.2, x1 + 0.92, y + 0.2), M1, M3)
-            start = x1 + 0.08
-        else:
-            x = center(spines[net])[0]
-            node(x, y, M2, M3)
-            start = x - 0.2
-        exits[net] = metal(M3, start, y - 0.2, right, y + 0.2)
+        y = middle + (i - len(EXITS) / 2) * 1.0
+        x = center(spines[net])[0]
+        node(x, y, M2, M3)
+        exits[net] = metal(M3, x - 0.2, y - 0.2, right, y + 0.2)
+
+    # vdd: metal1 to metal2 on each source strip, metal2 to topmetal1 on a band over it, topmetal1 columns on top
+    x_stack = x_riser + 0.5
+    bands = []
+    for low, high in strips:
+        supply_stack((x_stack, low, x1 + 0.5, high), M1, M2)
+        y_band = (low + high) / 2
+        bands.append(y_band)
+        supply_stack((x_stack, y_band - BAND / 2, x1 + 0.5, y_band + BAND / 2), M2, TM1)
+    y_pin = bands[1]
+    span = right - x_stack
+    count = math.ceil((span + SLOT) / (COLUMN + SLOT))
+    width = (span - (count - 1) * SLOT) / count
+    for k in range(count):
+        x = x_stack + k * (width + SLOT)
+        metal(TM1, x, bands[0] - BAND / 2, x + width, bands[-1] + BAND / 2)
+    metal(TM1, x_stack, y_pin - PIN / 2, right, y_pin + PIN / 2)
+    vdd_pin = (right - 2.0, y_pin - PIN / 2, right, y_pin + PIN / 2)
+
+    # vdd markers: the pin, the left end of each strip, and the inverter's source
+    marker("bias.vdd.pin", right - 1.0, y_pin)
+    x_far = center(first_sources[0][1])[0]
+    marker("bias.vdd.left", x_far, y_pin)
+    for k in (0, 1, 3):
+        name, s = first_sources[k]
+        marker(f"bias.vdd.row{k}_{name}", x_far, center(s)[1])
+    x_inverter = center(invp["s"])[0]
+    marker("bias.vdd.inverter_turn", x_inverter, y_pin)
+    marker("bias.vdd.inverter_strip", x_inverter, sum(strips[0]) / 2)
+    marker("bias.vdd.xinvp", x_inverter, center(invp["s"])[1])
+
+    # vss: one stack from the ring up to the sources of the nmos pair, its topmetal1 down to the bottom edge
+    s0, s1 = mn0["s"], mn1["s"]
+    supply_stack((s0[0], ry0 - 0.92, s1[2], s0[3]), M1, TM1)
+    vss_pin = metal(TM1, s0[0], ry0 - 1.0, s1[2], s0[3])
+    x0_source, x1_source, y_source = center(s0)[0], center(s1)[0], center(s0)[1]
+    marker("bias.vss.pin", x0_source, ry0 - 0.5)
+    marker("bias.vss.xmn0", x0_source, y_source)
+    marker("bias.vss.turn", x1_source, ry0 - 0.5)
+    marker("bias.vss.xmn1", x1_source, y_source)
 
     # ports at the edges, and the inner nets by name for the testbenches' probes
-    label(M3, "VDD", (right - 1.5, exits["VDD"][1], right, exits["VDD"][3]))
-    label(M1, "VSS", vss_side)
-    label(M1, "VSS", (rx1 + 0.08, vss_side[1], rx1 + 0.92, vss_side[3]))
+    label(TM1, "VDD", vdd_pin)
+    label(TM1, "VSS", vss_pin)
     for net in ("IREF", "PD"):
         label(M3, net, (left, lane_rects[net][1], left + 1.5, lane_rects[net][3]))
     for net in OUTPUTS:

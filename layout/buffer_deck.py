@@ -22,7 +22,7 @@ SCHEMATIC = draw.ROOT / "ip" / "buffer.sp"
 WORK = draw.ROOT / "build" / "pex" / "buffer"
 TAP = "xtapp"  # the tie of each isolated p-well to its follower's source
 ISOLBOX_NETS = {"OUTP": "NWP", "OUTN": "NWN"}  # the deep n-well of each box, by the box's p-well net
-KINDS = {"M": ("sg13_lv_nmos", "sg13_lv_pmos"), "R": ("rppd", "rhigh"), "C": ("cap_cmim",), "D": ("isolbox",)}
+KINDS = {"M": ("sg13_lv_nmos", "sg13_lv_pmos"), "R": ("rppd", "rhigh"), "C": ("cap_cmim",), "D": ("isolbox", "dantenna")}
 
 
 def run(command, log, cwd=WORK):
@@ -57,7 +57,7 @@ def deck_form(name, ports, instances):
     lines = [f".subckt {name} {' '.join(ports)}"]
     for instance, nets, model, params in instances:
         letter = next((letter for letter, kinds in KINDS.items() if model in kinds), "X")
-        if letter == "D":
+        if model == "isolbox":
             nets = [nets[0], ISOLBOX_NETS[nets[0]], nets[2]]
         values = " ".join(f"{key}={value}" for key, value in params.items())
         lines.append(f"{letter}{instance[1:]} {' '.join(nets)} {model} {values}".rstrip())

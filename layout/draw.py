@@ -10,13 +10,19 @@ ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "layout"
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
-M1, M2, M3, M4, M5, TM1 = 1, 2, 3, 4, 5, 6
-METAL = {M1: 8, M2: 10, M3: 30, M4: 50, M5: 67, TM1: 126}
-METAL_NAMES = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5", TM1: "TopMetal1"}
-VIA = {M1: 19, M2: 29, M3: 49, M4: 66, M5: 125}
+M1, M2, M3, M4, M5, TM1, TM2 = 1, 2, 3, 4, 5, 6, 7
+METAL = {M1: 8, M2: 10, M3: 30, M4: 50, M5: 67, TM1: 126, TM2: 134}
+METAL_NAMES = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5", TM1: "TopMetal1", TM2: "TopMetal2"}
+VIA = {M1: 19, M2: 29, M3: 49, M4: 66, M5: 125, TM1: 133}
+# cut size, space across, space up, enclosure by the metal below and by the metal above, of the vias above each
+# metal; Via1 to Via4 arrays of more than three rows and columns need 0.29 um one way (V1.b1 to V4.b1)
+CUTS = {M1: (0.19, 0.29, 0.22, 0.05, 0.05), M2: (0.19, 0.29, 0.22, 0.05, 0.05), M3: (0.19, 0.29, 0.22, 0.05, 0.05),
+        M4: (0.19, 0.29, 0.22, 0.05, 0.05), M5: (0.42, 0.42, 0.42, 0.1, 0.42), TM1: (0.9, 1.06, 1.06, 0.5, 0.5)}
+MIN_WIDTH = {M1: 0.16, M2: 0.2, M3: 0.2, M4: 0.2, M5: 0.2, TM1: 1.64, TM2: 2.0}
 ACTIV, GATPOLY, CONT = 1, 5, 6
 PIN = 2  # datatype of the pin shapes under the port labels
 TEXT = 25  # datatype of net labels that are no pins
+MARKER = (63, 0)  # the kit's text layer, which carries the supply paths' markers and no net
 GRID = 0.005
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -105,17 +111,19 @@ def metal(level, x0, y0, x1, y1, cell=None):
     return box(cell or top, METAL[level], x0, y0, x1, y1)
 
 
-def via_array(cell, layer, x0, y0, x1, y1, size, space):
-    columns = max(1, int((x1 - x0 + space) // (size + space)))
-    rows = max(1, int((y1 - y0 + space) // (size + space)))
+def via_array(cell, layer, x0, y0, x1, y1, size, space, space_y=None):
+    """Cuts of `size` centred in the rectangle, `space` apart across and `space_y` (default `space`) apart up."""
+    space_y = space if space_y is None else space_y
+    columns = max(1, int((x1 - x0 + space + 1e-9) // (size + space)))
+    rows = max(1, int((y1 - y0 + space_y + 1e-9) // (size + space_y)))
     if x1 - x0 < size - 1e-9 or y1 - y0 < size - 1e-9:
         sys.exit(f"no room for a via on layer {layer} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
-    pitch = size + space
+    pitch, pitch_y = size + space, size + space_y
     left = (x0 + x1 - (columns * pitch - space)) / 2
-    bottom = (y0 + y1 - (rows * pitch - space)) / 2
+    bottom = (y0 + y1 - (rows * pitch_y - space_y)) / 2
     for i in range(columns):
         for j in range(rows):
-            x, y = snap(left + i * pitch), snap(bottom + j * pitch)
+            x, y = snap(left + i * pitch), snap(bottom + j * pitch_y)
             box(cell, layer, x, y, x + size, y + size)
 
 
@@ -127,6 +135,30 @@ def stack(rect, low, high):
     for level in range(low, high):
         via_array(top, VIA[level], x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, 0.19, 0.22)
         metal(level + 1, cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
+
+
+def supply_stack(rect, low, high):
+    """Full via arrays from metal `low` up to metal `high` over rect, each layer's cuts at its own size, space and
+    enclosures, with rect drawn on every metal from `low` to `high`; returns the cuts drawn on each via layer."""
+    x0, y0, x1, y1 = rect
+    counts = {}
+    for level in range(low, high + 1):
+        if min(x1 - x0, y1 - y0) < MIN_WIDTH[level] - 1e-9:
+            sys.exit(f"a supply stack of {x1 - x0:.3f} by {y1 - y0:.3f} um is under the width of {METAL_NAMES[level]}")
+        metal(level, x0, y0, x1, y1)
+    for level in range(low, high):
+        size, space, space_y, below, above = CUTS[level]
+        inset = max(below, above)
+        before = len(top.polygons)
+        via_array(top, VIA[level], x0 + inset, y0 + inset, x1 - inset, y1 - inset, size, space, space_y)
+        counts[level] = len(top.polygons) - before
+    return counts
+
+
+def marker(name, x, y):
+    """A supply path's marker: a text on the kit's text layer that names a point of the path for the drop check."""
+    layer, texttype = MARKER
+    top.add(gdstk.Label(name, (snap(x), snap(y)), layer=layer, texttype=texttype))
 
 
 def node(x, y, low, high):
@@ -345,3 +377,146 @@ def abstract(directions):
                 lines.append(f"      POLYGON {' '.join(fmt(v) for point in points for v in point)} ;")
     lines += ["  END", f"END {top.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+def antenna_diode(name, width=0.78, length=0.78):
+    """The kit's dantenna (n+ diffusion to the substrate) with its port "cathode" on Metal1."""
+    device = draw_pcell(name, "dantenna", {"w": um(width), "l": um(length)})
+    # the PCell draws its pin on the drawing layer again, so each shape counts once
+    (plate,) = set(shapes(device, METAL[M1]))
+    cell = gdstk.Cell(name + "_wired")
+    cell.add(gdstk.Reference(device))
+    # the PCell's Metal1 ends flush with its contacts (M1.c1 asks for 0.05 um)
+    cathode = metal(M1, plate[0] - 0.05, plate[1] - 0.05, plate[2] + 0.05, plate[3] + 0.05, cell)
+    return Part(cell, {"cathode": cathode}, (width, length))
+
+
+def mos_with_plates(name, w, l, ng, source_bus=0.45, drain_bus=0.5, column=None, clearance=0.24, doubled=True,
+                    kind="nmos"):
+    """MOS PCell for current, with its drain strips strapped up to a Metal2 drain bus by Via1 columns.
+
+    The gate strap and bus are those of mos(). The source strips run down on Metal1 into a Metal1 source bus, doubled on
+    Metal2 unless `doubled` is false. Each drain strip, or its upper `column` um if given, is widened on Metal1 and
+    carries a column of Via1 cuts and a Metal2 strip up into the drain bus, which stands `clearance` um above the gate
+    bus. A negative clearance lays the bus over the gate bus, at most down over the upper 0.3 um of the strips. The
+    sources stay off Metal2 over the fingers, and a short column keeps the drain's Metal2 short, since Metal2 beside the
+    source strips couples drain to source. Ports: g, s (the source bus), d (the drain bus), and for each drain strip a
+    small rect d0, d1, ... low in the bus over it, for markers.
+    """
+    finger = w / ng
+    if finger < 0.3 - 1e-9 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+        sys.exit(f"{name}: finger width {finger:g} um is under 0.3 um or off the 10 nm grid")
+    device = draw_pcell(name, kind, {"w": um(w), "l": um(l), "ng": str(ng)})
+    if not shapes(device, CONT):
+        sys.exit(f"{name}: the PCell drew no contacts")
+
+    cell = gdstk.Cell(name + "_plated")
+    cell.add(gdstk.Reference(device))
+    strips = sorted({b for b in shapes(device, METAL[M1]) if b[3] - b[1] > 0.2})
+    gates = sorted(set(shapes(device, GATPOLY)))
+    if len(strips) != ng + 1 or len(gates) != ng:
+        sys.exit(f"{name}: expected {ng} fingers, found {len(gates)} gates and {len(strips)} strips")
+    height = strips[0][3] - strips[0][1]
+    width = max(b[2] for b in shapes(device, ACTIV))
+
+    # gate strap and bus, as in mos()
+    left = min(gates[0][0], (gates[0][0] + gates[0][2]) / 2 - 0.15)
+    right = max(gates[-1][2], (gates[-1][0] + gates[-1][2]) / 2 + 0.15)
+    box(cell, GATPOLY, left, height + 0.16, right, height + 0.50)
+    for gate in gates:
+        middle = (gate[0] + gate[2]) / 2
+        box(cell, CONT, middle - 0.08, height + 0.25, middle + 0.08, height + 0.41)
+    gate_bus = metal(M1, 0, height + 0.20, width, height + 0.46, cell)
+
+    # sources down on Metal1 into their bus
+    for strip in strips[0::2]:
+        middle = (strip[0] + strip[2]) / 2
+        metal(M1, middle - 0.105, -0.30, middle + 0.105, 0, cell)
+    source = metal(M1, 0, -0.30 - source_bus, width, -0.30, cell)
+    if doubled:
+        metal(M2, *source, cell)
+        via_array(cell, VIA[M1], 0.05, source[1] + 0.05, width - 0.05, source[3] - 0.05, *CUTS[M1][:3])
+
+    # drains up on Metal2 into the bus
+    foot = max(height - 0.30, height + 0.46 + clearance)
+    drain = metal(M2, 0, foot, width, foot + drain_bus, cell)
+    ports = {}
+    for k, strip in enumerate(strips[1::2]):
+        middle = (strip[0] + strip[2]) / 2
+        low = 0 if column is None else max(0, height - column)
+        metal(M1, middle - 0.105, low, middle + 0.105, height, cell)
+        metal(M2, middle - 0.105, low, middle + 0.105, foot + 0.1, cell)
+        via_array(cell, VIA[M1], middle - 0.095, low + 0.05, middle + 0.095, height - 0.05, 0.19, 0.22)
+        ports[f"d{k}"] = (middle - 0.08, foot + 0.05, middle + 0.08, foot + 0.15)
+
+    ports.update({"g": gate_bus, "s": source, "d": drain})
+    return Part(cell, ports, (width, height))
+
+
+def strapped_mos(name, w, l, ng, source_plate=False, drain_bus=1.2, lower_bus=1.3, drain_tail=0.0, kind="nmos"):
+    """MOS PCell whose finger strips are strapped for current along their whole length.
+
+    Every strip is widened on Metal1. The drain strips carry Via1 columns up to 0.38 um Metal2 strips that join a
+    drain bus above the gate bus. The source strips either run down on Metal1 into a Metal1 bus below the fingers,
+    or, with source_plate, rise through Via1 and Via2 columns into a Metal3 plate over the fingers; the drain
+    strips then also join a second drain bus below the fingers, since a Metal2 strip is only wide enough for the
+    current of a long finger when it is fed from both ends. With a source plate the drain strips can run on for
+    drain_tail um below the fingers, under the lower drain bus, with more Via1 cuts. Ports: g (gate bus), d (upper
+    drain bus), s (Metal1 source bus or Metal3 plate), and d2 (lower drain bus) with source_plate.
+    """
+    finger = w / ng
+    if finger < 0.3 - 1e-9 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+        sys.exit(f"{name}: finger width {finger:g} um is under 0.3 um or off the 10 nm grid")
+    device = draw_pcell(name, kind, {"w": um(w), "l": um(l), "ng": str(ng)})
+    cell = gdstk.Cell(name + "_strapped")
+    cell.add(gdstk.Reference(device))
+    strips = sorted({b for b in shapes(device, METAL[M1]) if b[3] - b[1] > 0.2})
+    gates = sorted(set(shapes(device, GATPOLY)))
+    if len(strips) != ng + 1 or len(gates) != ng:
+        sys.exit(f"{name}: expected {ng} fingers, found {len(gates)} gates and {len(strips)} strips")
+    height = strips[0][3] - strips[0][1]
+    width = max(b[2] for b in shapes(device, ACTIV))
+    middles = [(strip[0] + strip[2]) / 2 for strip in strips]
+    sources, drains = middles[0::2], middles[1::2]
+
+    # gate strap and bus on top
+    left = min(gates[0][0], (gates[0][0] + gates[0][2]) / 2 - 0.15)
+    right = max(gates[-1][2], (gates[-1][0] + gates[-1][2]) / 2 + 0.15)
+    box(cell, GATPOLY, left, height + 0.16, right, height + 0.50)
+    for gate in gates:
+        middle = (gate[0] + gate[2]) / 2
+        box(cell, CONT, middle - 0.08, height + 0.25, middle + 0.08, height + 0.41)
+    gate_bus = metal(M1, 0, height + 0.20, width, height + 0.46, cell)
+
+    # strips widened on Metal1, just enough for a via column where they rise and for their own current where they
+    # run down; every extra nm adds sidewall capacitance between drain and source
+    def column(layer, x, low=0):
+        via_array(cell, VIA[layer], x - 0.095, low + 0.05, x + 0.095, height - 0.05, 0.19, 0.22)
+
+    tail = -drain_tail if source_plate else 0
+    for x in drains:
+        metal(M1, x - 0.105, tail, x + 0.105, height, cell)
+    for x in sources if source_plate else []:
+        metal(M1, x - 0.105, 0, x + 0.105, height, cell)
+
+    # drains up on Metal2 strips into the bus above the gate bus, and with a source plate into one below as well
+    top = height + 0.60
+    bottom = -0.30 - lower_bus if source_plate else 0
+    for x in drains:
+        column(M1, x, tail)
+        metal(M2, x - 0.19, bottom, x + 0.19, top, cell)
+    extent = (min(0, drains[0] - 0.19), max(width, drains[-1] + 0.19))
+    ports = {"g": gate_bus, "d": metal(M2, extent[0], top, extent[1], top + drain_bus, cell)}
+
+    if source_plate:
+        ports["d2"] = metal(M2, extent[0], bottom, extent[1], -0.30, cell)
+        for x in sources:
+            column(M1, x)
+            metal(M2, x - 0.10, 0, x + 0.10, height, cell)
+            column(M2, x)
+        ports["s"] = metal(M3, min(0, sources[0] - 0.10), 0, max(width, sources[-1] + 0.10), height, cell)
+    else:
+        for x in sources:
+            metal(M1, x - 0.12, -0.30, x + 0.12, height, cell)
+        ports["s"] = metal(M1, 0, -0.75, width, -0.30, cell)
+    return Part(cell, ports, (width, height))

@@ -79,10 +79,11 @@ def joined():
 
 
 def dummies():
-    """The drawn dummies that the schematics leave out and the kit's deck keeps: the shorted load units of the core, whose
-    bodies sit on VSS. The bias block's end units have every terminal on VDD, and the deck drops them."""
+    """The drawn dummies that the schematics leave out and the kit's deck keeps: the shorted load unit of the core at the
+    far end from R_B, with both ends on VDD and its body on VSS. The unit beside R_B has every terminal on VSS, and the
+    bias block's end units every terminal on VDD, so the deck drops them."""
     width, length = balun_core.RESISTORS["load"][1:]
-    loads = [("xrdummy", ["VDD", "VDD", "VSS"], "rppd", {"w": f"{width}u", "l": f"{length}u"})] * (2 * balun_core.DUMMIES)
+    loads = [("xrdummy", ["VDD", "VDD", "VSS"], "rppd", {"w": f"{width}u", "l": f"{length}u"})] * balun_core.DUMMIES
     return {"balun_core": loads}
 
 

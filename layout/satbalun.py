@@ -5,20 +5,28 @@ import sys
 import gdstk
 
 import draw
-from draw import M1, M2, M3, M5, TM1, capacitor, label, metal, node, place, ptap, stack
+from draw import M1, M2, M3, M5, TM1, TM2, capacitor, label, marker, metal, node, place, ptap, supply_stack
 
 LEAVES = ["clamp", "balun_core", "bias", "buffer"]
 LEVELS = {layer: level for level, layer in draw.METAL.items()}
 
 # sizes in um, as in ip/wiring.sp
-CAPACITORS = {"xcleft": (30, 28), "xcright": (22, 28)}
+CAPACITORS = {"xcbuf": (20, 30), "xcbias": (30, 28)}
+STACK = 3.0  # supply stacks at the ends of the clamp's lines
+BRIDGE = (4.0, 7.0)  # the bias's vss bridge on TopMetal2 and the stacks at its ends, three by three TopVia2 cuts
 
 GAP_RFIN = 4.0  # clamp to core, for the rfin tee
 GAP_BUFFER = 5.0  # core to buffer, for the cp and cn runs
-GAP_SIDE = 1.0  # between a leaf and a trunk or a jog
-TRUNK = 3.0  # supply trunks, vdd on TopMetal1 and vss on Metal5
-TRUNK_SPACE = 1.5
+GAP_SIDE = 1.0  # between a leaf and a jog
+GAP_BIAS = 14.5  # core to bias, for the bias lines' jogs under the vdd trunk
 PITCH = 1.0  # metal2 jogs of the bias lines
+BUS = 20.0  # height of the vss bus under the buffer
+LEFT = 24.0  # vss riser and the clamp's supply lines left of the core's bottom edge
+SPACE_TM1 = 1.64  # TM1.b
+SPACE_TM2 = 2.0  # TM2.b
+LINE = 2.5  # the clamp's supply lines and the bias's vss bridge, which carry no more than 0.2 ma
+STRAP = 28.0  # vdd strap down the buffer's right side to the pin, under the 30 um slit rule (Slt.c.TM1)
+JOIN = 16.0  # height of the strap's join to the gap and to the buffer's pin
 SIGNAL = 0.5  # width of the cp and cn runs
 RFIN = 2.0  # width of the rfin tee on TopMetal1
 EDGE = 1.0  # wiring past a leaf's pin to the macro's edge
@@ -49,6 +57,9 @@ class Leaf:
             if not found:
                 sys.exit(f"{name}: label {text.text} stands on no pin shape")
             self.pins.setdefault(text.text, []).append((LEVELS[text.layer], found[0]))
+        layer, texttype = draw.MARKER
+        self.markers = {text.text: tuple(text.origin) for text in self.cell.get_labels(depth=0, layer=layer, texttype=texttype)
+                        if text.text.startswith(f"{name}.")}
         self.name, self.dx, self.dy, self.mirrored = name, 0.0, 0.0, False
 
     def rect(self, rect):
@@ -56,6 +67,14 @@ class Leaf:
         if self.mirrored:
             return (self.dx - x1, y0 + self.dy, self.dx - x0, y1 + self.dy)
         return (x0 + self.dx, y0 + self.dy, x1 + self.dx, y1 + self.dy)
+
+    def marker(self, text):
+        """A supply marker's point in the macro's frame."""
+        if text not in self.markers:
+            sys.exit(f"{self.name}: no supply marker {text}")
+        x, y = self.markers[text]
+        x0, y0, _, _ = self.rect((x, y, x, y))
+        return (x0, y0)
 
     @property
     def bounds(self):
@@ -116,9 +135,7 @@ def floorplan():
     buffer.place((middle(cp)[0] + middle(cn)[0]) / 2 + (bx0 + bx1) / 2, cy0 - GAP_BUFFER - by1, mirrored=True)
 
     # bias right of the core, turned over so that its outputs face the core, beyond the trunks and the jogs
-    jogs = 4 * PITCH
-    trunks = 2 * TRUNK + TRUNK_SPACE
-    x_bias = cx1 + GAP_SIDE + trunks + GAP_SIDE + jogs + GAP_SIDE
+    x_bias = cx1 + GAP_BIAS
     bias.place(x_bias + bias.box[2], 0.0, mirrored=True)
     return leaves
 
@@ -141,7 +158,8 @@ def wiring(leaves):
     pins = {"RFIN": (TM1, (x_tee - RFIN / 2, top_edge - 2.0, x_tee + RFIN / 2, top_edge))}
 
     # cp and cn: down out of the core, across under its edge and down onto the buffer's inputs
-    y_run = cy0 - 1.5
+    # a stack's TopMetal1 pad clear of the core's vss along its bottom edge
+    y_run = cy0 - 2.5
     for net, port in (("CP", "INP"), ("CN", "INN")):
         level, out = core.pin(net, "bottom")
         _, into = buffer.pin(port, "top")
@@ -151,14 +169,11 @@ def wiring(leaves):
         metal(TM1, into[0], into[3], into[2], y_run)
         pins[net] = (M2, (x_out - SIGNAL / 2, y_run - SIGNAL / 2, x_out + SIGNAL / 2, out[1]))
 
-    # outp and outn straight down to the macro's bottom edge, past the supply trunks
-    x_trunk_vdd = cx1 + GAP_SIDE
-    x_trunk_vss = x_trunk_vdd + TRUNK + TRUNK_SPACE
-    x_jogs = x_trunk_vss + TRUNK + GAP_SIDE + PITCH / 2
+    # outp and outn straight down to the macro's bottom edge, under the vss bus
+    x_bias0 = bias.bounds[0]
+    x_jogs = x_bias0 - GAP_SIDE - 4 * PITCH + PITCH / 2
     y_ibbuf = by0 - 2.0
-    y_vdd = (y_ibbuf - 2.0 - TRUNK, y_ibbuf - 2.0)
-    y_vss = (y_vdd[0] - TRUNK_SPACE - TRUNK, y_vdd[0] - TRUNK_SPACE)
-    bottom_edge = y_vss[0]
+    bottom_edge = by0 - BUS
     for net in ("OUTP", "OUTN"):
         level, out = buffer.pin(net, "bottom")
         metal(level, out[0], bottom_edge, out[2], out[3])
@@ -203,62 +218,115 @@ def wiring(leaves):
         run(M2, [(x_jog, y_core), (x_jog, y_bias)], 0.4)
         pins[net] = (M3, (into[0] - 1.0, into[1], into[0], into[3]))
 
-    # supply pins of each leaf on the side of its trunks
-    sides = [(clamp, "left", "left"), (core, "left", "left"), (core, "right", "right"), (buffer, "left", "left"),
-             (buffer, "right", "right"), (bias, "left", "right")]
-    landings = {"left": [], "right": []}
-    for leaf, edge, side in sides:
-        for net in ("VDD", "VSS"):
-            landings[side] += [(net, leaf, level, rect) for level, rect in leaf.pins_on(net, edge)]
-
-    # supply trunks: on the left past the clamp, in the gap right of the core, and along the bottom
-    x_left_vdd = clamp.bounds[0] - GAP_SIDE - TRUNK
-    x_left_vss = x_left_vdd - TRUNK_SPACE - TRUNK
-    trunk_vdd = {"left": x_left_vdd + TRUNK / 2, "right": x_trunk_vdd + TRUNK / 2}
-    trunk_vss = {"left": x_left_vss + TRUNK / 2, "right": x_trunk_vss + TRUNK / 2}
-    for side in ("left", "right"):
-        y_high = max(rect[3] for *_, rect in landings[side]) + 1.0
-        metal(TM1, trunk_vdd[side] - TRUNK / 2, y_vdd[0], trunk_vdd[side] + TRUNK / 2, y_high)
-        metal(M5, trunk_vss[side] - TRUNK / 2, y_vss[0], trunk_vss[side] + TRUNK / 2, y_high)
-    metal(TM1, x_left_vdd, y_vdd[0], x_trunk_vdd + TRUNK, y_vdd[1])
-    metal(M5, x_left_vss, y_vss[0], x_trunk_vss + TRUNK, y_vss[1])
-
-    # each supply pin across to its trunk
-    for side, found in landings.items():
-        for net, leaf, level, rect in found:
-            trunk, high = (trunk_vdd, TM1) if net == "VDD" else (trunk_vss, M5)
-            x, y = trunk[side], middle(rect)[1]
-            near = rect[2] if side == "left" else rect[0]
-            metal(level, min(near, x), rect[1], max(near, x), rect[3])
-            node(x, y, level, high)
-
-    # decoupling on either side of the buffer
-    caps = {name: capacitor(name, *size) for name, size in CAPACITORS.items()}
-    y_cap = cy0 - GAP_BUFFER - 3.0 - caps["xcleft"].size[1]
-    left = place(caps["xcleft"], bx0 - GAP_SIDE - 2.0 - caps["xcleft"].size[0], y_cap)
-    right = place(caps["xcright"], bx1 + GAP_SIDE + 2.0, y_cap)
-    for placed, side in ((left, "left"), (right, "right")):
-        plate, bottom = placed["top"], placed["bot"]
-        x_vdd, x_vss = trunk_vdd[side], trunk_vss[side]
-        metal(TM1, min(plate[0], x_vdd), plate[3] - 2.0, max(plate[2], x_vdd), plate[3])
-        metal(M5, min(bottom[0], x_vss), bottom[1], max(bottom[2], x_vss), bottom[1] + 2.0)
-
-    # substrate tie under the vss trunk
-    tie = ptap("tie", 2.0, 2.0)
-    x_tie, y_tie = x_left_vss + TRUNK / 2 - 1.0, y_vss[1] - 2.5
-    place(tie, x_tie, y_tie)
-    stack((x_tie + 0.4, y_tie + 0.4, x_tie + 1.6, y_tie + 1.6), M1, M5)
-
-    # supplies at the bottom edge
-    pins["VSS"] = (M5, (x_left_vss, bottom_edge, x_left_vss + TRUNK, bottom_edge + 2.0))
-    x_pin = x_left_vdd + TRUNK / 2
-    metal(TM1, x_pin - 1.0, bottom_edge, x_pin + 1.0, y_vdd[0])
-    pins["VDD"] = (TM1, (x_pin - 1.0, bottom_edge, x_pin + 1.0, bottom_edge + 2.0))
-
+    pins.update(supplies(leaves, bottom_edge))
     for net, (level, rect) in pins.items():
         label(level, net, rect)
     draw.write({net: "INOUT" for net in pins if net not in draw.SUPPLIES})
     return top, pins
+
+
+def supplies(leaves, bottom_edge):
+    """The supply network on TopMetal1, with the markers of its paths. Returns the macro's supply pins.
+
+    VDD comes up a strap beside the buffer's right edge, joins the buffer's pin and the gap between the core and the
+    bias, and climbs the gap to the core's and the bias's pins. VSS runs along a bus under the buffer, into the
+    buffer's pin and up a riser to the core's bottom left corner; the bias's vss crosses the vdd strap on TopMetal2.
+    """
+    core, clamp, bias, buffer = (leaves[name] for name in ("balun_core", "clamp", "bias", "buffer"))
+    cx0, cy0, cx1, cy1 = core.bounds
+    bx0, by0, bx1, by1 = buffer.bounds
+    x_bias0 = bias.bounds[0]
+    _, core_vdd = core.pin("VDD", "right")
+    _, core_vss = core.pin("VSS", "bottom")
+    _, buffer_vdd = buffer.pin("VDD", "right")
+    _, buffer_vss = buffer.pin("VSS", "bottom")
+    _, bias_vdd = bias.pin("VDD", "left")
+    _, bias_vss = bias.pin("VSS", "bottom")
+
+    # vdd: the strap, its join to the buffer's pin and the gap, and the gap up to the core and the bias
+    y_buffer = buffer.marker("buffer.vdd.pin")[1]
+    join = (y_buffer - JOIN / 2, y_buffer + JOIN / 2)
+    strap = metal(TM1, bx1, bottom_edge, bx1 + STRAP, join[1])
+    metal(TM1, buffer_vdd[0], buffer_vdd[1], bx1, buffer_vdd[3])
+    metal(TM1, bx1, join[0], x_bias0, join[1])
+    x_gap = (cx1 + x_bias0 - SPACE_TM1) / 2
+    # the gap keeps its space from the bias's own TopMetal1 and reaches it at the pin only
+    metal(TM1, cx1, join[0], x_bias0 - SPACE_TM1, max(core_vdd[3], bias_vdd[3]))
+    metal(TM1, core_vdd[0], core_vdd[1], cx1, core_vdd[3])
+    metal(TM1, x_bias0 - SPACE_TM1, bias_vdd[1], bias_vdd[2], bias_vdd[3])
+    pin_vdd = (strap[0] + 1.0, bottom_edge, strap[2] - 1.0, bottom_edge + 2.0)
+
+    # vss: the bus under the buffer, into the buffer's pin and up the riser to the core's pin
+    x_line = cx0 - LEFT + LINE + 1.0  # the clamp's vss line, left of the riser
+    bus = metal(TM1, x_line, bottom_edge, bx1 - SPACE_TM1, by0)
+    metal(TM1, buffer_vss[0], by0, buffer_vss[2], buffer_vss[3])
+    # into the core's pin, whose metal starts a hair inside the core's edge
+    riser = metal(TM1, core_vss[0] - 12.5, by0, bx0 - SPACE_TM1, core_vss[3])
+    x_buffer = buffer.marker("buffer.vss.pin")[0]
+    x_riser = (riser[0] + riser[2]) / 2
+    # the pin under the riser, since the core's path is the longer one
+    pin_vss = (x_riser - 5.0, bottom_edge, x_riser + 5.0, bottom_edge + 2.0)
+
+    # the bias's vss down from its pin and across the strap on TopMetal2, onto the bus
+    y_bridge = (bottom_edge + by0) / 2
+    x_bias_vss = bias.marker("bias.vss.pin")[0]
+    width, size = BRIDGE
+    line = metal(TM1, bias_vss[0], y_bridge - size / 2, bias_vss[2], bias_vss[3])
+    x_landing = bus[2] - 1.0 - size / 2
+    for x in (x_landing, x_bias_vss):
+        supply_stack((x - size / 2, y_bridge - size / 2, x + size / 2, y_bridge + size / 2), TM1, TM2)
+    metal(TM2, x_landing, y_bridge - width / 2, x_bias_vss, y_bridge + width / 2)
+
+    # decoupling: one plate under the strap beside the right follower, one under the bias beside the gap, each
+    # top plate on vdd and bottom plate to vss
+    caps = {name: capacitor(name, *size) for name, size in CAPACITORS.items()}
+    near = place(caps["xcbuf"], bx1 + (STRAP - caps["xcbuf"].size[0]) / 2, bottom_edge + 1.0)
+    bottom = near["bot"]
+    metal(M5, bus[2] - 4.0, bottom[1], bottom[0] + 1.0, bottom[1] + 2.0)
+    supply_stack((bus[2] - 4.0, bottom[1], bus[2] - 1.0, bottom[1] + 2.0), M5, TM1)
+    far = place(caps["xcbias"], x_bias0 + 3.0, bias.bounds[1] - 3.0 - caps["xcbias"].size[1])
+    plate, bottom = far["top"], far["bot"]
+    metal(TM1, x_bias0 - 1.0, join[0], plate[0] + 1.0, join[1])
+    if not (plate[1] < join[0] and join[1] < plate[3]):
+        sys.exit("the join does not meet the far decoupling plate")
+    metal(M5, bottom[2] - 1.0, bottom[1], line[2], bottom[1] + 2.0)
+    supply_stack((line[0], bottom[1], line[2], bottom[1] + 2.0), M5, TM1)
+
+    # the clamp, which draws no current: vss up a line on the left, vdd up a TopMetal2 line beside it
+    _, clamp_vss = clamp.pin("VSS", "left")
+    _, clamp_vdd = clamp.pin("VDD", "left")
+    x_vdd_line = x_line - LINE - 1.0
+    metal(TM1, x_line, bottom_edge, x_line + LINE, clamp_vss[3])
+    supply_stack((x_line, clamp_vss[1], x_line + LINE, clamp_vss[3]), M1, TM1)
+    metal(M1, x_line, clamp_vss[1], clamp_vss[2], clamp_vss[3])
+    y_vdd = (clamp_vdd[1] + clamp_vdd[3]) / 2
+    supply_stack((x_vdd_line, y_vdd - LINE / 2, x_vdd_line + LINE, y_vdd + LINE / 2), M2, TM2)
+    metal(M2, x_vdd_line, clamp_vdd[1], clamp_vdd[2], clamp_vdd[3])
+    metal(TM2, x_vdd_line, bottom_edge, x_vdd_line + LINE, y_vdd + LINE / 2)
+    supply_stack((strap[0] + 1.0, bottom_edge, strap[0] + 1.0 + STACK, bottom_edge + LINE), TM1, TM2)
+    metal(TM2, x_vdd_line, bottom_edge, strap[0] + 1.0 + STACK, bottom_edge + LINE)
+
+    # substrate tie in the riser
+    tie = ptap("tie", 3.0, 3.0)
+    x_tie, y_tie = riser[0] + 2.0, (riser[1] + riser[3]) / 2
+    place(tie, x_tie, y_tie)
+    supply_stack((x_tie + 0.4, y_tie + 0.4, x_tie + 2.6, y_tie + 2.6), M1, TM1)
+
+    # markers of the paths from the pins to the leaves' pins
+    x_vdd = (pin_vdd[0] + pin_vdd[2]) / 2
+    marker("wiring.vdd.pin", x_vdd, bottom_edge + 1.0)
+    marker("wiring.vdd.join", x_vdd, y_buffer)
+    marker("wiring.vdd.gap", x_gap, y_buffer)
+    marker("wiring.vdd.core", x_gap, core.marker("balun_core.vdd.pin")[1])
+    marker("wiring.vdd.bias", x_gap, bias.marker("bias.vdd.pin")[1])
+    y_core = core.marker("balun_core.vss.pin")[1]
+    marker("wiring.vss.pin", x_riser, bottom_edge + 1.0)
+    marker("wiring.vss.bus", x_riser, y_bridge)
+    marker("wiring.vss.buffer", x_buffer, y_bridge)
+    marker("wiring.vss.core", x_riser, y_core)
+    marker("wiring.vss.landing", x_landing, y_bridge)
+    marker("wiring.vss.bias", x_bias_vss, y_bridge)
+    return {"VDD": (TM1, pin_vdd), "VSS": (TM1, pin_vss)}
 
 
 def macro(leaves, routes, pins):

@@ -3,11 +3,14 @@
 .include $SIGNOFF_NETLIST
 .include $TOP
 .include $SENSOR
+.include $SUPPLY
 
-vdd vdd 0 {vdd}
-bref vdd iref i = 100u * tanh(v(vdd, iref) / 20m)
+vdd vdd_pin board {vdd}
+rvdd vdd_pin vdd {rvdd}
+rvss 0 board {rvss}
+bref vdd_pin iref i = 100u * tanh(v(vdd_pin, iref) / 20m)
 xsensor rfin sensor_ac r=51
-xdut vdd 0 rfin iref 0 outp outn satbalun
+xdut vdd 0 rfin iref board outp outn satbalun
 cloadp outp 0 100f
 cloadn outn 0 100f
 
