@@ -7,7 +7,9 @@
 
 vdd vdd_pin board {vdd}
 rvdd vdd_pin vdd {rvdd}
+cvdd vdd_pin vdd 1n
 rvss 0 board {rvss}
+cvss 0 board 1n
 bref vdd_pin iref i = 100u * tanh(v(vdd_pin, iref) / 20m)
 xsensor rfin sensor_ac r=51
 xdut vdd 0 rfin iref board outp outn satbalun

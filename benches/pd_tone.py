@@ -12,7 +12,7 @@ SPACING = 0.05e-6
 
 plot = raw.plot(bench.run_folder() / "pd_tone.raw")
 time = plot.scale
-fall = measure.falling_crossing(time, plot["v(pd)"].real, bench.supply_volts() / 2)
+fall = measure.falling_crossing(time, plot["v(pd,board)"].real, bench.supply_volts() / 2)
 
 # the output's fundamental in 20-period windows every 50 ns, the last one as the settled level
 stops = np.arange(time[-1], fall + WINDOW, -SPACING)[::-1]

@@ -11,8 +11,8 @@ let high = v(vdd_pin) - v(board)
 set high = "$&high"
 
 * from the power-down state, pd falling at 50 ns
-alter @vpd[pulse] = [ $high 0 50n 1n 1n 10u 20u ]
+alter @vpd[pulse] = [ $high 0 50n 10n 10n 10u 20u ]
 tran 1p 3.05u 0 5p
-write pd_tone.raw v(pd) v(outp) v(outn)
+write pd_tone.raw v(pd,board) v(outp) v(outn)
 .endc
 .end

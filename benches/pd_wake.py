@@ -14,7 +14,7 @@ half = bench.supply_volts() / 2
 
 # wake-up: each burst's output against the last one
 time = wake.scale
-fall = measure.falling_crossing(time, wake["v(pd)"].real, half)
+fall = measure.falling_crossing(time, wake["v(pd,board)"].real, half)
 windows = measure.burst_windows(bench.WAKE_HZ, *bench.WAKE_BURSTS)
 output = measure.stepped_amplitudes(time, (wake["v(outp)"] - wake["v(outn)"]).real, bench.WAKE_HZ, windows)
 peak = wake["v(level)"].real[0]
@@ -38,5 +38,5 @@ for line in LINES:
 # power-down: until the supply and reference current stays under its limit
 if np.abs(off["v(env)"].real).max() > 0:
     raise SystemExit("the sensor is not quiet through the power-down transient")
-rise = measure.falling_crossing(off.scale, -off["v(pd)"].real, -half)
+rise = measure.falling_crossing(off.scale, -off["v(pd,board)"].real, -half)
 report.emit("off_us", 1e6 * (measure.settle_time(off.scale, -off["i(vdd)"].real, OFF_LIMIT) - rise))

@@ -40,16 +40,17 @@ op
 let high = v(vdd_pin) - v(board)
 set high = "$&high"
 
-* wake-up from the power-down state, pd falling at 50 ns; coarse steps between the bursts
-alter @vpd[pulse] = [ $high 0 50n 1n 1n 10u 20u ]
+* wake-up from the power-down state, pd falling at 50 ns; coarse steps between the bursts. pd's
+* edges take 10 ns, because on faster ones the kit's antenna diode on pd stalled ngspice's time step
+alter @vpd[pulse] = [ $high 0 50n 10n 10n 10u 20u ]
 tran 1n 3.06u 0 10n
-write pd_wake.raw v(pd) i(vdd) v(env) v(level) v(outp) v(outn) v(xdut.ibcg) v(xdut.ibcs) v(xdut.ibcas)
+write pd_wake.raw v(pd,board) i(vdd) v(env) v(level) v(outp) v(outn) v(xdut.ibcg) v(xdut.ibcs) v(xdut.ibcas)
 + v(xdut.ibbuf) v(xdut.xbias.pgate) v(xdut.xcore.gcs)
 
 * power-down from the running chain, pd rising at 50 ns, with the sensor quiet
 alter vlevel dc 0
-alter @vpd[pulse] = [ 0 $high 50n 1n 1n 10u 20u ]
+alter @vpd[pulse] = [ 0 $high 50n 10n 10n 10u 20u ]
 tran 1n 1.05u 0 10n
-write pd_wake.raw v(pd) i(vdd) v(env)
+write pd_wake.raw v(pd,board) i(vdd) v(env)
 .endc
 .end

@@ -12,7 +12,9 @@ cblock3 port3 outn 1u
 * the same circuit as the ac testbench sees it, for the operating point only
 vddref vddref_pin boardref {vdd}
 rvddref vddref_pin vddref {rvdd}
+cvddref vddref_pin vddref 1n
 rvssref 0 boardref {rvss}
+cvssref 0 boardref 1n
 brefref vddref_pin irefref i = 100u * tanh(v(vddref_pin, irefref) / 20m)
 xref vddref 0 rfinref irefref boardref outpref outnref satbalun
 cloadpref outpref 0 100f

@@ -4,7 +4,7 @@
 xinvp PDB PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xinvn PDB PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * pd reaches only gates, so a long route to it needs a diode (anode on the substrate); twice the
-* kit's least side, since the least diode stalls ngspice's time step on pd's edges
+* kit's least side, since the least one stalled ngspice's time step on pd's edges at slow_hot
 xdpd VSS PD dantenna w=1.56u l=1.56u
 
 * reference switch

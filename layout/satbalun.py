@@ -247,7 +247,8 @@ def supplies(leaves, bottom_edge):
     y_buffer = buffer.marker("buffer.vdd.pin")[1]
     join = (y_buffer - JOIN / 2, y_buffer + JOIN / 2)
     strap = metal(TM1, bx1, bottom_edge, bx1 + STRAP, join[1])
-    metal(TM1, buffer_vdd[0], buffer_vdd[1], bx1, buffer_vdd[3])
+    # over the buffer's edge below its pin too, where its own vdd TopMetal1 reaches the edge
+    metal(TM1, buffer_vdd[0], by0 + SPACE_TM1, bx1, buffer_vdd[3])
     metal(TM1, bx1, join[0], x_bias0, join[1])
     x_gap = (cx1 + x_bias0 - SPACE_TM1) / 2
     # the gap keeps its space from the bias's own TopMetal1 and reaches it at the pin only

@@ -478,8 +478,8 @@ def plot_wake(spec, corners, run, invocation):
         colour = COLOURS.get(corner)
         wake = raw.read(spec / "pd_wake" / corner / "pd_wake.raw")[0]
         time = wake.scale
-        supply = wake["v(pd)"].real[0]
-        fall = measure.falling_crossing(time, wake["v(pd)"].real, supply / 2)
+        supply = wake["v(pd,board)"].real[0]
+        fall = measure.falling_crossing(time, wake["v(pd,board)"].real, supply / 2)
         windows = measure.burst_windows(bench.WAKE_HZ, *bench.WAKE_BURSTS)
         output = measure.stepped_amplitudes(time, (wake["v(outp)"] - wake["v(outn)"]).real, bench.WAKE_HZ, windows)
         stops = np.array([stop for _, stop in windows])
