@@ -326,6 +326,94 @@ Every headroom row, the power (16.15 mW), the mode rows and the model's agreemen
 unchanged within a few mV or a few thousandths of a dB. The macro's own netlist, the leaves'
 extractions joined (signoff/satbalun_macro.toml), gives the same 14.51 dB at tt.
 
+The supply drawn for its current
+--------------------------------
+
+Every row was read again with the supply drawn for its current (doc/layout.rst, Supply network)
+and the drawn network's resistances in the testbench, 0.1514 ohm on VDD and 0.0937 ohm on VSS,
+which drop 2.24 mV and 1.40 mV at the budget's current (``signoff run signoff/satbalun.toml`` in
+``make check`` at commit 946ce2a, PD held low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - limit
+   * - gain, worst 2 to 5 GHz (dB)
+     - 14.28
+     - **12.24**
+     - 14.34
+     - 15.56
+     - 14 min
+   * - S11, worst 2 to 5 GHz (dB)
+     - -8.28
+     - -8.35
+     - -8.25
+     - -8.15
+     - -8 max
+   * - noise figure, worst 2 to 5 GHz (dB)
+     - 5.483
+     - **6.96**
+     - 5.07
+     - 4.71
+     - 5.5 max
+   * - imbalance, worst of 20 samples (dB)
+     - 0.67
+     - 0.70
+     - 0.90
+     - 0.70
+     - 1 max
+   * - phase error, worst of 20 samples (deg)
+     - 7.38
+     - 8.93
+     - 8.18
+     - 6.52
+     - 10 max
+   * - input P1dB at 3.5 GHz (dBm)
+     - -7.97
+     - -9.28
+     - -11.20
+     - -7.68
+     - -20 min
+   * - K, least
+     - 61.6
+     - 79.7
+     - 56.6
+     - 50.6
+     - 1 min
+   * - cascode_headroom (V)
+     - 0.377
+     - 0.271
+     - 0.2012
+     - 0.488
+     - 0.2 min
+   * - cg_drain_margin (V)
+     - 0.266
+     - 0.238
+     - 0.1752
+     - 0.267
+     - 0.17 min
+   * - model against transistors (dB)
+     - 0.000
+     - 0.007
+     - 0.002
+     - 0.004
+     - 1 max
+
+The supply's metal adds 3.1 fF to CP, 4.0 fF to CN and 2.2 fF to IN in the core, and the
+followers' straps 32 fF to each buffer output. Against the macro before, the gain falls by
+0.23 dB at tt and 0.25 dB at slow_hot, and the noise figure rises by 0.030 dB at tt, 17 mdB
+under its row. An earlier drawing of the core's supply, with 4 fF more on CP and CN, took the
+noise figure at tt to 5.517 dB and was redrawn (failure note, supply metal on the core's RF
+nets). The phase error falls at every corner, since the added load on CN slows the CS path
+toward the CG path, and the imbalance's worst sample at slow_cold rises from 0.79 dB to 0.90 dB. The network's drop takes 2.5 mV off cascode_headroom and 1.7 mV off
+cg_drain_margin at slow_cold (0.2037 V and 0.1769 V with it shorted, printed by the ac
+testbench), and the power is 16.12 mW at tt.
+
 Imbalance over the band
 -----------------------
 
@@ -707,3 +795,68 @@ pd_static, at commit 9158bbb). The other benches and crossings, met before, were
 The drawn routes take the gain at slow_res_low from 13.83 to 14.03 dB, over the row, so that
 crossing is no longer listed. The drain margins at fast_cold_low and the standby current at
 85 C are unchanged.
+
+With the supply drawn for its current and the network's resistances in the testbench, ``make
+crossings`` was run again at commit 946ce2a, every testbench at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain (dB)
+     - core_ac (dB)
+     - M_CG, M_CAS drain margins (V)
+     - S11 (dB)
+     - standby (uA)
+     - bias_ratio (%)
+   * - slow_cold_high
+     - 15.36
+     - 17.04
+     - 0.331, 0.374
+     - -8.35
+     - 0.0014
+     - **7.6**
+   * - fast_hot_low
+     - **12.61**
+     - **14.57**
+     - 0.184, 0.217
+     - -8.22
+     - **1.82**
+     - **7.7**
+   * - slow_res_low
+     - **13.80**
+     - 15.71
+     - 0.358, 0.392
+     - -8.41
+     - 0.0040
+     - 4.4
+   * - fast_res_high
+     - 14.79
+     - 16.45
+     - 0.172, 0.213
+     - -8.11
+     - 0.18
+     - **10.8**
+   * - fast_cold_low
+     - 14.58
+     - 16.52
+     - **0.108**, **0.138**
+     - -8.01
+     - 0.046
+     - **7.3**
+   * - fast_hot_high
+     - **13.46**
+     - **14.92**
+     - 0.365, 0.410
+     - -8.34
+     - **2.04**
+     - **13.2**
+
+The supply's metal on CP and CN takes the gain at slow_res_low from 14.03 dB back under the row,
+to 13.80 dB, so that crossing is listed again in signoff/pending. It is held by the same bound
+as the gain at slow_hot (the attempts above). The core's third supply drawing, which took
+capacitance off its RF nets again (failure note, supply metal on the core's RF nets), brought
+the gain at tt from 14.17 dB to 14.28 dB. It leaves CP, CN and IN 3.1, 4.0 and 2.2 fF above the
+drawing before the supply work, most of it the Metal2 that the straps' current density needs. S11 at fast_cold_low holds by 0.01 dB and M_CG's drain margin at fast_res_high by
+2 mV. The buffer's loss stays between 1.40 and 1.83 dB, its input between 57 and 60 fF, and the
+clamp between 23.1 and 23.7 fF.

@@ -310,3 +310,51 @@ R6.5 were mended before the bias block was drawn, and R6.2 to R6.4 as the macro 
        the PGATE names, and its build redraws the bias block.
      - faults mirror_ratio_balance (caught by imbalance) and mirror_ratio (listed while the
        gain row misses at slow_hot)
+
+Supply network sized for its current
+------------------------------------
+
+Revision 4, which sizes the macro's supply for its current and adds the low-power mode and the
+behavioural view, was reviewed before it was built by one reviewer who had the specification,
+the changed plan, the earlier reviews, the netlists, testbenches, layout scripts and
+configurations, the built GDS and LEF and the kit's technology LEF, and who worked by reading
+and hand calculation. R7.1 and R7.2 concern the supply and are mended here. R7.3 to R7.5
+concern the low-power mode and enter with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - covered by
+   * - R7.1
+     - serious
+     - A drop counted as wire squares alone leaves out the vias. At 20 ohm a cut on Via1 to
+       Via4 (4 ohm on TopVia1, 2.2 ohm on TopVia2), an array sized for 0.4 mA a cut drops 8 mV a
+       layer, and every leaf's supply pin landed on its trunk through one cut a layer: about
+       4 mA of the buffer's VSS through 80 ohm, some 0.3 V that no row saw.
+     - The supply check adds each wire (squares times the sheet resistance) and each via array
+       (the LEF's resistance over its cuts) along every path from the macro's pins to the
+       devices, leaves included, and fails on density and on a drop over 3 mV. The via fields
+       are sized for drop as well as density: 1,000 to 1,300 cuts a layer under the
+       followers' drains, 650 under each sink's degeneration.
+     - ``make supply`` in CI (worst 2.24 mV on VDD, 1.40 mV on VSS at the budget's current);
+       the pytest cases of four layers of ten cuts at 4 mA (32 mV) and of one cut a layer at
+       4 mA (fails on both counts); the fault vss_trunk_metal5 in
+       signoff/satbalun_macro.toml
+   * - R7.2
+     - serious
+     - Every leaf is extracted capacitance only, so no simulation had supply resistance. At
+       slow_cold cascode_headroom read 0.2037 V against 0.2 V and cg_drain_margin 0.1769 V
+       against 0.17 V, so a few mV of drop on VDD and VSS together would break both on silicon
+       while both passed in CI.
+     - The testbench feeds VDD, and VSS from a board node of its own, through each supply's
+       resistance from the drawn GDS (benches/supply.sp, written by the check, which fails
+       when the layout gives more), so that every device sees the worst path's drop. Every
+       row is read net of the drop.
+     - every row of signoff/satbalun.toml; the ac testbench prints cascode_headroom and
+       cg_drain_margin again with the network shorted (vdd_cas_short_supply_v,
+       cg_vds_margin_short_supply_v)

@@ -15,6 +15,12 @@ Each leaf brings every pin that a route lands on to the edge that faces that rou
 route between leaves passes over a leaf. Each port's LEF pin carries its direction: inputs,
 outputs, and INOUT for the supplies, the clamp's PAD and the routes of the wiring leaf.
 
+Every wire and via array that carries DC current is sized for the most current that it
+carries at any locked corner or crossing and for the drop along its path (see Supply network
+under Macro). ``draw.supply_stack`` draws the via fields, each via layer at its own cut, space
+and enclosure, and ``draw.marker`` names each point of a supply path with a text on the kit's
+text layer (63/0), which the supply check reads from the built GDS.
+
 ``make layout`` draws the five leaves into ``build/layout/NAME.gds`` and ``NAME.lef``, and writes
 the buffer's extracted netlist. Each leaf has its own target as well (``make layout-bias``), which
 a planted fault uses to redraw its own leaf only. ``make macro`` then writes the macro, its
@@ -59,8 +65,11 @@ bottom plate, and the decoupling capacitors xcgcg and xcbcs lie side by side abo
 
 Every transistor has a poly strap and a Metal1 gate bus on one side, its sources taken to a
 Metal1 bus on the other side, and its drains taken up on Metal2 from the gate end of each
-strip into a drain bus. The drain bus of each CS device lies on the source bus of its
-cascode, which keeps the cascode node X short.
+strip into a drain bus. M_CG, M_CS and M_CAS carry mA, so ``draw.mos_with_plates`` draws them
+for current: each drain strip is widened on Metal1 and carries a column of Via1 cuts and a
+Metal2 strip across the gate bus into the drain bus, and the sources run into a Metal1 bus with
+a Metal2 bus over it. The drain bus of each CS device lies on the source bus of its cascode,
+which keeps the cascode node X short.
 
 Routing
 ~~~~~~~
@@ -71,8 +80,8 @@ above the band, passes over the replicas and drops onto the drain bus of M_CAS. 
 that faces away from its lane turns into the gap beside its unit on the side of the device,
 because a straight run would cross the other head of the same unit. With the loads as
 designed no end turns, since the free end of R_CG is a bottom head and R_CS feeds CN from
-its top head. The Metal3 link between the two R_CG units runs above the load heads, so that
-it crosses CN once instead of lying along the head of R_CS.
+its top head. The two R_CG units are linked by a Metal1 bridge 1.7 um wide over the bodies,
+low on R_CS's body (0.76 ohm), so that R_CS's head goes straight up to the CN lane.
 
 The three cascodes share one gate line on Metal1, from xmcasb through M_CAS to xmcasr.
 IBCAS leaves it on a Metal4 lane along the bottom edge and rises beyond xrbr to the top
@@ -80,6 +89,19 @@ plate of xctie. VBCS runs on a Metal3 lane beside it and rises past the right ed
 to xcbcs. IBCG leaves the gate bus of M_CG through xmcgr and rises on Metal4 into the bottom
 plate of xctie, whose upper edge takes it on to the top plate of xcgcg. Both gate rails stay
 clear of CP and CN.
+
+Supply
+~~~~~~
+
+VDD enters on TopMetal1 at the right edge and runs under the band to a field of full via
+stacks from Metal1 to TopMetal1 under the loads' VDD heads. VSS leaves on TopMetal1 at the
+bottom edge, left of where the buffer sits in the macro. Full stacks sit under M_CS, xrcasb
+and xmcsr next to the pin, a TopMetal1 strip along the bottom edge reaches a stack under R_B,
+and Metal5 carries on to a stack beside xrbr. The tap ring joins VSS through the stack under
+M_CS. Supply metal is kept off CP, CN and IN: TopMetal1 does not cover M_CG or the CP lane, and
+the VSS field stands 2 um from the CP drop. Each fF on CP or CN costs about 2 mdB of the
+chain's noise figure at tt, and a drawing with VDD TopMetal1 over M_CG and the CP lane and
+wider inner straps took it over its row (doc/failures/supply_rf_capacitance.rst).
 
 Devices
 ~~~~~~~
@@ -167,8 +189,8 @@ macro. The pins are drawn after the tap ring, so that the block keeps its size.
      - 0.3 um strip from the end of the drain bus of M_CAS, down the 1 um gap before the replicas
    * - VDD
      - supply
-     - right, Metal5
-     - 1 um lane under the band from the left end of the bus over the load heads
+     - right, TopMetal1
+     - 2 um by 13.25 um on the right edge from the bottom corner, the end of the VDD strip
    * - IBCS
      - input
      - right, Metal4
@@ -183,8 +205,8 @@ macro. The pins are drawn after the tap ring, so that the block keeps its size.
      - strip from the IBCG riser, over the IBCAS and VBCS risers
    * - VSS
      - ground
-     - left, right and bottom, Metal1
-     - tap ring
+     - bottom, TopMetal1
+     - 18 um at the left end of the bottom edge (x -1 to 17 um), over the VSS stacks
 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
@@ -199,33 +221,35 @@ and the gate rails from ``signoff extract signoff/balun_core.toml``.
      - extracted (fF)
      - largest parts
    * - CP
-     - 19.5
-     - 9.9 fF to IN, 4.2 fF to VSS, 3.7 fF to IBCG
+     - 22.6
+     - 10.1 fF to IN, 6.3 fF to VSS, 4.1 fF to IBCG
    * - CN
-     - 26.1
-     - 14.7 fF to X, 4.7 fF to VSS, 4.4 fF to IBCAS
+     - 30.1
+     - 15.6 fF to X, 6.0 fF to VSS, 5.1 fF to IBCAS
    * - X
-     - 48.8
-     - 22.3 fF to VSS, 14.7 fF to CN, 8.1 fF to GCS
+     - 51.0
+     - 23.5 fF to VSS, 15.6 fF to CN, 8.1 fF to GCS
    * - IN
-     - 32.2
-     - 13.4 fF to VSS, 9.9 fF to CP, 4.8 fF to GCS
+     - 34.4
+     - 14.3 fF to VSS, 10.1 fF to CP, 4.8 fF to GCS
    * - GCS
-     - 68.6
-     - 53.9 fF to VSS, mostly the bottom plate of Ccs
+     - 69.5
+     - 54.5 fF to VSS, mostly the bottom plate of Ccs
    * - IBCG
-     - 39.0
-     - 26.7 fF to VSS, mostly the bottom plate of xctie
+     - 40.6
+     - 27.2 fF to VSS, mostly the bottom plate of xctie
    * - IBCAS
-     - 36.3
-     - 20.4 fF to VSS, 4.3 fF to CN, 3.5 fF to X
+     - 60.2
+     - 23.2 fF to VSS, 17.2 fF to IBCS, 5.1 fF to CN
 
 Most of it is drawn by the PCells themselves. Their source and drain strips on Metal1 run
-side by side over the whole finger, so M_CG puts 9.9 fF between CP and IN, M_CAS puts
-14.7 fF between CN and X, and M_CS puts most of the 23 fF between X and VSS. The gate bus
+side by side over the whole finger, so M_CG puts about 10 fF between CP and IN, M_CAS puts
+15.6 fF between CN and X, and M_CS puts most of the 23.5 fF between X and VSS. The gate bus
 and the drain strips of each output device add about 4 fF between the output and its gate
-rail. The routes add a few fF. CN carries 6.5 fF more than CP, because M_CAS is wider than
-M_CG and the route from R_CS to M_CAS is about 24 um long.
+rail. The routes add a few fF. The supply's via fields and straps add 3.1 fF to CP, 4.0 fF to
+CN, 2.2 fF to IN and 2.2 fF to X against the drawing before them, and the IBCS and IBCAS lanes,
+lowered under the supply fields, run side by side (17.2 fF between two bias lines, both held
+by their decoupling).
 
 The core alone into the buffer inputs (testbench core_ac, 51 ohm source, the buffer from its
 schematic) gives the figures below, from ``signoff run signoff/balun_core.toml`` (extracted)
@@ -239,19 +263,20 @@ and ``signoff sim signoff/balun_core.toml core_ac --corner NAME --schematic``:
      - extracted (dB)
    * - tt
      - 17.12
-     - 16.18
+     - 16.05
    * - slow_hot
      - 15.62
-     - 14.71
+     - 14.59
    * - slow_cold
      - 17.75
-     - 16.77
+     - 16.62
    * - fast_cold
      - 18.08
-     - 17.10
+     - 16.94
 
-The extracted core loses about 0.95 dB at every corner, and the row (15.5 dB) stays open at
-slow_hot. On an earlier drawing of the same devices, a core_ac run on a copy of the extracted
+The extracted core loses about 1.1 dB at every corner (0.95 dB before the supply was drawn
+for its current), and the row (15.5 dB) stays open at slow_hot. The extracted figures are
+from ``signoff run signoff/balun_core.toml`` at commit c52fd19. On an earlier drawing of the same devices, a core_ac run on a copy of the extracted
 netlist with every wiring capacitance deleted kept 0.3 dB of that loss, which comes from the
 extracted devices themselves, written finger by finger with their drawn junction areas. The
 wiring took the rest, the 18.4 fF on CP alone about 0.3 dB. That run was not repeated on the
@@ -265,18 +290,30 @@ Buffer
 .. image:: layout/buffer.png
 
 ``layout/buffer.py`` draws the p side left of the vertical axis and copies it, mirrored, to
-the right, so that OUTP and OUTN carry the same wiring. The block is 78 um by 53 um inside one
+the right, so that OUTP and OUTN carry the same wiring. The block is 82 um by 66 um inside one
 VSS ring of ptap1 cells.
 
 Floorplan
 ~~~~~~~~~
 
-A band along the bottom holds, from the outside in on each side, the gate resistor (rhigh),
-the isolbox with the follower upright in it, and the sink with its rppd degeneration under
-its source bus. The sink reference xmref stands on the axis between the two sinks, on xrref,
-with the IBBUF line running through the three gate buses. Each coupling MIM sits above its own
-follower and gate resistor, away from the axis, and the two 1.35 pF plates leave the middle
-of the block empty. VDD runs across the block on Metal3 above the band.
+A band along the bottom holds, from the outside in on each side, the isolbox with the follower
+upright in it, the gate resistor (rhigh) beside the box, and the sink with its rppd
+degeneration under its source bus. The sink reference xmref stands on the axis between the two
+sinks, on xrref, with the IBBUF line running through the three gate buses. Each coupling MIM
+sits above its own follower, away from the axis, and the two 1.35 pF plates leave the middle of
+the block empty.
+
+The followers and the sinks carry up to 4.6 mA each and are drawn with ``draw.strapped_mos``:
+every finger strip has a column of Via1 cuts into a Metal2 strip along its whole length. The
+followers' drain strips run into a drain bus at each end, so that each end carries half the
+strip's current, and go on 1.25 um past the fingers for more cuts. Their sources rise through
+Via1 and Via2 columns into a Metal3 plate over the fingers, which runs down to a 2.6 um strap to
+the sink's drain bus. VDD runs across the block on a TopMetal1 trunk 11 um wide over the two
+followers, level with them and clear of the coupling plates, and reaches each follower's drain
+buses through TopVia1 and a Metal2 to Metal5 field of about 1,300 cuts a layer beside and under
+the box. Under each sink's degeneration, a field of full stacks from Metal1 to TopMetal1 (650
+cuts a layer) takes VSS to a TopMetal1 trunk that joins the two to the pin on the axis, and the
+reference's end and the tap ring join them on Metal1.
 
 Each isolbox is the kit's PCell, 9 um by 14.2 um. A ptap1 inside it ties the isolated p-well
 to the follower's source bus, and the same Metal1 bus runs onto the box's NWell ring, so that
@@ -296,11 +333,11 @@ Ports
      - metal
      - shape
    * - VDD
-     - Metal3
-     - bus across the block above the band, out to the left and the right edge
+     - TopMetal1
+     - ends of the trunk across the block, 16 um tall, on the left and the right edge
    * - VSS
-     - Metal1
-     - tap ring, on its left and right sides
+     - TopMetal1
+     - 10 um at the middle of the bottom edge, from the trunk over the degeneration
    * - INP, INN
      - TopMetal1
      - strip from the top plate of each MIM to the top edge, inputs
@@ -341,7 +378,7 @@ output to VSS. ``layout/buffer_deck.py``, run by ``make layout``, stands in for 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
-The buffer holds 124 fF of wiring capacitance (``build/layout/buffer.spice``).
+The buffer holds 234 fF of wiring capacitance (``build/layout/buffer.spice``).
 
 .. list-table::
    :header-rows: 1
@@ -350,24 +387,30 @@ The buffer holds 124 fF of wiring capacitance (``build/layout/buffer.spice``).
      - extracted (fF)
      - largest parts
    * - INP, INN
-     - 6.5
-     - 4.4 fF to VSS, 1.9 fF to the gate
+     - 7.2
+     - 4.3 fF to VSS, 1.8 fF to the gate, 0.9 fF to VDD
    * - GP, GN
-     - 16.9
-     - 10.7 fF to VSS (the MIM's bottom plate), 2.5 fF to the output, 1.9 fF to the input
+     - 17.7
+     - 11.0 fF to VSS (the MIM's bottom plate), 2.8 fF to the output, 2.1 fF to VDD
    * - OUTP, OUTN
-     - 29.7
-     - 12.7 fF to the sink's source, 8.0 fF to VDD, 3.4 fF to VSS
+     - 62.0
+     - 31.6 fF to VDD, 17.1 fF to the sink's source, 6.7 fF to VSS
    * - IBBUF
-     - 22.4
-     - 11.9 fF to VSS
+     - 26.5
+     - 13.4 fF to VSS
+
+The straps that carry the followers' current put their VDD and OUTP strips side by side over
+the fingers, which more than doubles the output's wiring. It costs 0.11 dB of the buffer's loss
+at slow_hot and about 0.05 dB of the chain's gain at tt, and no noise figure, since the
+output's extra load attenuates signal and buffer noise alike.
 
 Through the coupling plate, the gate side's wiring lands on the core's output almost whole,
 so the buffer's input reads 51 to 52 fF drawn against 35 fF as a schematic (testbench
 buffer_ac at 3.5 GHz, ``signoff run signoff/buffer.toml`` and ``signoff sim
 signoff/buffer.toml buffer_ac --corner NAME --schematic``). Its loss into the two loads is
-1.47 dB at tt and 1.79 dB at slow_hot against the 2.0 dB row (1.33 and 1.64 dB on the
-schematic). The first drawing, with the
+1.56 dB at tt and 1.90 dB at slow_hot against the 2.0 dB row (1.33 and 1.64 dB on the
+schematic; 1.47 and 1.79 dB drawn before the supply was sized for its current), from
+``signoff run signoff/buffer.toml`` at commit c52fd19. The first drawing, with the
 schematic's 40 um plates, put 17 fF of bottom plate on each gate and broke the imbalance row
 (doc/failures/buffer_input_capacitance.rst).
 
@@ -470,6 +513,15 @@ the right, each under the spine of the line that it holds.
 Wells and ties
 ~~~~~~~~~~~~~~
 
+VDD reaches the mirror through TopMetal1 columns 25 um wide and 2 um apart, one over each
+pair of rows, joined by a spine that ends in the VDD pin. Under each column a band from Metal2
+to TopMetal1 of full via stacks (380 to 1,140 cuts a layer) rests on a Metal1 to Metal2 array
+along the source strips. VSS leaves the reference pair and the ring's bottom side through one
+stack from Metal1 to TopMetal1 that ends in the VSS pin. PD's first gate is the inverter's, and
+the kit's antenna diode (dantenna, 1.56 um square) sits straight under its drop from the PD
+lane. Twice the kit's least side is drawn, because the least diode (0.78 um) stalled ngspice's
+time step on PD's edges in the power-down testbench, and its junction adds about 2 fF to PD.
+
 One NWell holds every PMOS device. A ring of 1 um ntap1 ties surrounds it, and a third tie
 runs across the array between rows 2 and 3, merged on Metal1 with the source buses of both
 rows. No PMOS diffusion is more than 18 um from an ntap1 tie. The substrate is tied by a
@@ -487,11 +539,11 @@ Ports
      - metal
      - shape
    * - VDD
-     - Metal3
-     - from the right side of the ntap1 ring to the right edge, between the two track bands
+     - TopMetal1
+     - 2 um by 16 um on the right edge, the end of the spine over the mirror
    * - VSS
-     - Metal1
-     - left and right sides of the ptap1 ring
+     - TopMetal1
+     - 14 um on the bottom edge, over the reference pair's stack
    * - IREF
      - Metal3
      - IREF lane, out to the left edge, input
@@ -552,7 +604,8 @@ then differ from the PMOS diode by -4.4 % to +3.6 % over the corners with their 
 voltages, IBCG and IBCAS low and IBCS high. The row stays open in signoff/pending, and the
 failure note on bias lines off their ratio keeps the three attempts at it.
 
-Magic extracts 658 fF of wiring capacitance (``signoff extract signoff/bias.toml``).
+Magic extracts 738 fF of wiring capacitance (``signoff extract signoff/bias.toml``), 80 fF more
+than before the supply was drawn for its current, nearly all of it to VDD.
 
 .. list-table::
    :header-rows: 1
@@ -561,20 +614,20 @@ Magic extracts 658 fF of wiring capacitance (``signoff extract signoff/bias.toml
      - extracted (fF)
      - largest parts
    * - PGATE
-     - 457
-     - 354 fF to VDD
+     - 505
+     - 401 fF to VDD
    * - IBCS
-     - 124
-     - 44 fF to VDD, 39 fF to PGATE, 17 fF to IBCG
+     - 136
+     - 54 fF to VDD, 39 fF to PGATE
    * - IBCG
-     - 66
-     - 26 fF to PGATE, 17 fF to IBCS, 17 fF to VDD
+     - 72
+     - 26 fF to PGATE, 22 fF to VDD
    * - IBBUF
-     - 66
-     - 17 fF to IBCS, 16 fF to VDD, 15 fF to IBCAS
+     - 72
+     - 20 fF to VDD, 18 fF to IBCS
    * - IBCAS
-     - 57
-     - 17 fF to VDD, 15 fF to IBBUF, 15 fF to PGATE
+     - 64
+     - 23 fF to VDD, 15 fF to IBBUF
 
 The PGATE wiring is small beside the gate capacitance of the array itself. The planted mirror
 fault halves xmp1 in ip/bias.sp and in the script alike, so its units are drawn with 4 fingers
@@ -596,11 +649,11 @@ Macro
 .. image:: layout/satbalun.png
 
 ``layout/satbalun.py`` places the four leaves' GDS as references and draws the fifth leaf,
-``wiring``, which holds every route between them, the supply trunks, two decoupling MIMs and a
+``wiring``, which holds every route between them, the supply network, two decoupling MIMs and a
 ptap1 tie. Each route is a listed Manhattan path from one leaf's edge pin to another's; there
 is no router. ``python3 layout/satbalun.py wiring`` writes ``build/layout/wiring.gds`` and its
 LEF, and ``python3 layout/satbalun.py macro`` writes ``build/layout/satbalun.gds`` and its LEF
-as well. The macro is 280 um by 163 um, in the core's own frame.
+as well. The macro is 282 um by 184 um, in the core's own frame.
 
 Floorplan
 ~~~~~~~~~
@@ -613,34 +666,41 @@ Floorplan
      - edges that meet a route
    * - balun_core
      - at the origin
-     - IN on the left, CP and CN at the bottom, VDD and the bias lines on the right
+     - IN on the left, CP, CN and VSS at the bottom, VDD and the bias lines on the right
    * - clamp
      - left of the core's top corner, 4 um from it, PAD level with IN
      - PAD on the right, VDD and VSS on the left
    * - buffer
      - under the core, 5 um from it, turned over about its axis and centred between CP and CN
-     - INP under CP and INN under CN at the top, OUTP, OUTN and IBBUF at the bottom
+     - INP under CP and INN under CN at the top, OUTP, OUTN, IBBUF and VSS at the bottom, VDD
+       on the right
    * - bias
      - right of the core, 14.5 um from it, turned over so that its outputs face the core
-     - the bias lines and VDD toward the core, IREF and PD on the macro's right edge
+     - the bias lines and VDD toward the core, VSS at the bottom, IREF and PD on the macro's
+       right edge
    * - wiring
      - over the whole macro, outside every other leaf
      -
 
 RFIN enters at the top edge between the clamp and the core and drops on TopMetal1 to a tee
 level with IN, which takes the clamp's PAD on Metal2 and the core's IN on TopMetal1. CP and CN
-each leave the core on Metal2, run 1.5 um under its bottom edge toward the axis and climb to
+each leave the core on Metal2, run 2.5 um under its bottom edge toward the axis and climb to
 the buffer's input on a via stack and TopMetal1. The two runs are each about 16 um long, on the
 same layers and 15 um apart, with nothing between them. OUTP and OUTN drop straight from the
 buffer to the bottom edge. The bias lines cross the gap to the bias block on Metal3 with their
 jogs on Metal2, nested so that none crosses another on one metal, and IBBUF runs down the gap
 and under the buffer to its pin.
 
-VDD runs on TopMetal1 and VSS on Metal5, in trunks left of the clamp and the core, in the gap
-between the core and the bias block, and along the bottom edge under the buffer. Each leaf's
-supply pins reach the nearest trunk on their own metal and a via stack. A MIM of 30 um by 28 um
-left of the buffer and one of 22 um by 28 um right of it sit between the trunks, beside the
-followers, which draw the largest current.
+Both supplies run on TopMetal1 (see Supply network). VDD comes up a strap 28 um wide beside the
+buffer's right edge, joins the buffer's VDD pin and the gap between the core and the bias block
+over a 16 um join, and climbs the gap to the core's and the bias block's VDD pins. VSS runs along
+a bus 20 um tall under the buffer into its pin and up a riser 29.5 um wide, left of the buffer,
+to the core's VSS pin. The bias block's VSS, 0.2 mA, comes down from its bottom edge and crosses
+the VDD strap on a TopMetal2 bridge onto the bus. The clamp draws no current and takes VSS on a
+TopMetal1 line and VDD on a TopMetal2 line up the macro's left side. One decoupling MIM of 20 um
+by 30 um lies under the VDD strap beside the right follower and one of 30 um by 28 um under the
+bias block beside the gap, each with its top plate on VDD and its bottom plate taken to VSS on
+Metal5.
 
 Ports
 ~~~~~
@@ -666,12 +726,12 @@ Ports
      - Metal3
    * - VDD
      - power
-     - bottom, left corner
+     - bottom, 26 um under the VDD strap right of the buffer
      - TopMetal1
    * - VSS
      - ground
-     - bottom, left corner
-     - Metal5
+     - bottom, 10 um under the VSS riser left of the buffer
+     - TopMetal1
 
 Checks and netlist
 ~~~~~~~~~~~~~~~~~~
@@ -683,8 +743,9 @@ signoff/satbalun_macro.toml. Its LVS is open there as a tool item, because signo
 reader knows no isolbox, so ``make macro`` runs the kit's KLayout LVS deck on the whole macro,
 flat, through the same function that checks the buffer (``layout/macro_deck.py``) and stops
 unless it matches. For that deck the ties' texts are taken out, so that ptap1 and ntap1 count
-as wires, and the core's four shorted dummy load units are added to its schematic. The bias
-block's dummy units have every terminal on VDD, and the deck drops them.
+as wires, and the core's shorted dummy load unit on VDD is added to its schematic. The core's
+other dummy and the bias block's dummy units have every terminal on VSS or on VDD, and the deck
+drops them. The deck's form of the schematic writes the antenna diode on PD as a diode.
 
 Magic cannot extract the isolboxes either, so the macro's netlist is the leaves' extracted
 netlists (``signoff extract`` for the core, the clamp, the bias block and the wiring, the
@@ -710,13 +771,71 @@ Route capacitance, extracted from the wiring leaf alone (``signoff extract``):
      - 1.24 each
      - 10
 
+Supply network
+~~~~~~~~~~~~~~
+
+The current budget (layout/supply/currents.toml, written by ``make currents``) holds the most DC
+current of each supply path at the four locked corners and the six crossings, from the chain's
+operating point on the extracted leaves (testbench currents, which puts an ammeter in each
+leaf's supply leads and reads the devices that carry mA by their nets). The most is at ff,
+1.32 V, 85 C: 14.80 mA on VDD and 14.90 mA on VSS, of which the buffer takes 9.2 mA, the core
+4.8 mA (VDD) and 5.4 mA (VSS), and the bias block 0.8 mA and 0.2 mA. The row supply_budget of
+signoff/satbalun.toml holds every path's current within its budget at the locked corners.
+
+Each path from the macro's supply pins to a device that draws from it, and each inner strap
+that carries 0.5 mA or more, is listed in layout/supply/NAME.toml as a chain of markers, each
+with its metal and the budget's current on to the next. ``make supply`` runs the check
+(``satbalun/supply.py``) on the built macro. It reads the kit's technology LEF for each layer's
+sheet resistance, resistance a cut and DC current density, and the kit's layer map for the GDS
+layers. Between two markers on one metal it measures the drawn width across the wire all along
+it, from the union of that metal's shapes; at one marker on two metals it counts the cuts of
+each via layer between them inside both metals' shapes there (over every finger strip, where a
+path reaches a device's separate strips). It fails on a piece over the LEF's current density,
+on a supply path that drops more than 3 mV, on a marker, metal or file that it cannot read, and
+on a supply whose resistance is over the committed one. Each supply's resistance is its worst
+path's drop over its whole budget current, written by ``make supply-resistances`` into
+benches/supply.sp, which the chain's testbenches put in VDD's and VSS's leads, so that every
+device sees the worst drop. Each is bridged by 1 nF in the testbenches, which keeps the drop at
+DC and leaves the network out of the RF path (doc/failures/supply_resistance_transients.rst).
+
+At the budget's current the worst VDD path drops 2.24 mV, to the far follower's drain (0.43 mV in
+the macro, 0.52 mV along the buffer's trunk, 0.88 mV through the 104 Via1 cuts on the follower's
+drain strips), and the worst VSS path 1.40 mV, to each sink's degeneration (0.50 mV in the
+macro). That gives 0.1514 ohm and 0.0937 ohm. At slow_cold the testbench then drops 1.84 mV on
+VDD and 1.12 mV on VSS, and cascode_headroom reads 0.2012 V and cg_drain_margin 0.1752 V, against
+0.2037 V and 0.1769 V with the network shorted (``signoff run signoff/satbalun.toml`` at commit
+c52fd19, testbench ac, which prints both). Every path, from ``make supply-resistances`` at commit
+c52fd19:
+
+.. include:: layout/supply.rst
+
+The inner straps' drops are not in any simulation, since each leaf is extracted capacitance
+only. By the check, which takes each strap's whole current over its whole length, CN drops
+11.3 mV between R_CS and M_CAS, CP 6.4 mV between R_CG and M_CG and the outputs 3.5 mV between
+each follower and its sink. Physically the current enters a strap along its length, so the
+drops are about half that, and they come off M_CAS's and M_CG's drain margins on silicon
+(cas_drain_margin holds 32 mV at slow_cold, cg_drain_margin 5.2 mV).
+
+Fill
+~~~~
+
+The macro is delivered without fill, for the chip's filler. Checked as a finished tile
+(``signoff run benches/macro_density.toml --only drc``, which sets ``density = true`` on the
+macro), it misses eight of the kit's global density rules: Activ 10.8 % (35 % min), GatPoly
+5.5 % (15 %), Metal1 6.6 %, Metal2 5.2 %, Metal3 4.5 %, Metal4 3.3 %, Metal5 25.5 % (35 % each)
+and TopMetal2 2.2 % (25 %). TopMetal1 meets its rule at 50.7 %. Fill over the RF nets adds
+capacitance that no row has seen: over RFIN (the tee and the core's IN plate), CP and CN (their
+runs under the core and the buffer's coupling plates) and OUTP and OUTN (their runs to the bottom
+edge), so the chip's filler should keep those areas out, or the rows must be read again with the
+fill extracted.
+
 What the macro leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each leaf and the wiring are extracted alone, so two couplings are not in any netlist: a route
 to a leaf's own shapes where it lands on that leaf's pin, and one leaf to its neighbour. The
-clearances keep both small. The CP and CN runs pass 1.25 um under the core's edge and 3.25 um
+clearances keep both small. The CP and CN runs pass 2.25 um under the core's edge and 2.25 um
 over the buffer's, and touch no other net's shape of either leaf. The RFIN tee stands 1 um from
-the core's edge and 1 um from the clamp's. The leaves are 4 um (clamp to core), 5 um (core
-to buffer) and 14.5 um (core to bias) apart, with only their tie rings facing each other.
-Capacitance only is extracted, so the supply trunks' resistance is not simulated either.
+the core's edge and 1 um from the clamp's. The leaves are 4 um (clamp to core), 5 um (core to
+buffer) and 14.5 um (core to bias) apart. The supply network's resistance enters the
+simulations only as the two lumped resistances above, and its inductance not at all.

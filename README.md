@@ -106,9 +106,14 @@ failure met.
 
 All four blocks are drawn, each by its own script in layout/ with the helpers of
 layout/draw.py, which also writes each block's LEF abstract with its pin directions
-(doc/layout.rst). A fifth leaf, wiring, holds the routes between them, the supply trunks and
+(doc/layout.rst). A fifth leaf, wiring, holds the routes between them, the supply network and
 two decoupling MIMs, and layout/satbalun.py draws it and places all five as one macro with its
-own LEF. Each leaf brings the pins that a route lands on to the edge that faces that route. Each
+own LEF. Every wire and via array that carries DC current is sized for the most current of its
+path at any corner (layout/supply/currents.toml) and for the drop, and `make supply` checks the
+built GDS against the kit's technology LEF: each listed path's current density, a drop of at
+most 3 mV on each supply, and each supply's resistance against benches/supply.sp, which the
+testbenches put in VDD's and VSS's leads. PD carries the kit's antenna diode beside its first
+gate. Each leaf brings the pins that a route lands on to the edge that faces that route. Each
 leaf is signed off alone by its own configuration (signoff/balun_core.toml, signoff/buffer.toml,
 signoff/clamp.toml, signoff/bias.toml, signoff/wiring.toml) with DRC, LVS, capacitance-only
 extraction, the LEF check and one row: the core's gain from the core_ac testbench, the buffer's
@@ -119,16 +124,17 @@ so layout/buffer_deck.py checks the buffer with the kit's KLayout LVS deck and w
 extracted netlist from that deck's devices and Magic's wiring capacitance. For the same reason
 layout/macro_deck.py runs that deck on the whole macro through the same function, and writes
 the macro's netlist from the leaves' extracted ones, which signoff/satbalun_macro.toml signs off
-with DRC, the LEF check and the chain's gain at tt. The testbenches supply VDD, the 100 uA
-reference into IREF, PD held at VSS, the sensor with its 20 pF coupling capacitor, and the
-100 fF loads.
+with DRC, the LEF check and the chain's gain at tt, and whose planted fault (the VSS trunk drawn
+back at 3 um of Metal5) `make supply` catches. The testbenches supply VDD, the 100 uA reference
+into IREF, PD held low, the sensor with its 20 pF coupling capacitor, and the 100 fF loads.
 
 ## Testbenches
 
 The testbenches are plain ngspice decks in benches/, with Python post scripts that use the
 measurement code in satbalun/. Every deck of the chain includes benches/testbench.sp, which
-holds VDD, the 100 uA reference into IREF, PD held at VSS, the chip as xdut and the 100 fF
-loads, and adds one sensor from benches/sensor.sp behind its 20 pF coupling capacitor. The
+holds VDD, the 100 uA reference into IREF, PD held low, the chip as xdut and the 100 fF
+loads, and feeds VDD, and VSS from a board node of its own, through the drawn supply network's
+resistances (benches/supply.sp, each bridged by 1 nF so that it holds at DC only), and adds one sensor from benches/sensor.sp behind its 20 pF coupling capacitor. The
 reference gives out as the IREF pin comes within about 60 mV of VDD, as a bench PMOS mirror
 would, so that the pin opened in power-down stops it. The AC sensor is a
 Thevenin source whose resistor is noiseless, so that the noise figure is referred to 290 K
@@ -152,6 +158,7 @@ by the post script.
 | pd_wake | -40 dBm at 3.5 GHz in bursts every 0.2 us | transient from power-down with PD falling, transient of the running chain with PD rising | wake-up and power-down times, each bias line's rise |
 | pd_tone | swinging junction at 3.5 GHz, continuous | transient from power-down with PD falling, outside CI | wake-up time |
 | core_ac | AC, 51 ohm, core alone into the buffer | AC | differential core gain |
+| currents | AC, 51 ohm | a command (benches/currents.py): the chain's operating point with an ammeter in each leaf's supply leads | the current of each supply path, budget_use against layout/supply/currents.toml |
 | model | AC, 51 ohm, and stepped power at 3.5 GHz | a command (benches/model.py) that runs the decks of benches/model/ through the corner's header and netlist: the chain's operating point, the buffer, the core, the clamp and the bias block alone, each block's compression, then the chain on transistors | gain_err_db, the model's gain, NF, imbalance, phase error and P1dB beside the transistors' |
 
 satbalun/gmid.py builds the gm/ID tables that the devices are sized from. satbalun/model.py
@@ -163,7 +170,10 @@ is the Python model and satbalun/fit.py turns the block decks' results into its 
 | command | what it does |
 |---|---|
 | `make` | the whole chain in transient at tt, and its table of results |
-| `make check` | the test command: pytest, the layouts and the macro, then `signoff run` on every configuration in signoff/, then the open items |
+| `make check` | the test command: pytest, the layouts and the macro, then `signoff run` on every configuration in signoff/, then the open items, then `make supply` |
+| `make supply` | the current density and drop of every supply path in the built macro, against the kit's technology LEF and benches/supply.sp |
+| `make supply-resistances` | benches/supply.sp and the path table doc/layout/supply.rst from the built macro, outside CI |
+| `make currents` | the testbench currents at the locked corners and the crossings, and layout/supply/currents.toml from it, outside CI |
 | `make setup` | a virtual environment in build/venv with the Python packages of requirements.txt, which every other target creates first and runs in |
 | `make layout` | the GDS and LEF of the five leaves in build/layout, the buffer's LVS by the kit's deck and its extracted netlist; `make layout-NAME` draws one leaf |
 | `make macro` | the macro's GDS and LEF, its netlist joined from the leaves' extracted ones, and the kit's LVS deck on it |
