@@ -85,7 +85,9 @@ supply-resistances: $(SETUP)
 gmid:
 	$(PYTHON) -m satbalun.gmid build --out build/gmid
 
-CROSSINGS := slow_cold_high fast_hot_low slow_res_low fast_res_high fast_cold_low fast_hot_high
+CROSSINGS := slow_cold_high fast_hot_low slow_res_low fast_res_high fast_cold_low fast_hot_high \
+  tt_cold_low tt_cold_high tt_hot_low tt_hot_high ss_cold_low ss_cold_high ss_hot_low ss_hot_high \
+  ff_cold_low ff_cold_high ff_hot_low ff_hot_high tt_room_low ss_room_low
 
 # outside ci; a missed row exits 1 and is printed, while an error (exit 2) or a row that a run
 # could not measure stops the target
@@ -94,7 +96,7 @@ CROSSING = out=$$($(SIGNOFF) sim $(1) --corner $$corner 2>&1); status=$$?; echo 
 
 crossings: layout
 	@for corner in $(CROSSINGS); do \
-	  for bench in loads ac sp pd_static; do $(call CROSSING,benches/crossings.toml $$bench); done; \
+	  for bench in loads ac sp noise pd_static; do $(call CROSSING,benches/crossings.toml $$bench); done; \
 	  $(call CROSSING,benches/crossings_core.toml core_ac); \
 	  $(call CROSSING,benches/crossings_buffer.toml buffer_ac); \
 	  $(call CROSSING,benches/crossings_clamp.toml clamp_load); \
