@@ -3,10 +3,11 @@ Corner record
 
 The chain meets every row at every locked corner with all five leaves drawn and extracted (the
 balun core, the buffer, the clamp, the bias block and the routes between them), except the
-gain and the noise figure at slow_hot. Both rows stay open in signoff/pending with their
-figures. This page keeps the figures of each corner at each step of the drawing, the attempts
-made at the two open rows and at the noise figure at tt, the bound that holds them, the noise
-breakdown and the runs at the crossings.
+gain and the noise figure at slow_hot. At the corner tt_hot_low (tt, 1.08 V, 85 C, typical
+passives), which the chain's configuration adds, the gain, the noise figure and M_CG's drain
+margin miss. Each stays open in signoff/pending with its figures. This page keeps the figures of each corner at each step of the drawing, the attempts
+made at the open rows and at the noise figure at tt, the bound that holds them, the rows over
+temperature and supply, the noise breakdown and the runs at the crossings.
 
 The first table comes from ``signoff run signoff/satbalun.toml`` at commit 6c495b3:
 capacitance-only extractions of the core, the buffer and the clamp (the buffer's netlist
@@ -559,6 +560,160 @@ unity-gain buffers in an analysis copy (step 3's netlists) the chain gave 15.27 
 so even a perfect buffer left the noise figure above 5.5 dB at slow_hot. The rows stay open in
 signoff/pending with the figures as built. The drawn core's own row (core_ac, 15.5 dB) misses
 at slow_hot for the same reason, with 14.69 dB from ``signoff run signoff/balun_core.toml``.
+
+Gain and noise figure over temperature and supply
+-------------------------------------------------
+
+The locked corners pair 85 C only with slow devices at 1.08 V and the lowest resistance. The
+chain was read again at typical, slow and fast devices at both ends of the supply and of the
+temperature range with typical passives, and at 1.08 V and 27 C. Every row is judged at
+tt_hot_low (tt, 1.08 V, 85 C) in ``signoff run signoff/satbalun.toml`` at commit 336e884, and
+the others are crossings of ``make crossings`` at the same commit, with the noise testbench
+added to the chain's testbenches there. Bold figures miss their row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices, supply, temperature
+     - gain (dB)
+     - NF (dB)
+     - M_CG, M_CAS drain margins (V)
+     - core_ac (dB)
+   * - tt, 1.08 V, 0 C
+     - 14.18
+     - 5.19
+     - 0.199, 0.228
+     - 16.22
+   * - tt, 1.32 V, 0 C
+     - 15.11
+     - 4.97
+     - 0.365, 0.407
+     - 16.57
+   * - tt, 1.08 V, 27 C
+     - **13.76**
+     - **5.62**
+     - 0.184, 0.214
+     - 15.84
+   * - tt, 1.08 V, 85 C (tt_hot_low)
+     - **12.67**
+     - **6.59**
+     - **0.148**, 0.182
+     - **14.88**
+   * - tt, 1.32 V, 85 C
+     - **13.62**
+     - **6.34**
+     - 0.322, 0.368
+     - **15.27**
+   * - ss, 1.08 V, 0 C
+     - 14.04
+     - 5.27
+     - 0.231, 0.258
+     - 16.32
+   * - ss, 1.32 V, 0 C
+     - 15.02
+     - 5.03
+     - 0.395, 0.436
+     - 16.67
+   * - ss, 1.08 V, 27 C
+     - **13.61**
+     - **5.70**
+     - 0.215, 0.244
+     - 15.92
+   * - ss, 1.08 V, 85 C
+     - **12.51**
+     - **6.71**
+     - 0.178, 0.210
+     - **14.93**
+   * - ss, 1.32 V, 85 C
+     - **13.49**
+     - **6.44**
+     - 0.350, 0.396
+     - **15.33**
+   * - ff, 1.08 V, 0 C
+     - 14.50
+     - 5.07
+     - **0.169**, 0.199
+     - 16.32
+   * - ff, 1.32 V, 0 C
+     - 15.39
+     - 4.86
+     - 0.336, 0.379
+     - 16.67
+   * - ff, 1.08 V, 85 C
+     - **12.97**
+     - **6.46**
+     - **0.121**, **0.155**
+     - **14.98**
+   * - ff, 1.32 V, 85 C
+     - **13.89**
+     - **6.21**
+     - 0.295, 0.343
+     - **15.39**
+
+S11, K, P1dB, the power-down rows, the model's agreement and the supply budget hold at
+tt_hot_low, and S11 holds at every one of these crossings (-8.09 dB worst, ff at 1.08 V and
+0 C). The standby current misses at ff and 85 C with typical passives too (1.82 and 2.04 uA),
+for the leakage listed at fast_hot_low and fast_hot_high. The noise testbench, now run at the
+earlier crossings as well, reads 6.73 dB at fast_hot_low, 6.48 dB at fast_hot_high and 5.81 dB
+at slow_res_low, and 4.84 to 5.19 dB at the other three.
+
+The bias mirrors the fixed reference, so each stage's current holds over temperature while its
+gm falls with mobility. At tt and 1.2 V the gain falls from 14.28 dB at 27 C to 13.22 dB at
+85 C, and the noise figure rises from 5.48 to 6.44 dB. The chain loses 1.49 to 1.53 dB of gain
+between 0 and 85 C at each process corner and supply above, and 1.08 V takes 0.5 dB at 27 C
+(13.76 dB at tt), against 0.28 dB of gain margin at tt. The noise figure has a bound of its own. Every noise source of
+the circuit scales with its absolute temperature, and the source's with 290 K. With every gm
+held at its 27 C value, F - 1 grows by 358/300, so the 5.48 dB at tt becomes about 6.0 dB at
+85 C. The row at 85 C would need 4.96 dB or less at 27 C, 0.5 dB under the chain as built,
+which attempts 7 to 9 did not reach.
+
+Three attempts were read on copies of the design with ``signoff sim benches/crossings.toml ac``
+(and noise and sp) at each corner, with tt at 1.2 V and 85 C added to the copy as a corner. In
+attempts 10 and 11 the testbench's reference stands for a bias mirror whose ratio rises with
+temperature, which the plan allows. Attempt 12 redraws the core's load units and extracts them
+again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - gain, NF at tt_hot_low
+     - gain, NF at tt, 1.2 V, 85 C
+     - what it costs
+   * - as built
+     -
+     - 12.67 dB, 6.59 dB
+     - 13.22 dB, 6.44 dB
+     -
+   * - 10
+     - every bias current proportional to absolute temperature (119 uA at 85 C, 91 uA at 0 C)
+     - 13.07 dB, 6.27 dB
+     - 13.92 dB, 6.06 dB
+     - S11 -7.78 dB at tt_hot_low and -7.53 dB at ff, 1.08 V, 85 C; M_CG drain margin 0.033 V
+       at tt_hot_low, 0.131 V at slow_hot; sink saturation 0.036 V at slow_hot; gain 13.92 dB
+       at slow_cold
+   * - 11
+     - half that slope, 1 + (T - 27 C) / 600 K (9.7 % more at 85 C, 4.5 % less at 0 C)
+     - 12.99 dB, 6.40 dB
+     - 13.63 dB, 6.23 dB
+     - M_CG drain margin 0.089 V at tt_hot_low and 0.060 V at ff, 1.08 V, 85 C; S11 -7.89 dB
+       there. Gain 14.07 dB at tt, 1.32 V, 85 C, the one corner it mends
+   * - 12
+     - R_CG and R_CS 8 % higher (load units 2.31 um long), for margin at 27 C
+     - 12.81 dB, 6.54 dB
+     - 13.39 dB, 6.38 dB
+     - M_CG drain margin 0.145 V at slow_cold (0.17 V row); gain at tt 14.47 dB, NF 5.42 dB,
+       since CP's pole takes most of the higher R_CG at 5 GHz
+
+Even attempt 10, which holds gm over temperature, leaves the gain under 14 dB at 85 C except at
+1.32 V and the noise figure over 6 dB, and it spends S11 and the drain margins that the
+current's own drop sets. More current or load resistance at 85 C meets M_CG's drain margin at
+1.08 V, already short at tt_hot_low as built, and a lower current meets the gain. None is
+built. The gain and noise figure rows stay open wherever it is 85 C and wherever the supply is
+1.08 V at 27 C, and M_CG's drain margin at tt_hot_low and at ff, 1.08 V, 0 and 85 C, each in
+signoff/pending with its figure. The same 1.08 V stack and gain-bandwidth bound the rows at
+slow_hot.
 
 Noise breakdown at 5 GHz
 ------------------------

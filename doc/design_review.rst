@@ -186,6 +186,12 @@ locked limits, and a row that is not met yet stands in signoff/pending.
      - The followers are seven fingers of 9.3 um in an isolbox of 9 um x 14.2 um, which
        holds the device with its tap ring.
      - rows gain and stability, every corner
+   * - M1
+     - serious
+     - Found by measurement: a fixed bias loses gm at 85 C, so gain and NF miss at tt and ff,
+       which no corner ran.
+     - None within the 1.08 V stack; three attempts recorded.
+     - corner tt_hot_low; make crossings
 
 Revision 2, the buffer and the clamp drawn, was reviewed with the power-down mode that follows
 it. The review's four findings (R5.1 to R5.4) concern the power-down mode and enter the table

@@ -28,7 +28,8 @@ BAND_HZ = (2e9, 5e9)
 SPAN_HZ = (1e9, 8e9)
 COMPRESSION_HZ = 3.5e9
 GAIN_CORNERS = ("tt", "slow_hot", "fast_cold")
-COLOURS = {"tt": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purple", "fast_cold": "tab:green"}
+COLOURS = {"tt": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purple", "fast_cold": "tab:green",
+           "tt_hot_low": "tab:orange"}
 DPI = 100
 EXTRACTED = re.compile(r"^\* (\w+), extracted by (Magic|the project)$")
 BLOCKS = ("balun_core", "buffer", "clamp", "bias", "wiring")
@@ -50,8 +51,9 @@ def config(path):
     try:
         main = tomllib.loads(path.read_text())
         parts = [main]
-        if "include" in main:
-            parts.insert(0, tomllib.loads((ROOT / main["include"]).read_text()))
+        included = main.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            parts.insert(-1, tomllib.loads((ROOT / name).read_text()))
     except FileNotFoundError as error:
         raise DatasheetError(f"{error.filename}: no such file") from None
     except tomllib.TOMLDecodeError as error:
@@ -72,6 +74,14 @@ def mismatch_samples(rows):
     if len(counts) != 1:
         raise DatasheetError("the configuration gives no single sample count for its balance rows")
     return int(counts.pop())
+
+
+def balance_corners(rows, corners):
+    """The corners that the balance rows are judged at, which may be fewer than the configuration's."""
+    named = {tuple(row.get("corners", corners)) for row in rows.values() if row["figure"].startswith("balance.")}
+    if len(named) != 1:
+        raise DatasheetError("the configuration gives no single corner list for its balance rows")
+    return list(named.pop())
 
 
 def read_values(path):
@@ -524,7 +534,7 @@ def main(argv=None):
         files = {
             "gain_nf.png": plot_gain_nf(spec, run, invocation),
             "s11.png": plot_s11(spec, corners, run, invocation),
-            "balance.png": plot_balance(spec, corners, samples, run, invocation),
+            "balance.png": plot_balance(spec, balance_corners(rows, corners), samples, run, invocation),
             "compression.png": plot_compression(spec, corners, run, invocation),
             "wake.png": plot_wake(spec, corners, run, invocation),
             "modes.rst": modes_rst(spec, corners, run, invocation).encode(),

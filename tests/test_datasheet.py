@@ -150,3 +150,25 @@ def test_printed_figures_refuse_a_garbled_line(tmp_path):
     (tmp_path / "post.log").write_text("on_ma = 13.4\nstandby_ua = lots\n")
     with pytest.raises(DatasheetError):
         datasheet.printed_figures(tmp_path / "post.log")
+
+
+def test_config_reads_every_included_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\n\n[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\n'
+                                          'about = "gain"\n')
+    (tmp_path / "extra.toml").write_text('[[corner]]\nname = "tt_hot_low"\n')
+    (tmp_path / "main.toml").write_text('include = ["limits.toml", "extra.toml"]\n\n[[spec]]\nname = "s11"\n'
+                                        'figure = "sp.s11_db"\nabout = "s11"\n')
+    corners, rows = datasheet.config(tmp_path / "main.toml")
+    assert corners == ["tt", "tt_hot_low"]
+    assert set(rows) == {"gain", "s11"}
+
+
+def test_balance_plot_takes_the_balance_rows_corners():
+    rows = {"gain": {"figure": "ac.gain_db"},
+            "imbalance": {"figure": "balance.imbalance_db", "corners": ["tt", "slow_hot"]},
+            "phase": {"figure": "balance.phase_err_deg", "corners": ["tt", "slow_hot"]}}
+    assert datasheet.balance_corners(rows, ["tt", "slow_hot", "tt_hot_low"]) == ["tt", "slow_hot"]
+    rows["phase"]["corners"] = ["tt"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.balance_corners(rows, ["tt", "slow_hot", "tt_hot_low"])
