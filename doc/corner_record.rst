@@ -698,7 +698,7 @@ again.
      - 12.99 dB, 6.40 dB
      - 13.63 dB, 6.23 dB
      - M_CG drain margin 0.089 V at tt_hot_low and 0.060 V at ff, 1.08 V, 85 C; S11 -7.89 dB
-       there. Gain 14.07 dB at tt, 1.32 V, 85 C, the one corner it mends
+       there. It mends the gain at tt, 1.32 V, 85 C alone (14.07 dB), where the NF reads 6.12 dB
    * - 12
      - R_CG and R_CS 8 % higher (load units 2.31 um long), for margin at 27 C
      - 12.81 dB, 6.54 dB
@@ -708,8 +708,8 @@ again.
 
 Even attempt 10, which holds gm over temperature, leaves the gain under 14 dB at 85 C except at
 1.32 V and the noise figure over 6 dB, and it spends S11 and the drain margins that the
-current's own drop sets. More current or load resistance at 85 C meets M_CG's drain margin at
-1.08 V, already short at tt_hot_low as built, and a lower current meets the gain. None is
+current's own drop sets. More current or load resistance at 85 C runs into M_CG's drain margin
+at 1.08 V, already short at tt_hot_low as built, and less of either loses gain. None is
 built. The gain and noise figure rows stay open wherever it is 85 C and wherever the supply is
 1.08 V at 27 C, and M_CG's drain margin at tt_hot_low and at ff, 1.08 V, 0 and 85 C, each in
 signoff/pending with its figure. The same 1.08 V stack and gain-bandwidth bound the rows at
@@ -1015,3 +1015,7 @@ the gain at tt from 14.17 dB to 14.28 dB. It leaves CP, CN and IN 3.1, 4.0 and 2
 drawing before the supply work, most of it the Metal2 that the straps' current density needs. S11 at fast_cold_low holds by 0.01 dB and M_CG's drain margin at fast_res_high by
 2 mV. The buffer's loss stays between 1.40 and 1.83 dB, its input between 57 and 60 fF, and the
 clamp between 23.1 and 23.7 fF.
+
+``make crossings`` at commit 336e884, with the noise testbench and the crossings with typical
+passives added, read the same figures at these six crossings. The noise figures there and the
+new crossings are in the section on the gain and noise figure over temperature and supply.

@@ -131,9 +131,17 @@ Operating conditions
      - 5
      - GHz
 
-Every row is judged at the four corners below, which are locked in the sign-off
-configuration. The resistor and capacitor corners are chosen to make each corner's figure
-worst.
+The gain and noise figure rows are not met over the whole of these conditions. The gain
+misses at 85 C with every process corner and supply, and at 1.08 V at 27 C, and it is met at
+0 C, and at 27 C from 1.2 V up. The noise figure misses at 85 C and at 1.08 V and 27 C, and at
+slow devices with the lowest resistance at 1.2 V and 27 C. M_CG's drain margin misses at 1.08
+V and 85 C with typical and fast devices, and at 1.08 V and 0 C with fast devices. Open items
+gives the figures.
+
+Every row is judged at the corners below. The first four are locked in the sign-off
+configuration, and their resistor and capacitor corners are chosen to make each corner's
+figure worst. tt_hot_low, typical devices hot at the lowest supply with typical passives, is
+the chain's own. The balance rows are judged at the four locked corners.
 
 .. list-table:: Sign-off corners
    :header-rows: 1
@@ -168,12 +176,18 @@ worst.
      - 0
      - wcs
      - bcs
+   * - tt_hot_low
+     - tt
+     - 1.08
+     - 85
+     - typical
+     - typical
 
 Results
 -------
 
-Every figure on this page comes from ``signoff run signoff/satbalun.toml`` at commit 9158bbb
-on 2026-12-23, whose verdict was SIGNOFF OPEN. The table below is generated from that run's
+Every figure on this page comes from ``signoff run signoff/satbalun.toml`` at commit 336e884
+on 2026-12-24, whose verdict was SIGNOFF OPEN. The table below is generated from that run's
 values by ``make datasheet``. Gain is the differential output voltage over the voltage at the
 RFIN pin. Where a corner holds several values (the three source resistances of the gain rows,
 or the 20 mismatch samples of the imbalance and phase rows), the figure shown is the worst of
@@ -199,8 +213,8 @@ Curves
 
 The curves are drawn by the same script from the same run. Solid curves are the chain on
 transistors with all five leaves extracted, and dashed curves are the Python model rebuilt from the
-parameters that the run fitted at each corner. At 3.5 GHz the model's gain is within 0.02 dB of
-the transistors' at every corner and its noise figure reads 0.11 to 0.13 dB low.
+parameters that the run fitted at each corner. At 3.5 GHz the model's gain is within 0.01 dB of
+the transistors' at every corner.
 
 .. figure:: datasheet/gain_nf.png
 
@@ -208,27 +222,27 @@ the transistors' at every corner and its noise figure reads 0.11 to 0.13 dB low.
    fast_cold, without mismatch. Solid: transistors with the five extracted leaves, from the model
    testbench's AC and noise run. Dashed: Python model. The band is shaded and the dotted
    lines are the 14 dB and 5.5 dB limits. ``signoff run signoff/satbalun.toml`` at commit
-   9158bbb, 2026-12-23.
+   336e884, 2026-12-24.
 
 .. figure:: datasheet/s11.png
 
    Input reflection with 51 ohm ports at every corner, from the S-parameter testbench on
-   transistors with the five extracted leaves. S11 rises through -8 dB between 5.3 and 5.6 GHz, just
-   above the band. ``signoff run signoff/satbalun.toml`` at commit 9158bbb, 2026-12-23.
+   transistors with the five extracted leaves. S11 rises through -8 dB just above the band,
+   from -8.15 dB at 5 GHz at fast_cold. ``signoff run signoff/satbalun.toml`` at commit 336e884, 2026-12-24.
 
 .. figure:: datasheet/balance.png
 
    Gain imbalance of OUTP over OUTN and distance of their phase difference from 180 degrees,
-   for each of the 20 mismatch samples at every corner, on transistors with the five
+   for each of the 20 mismatch samples at each locked corner, on transistors with the five
    extracted leaves. The dotted lines are the limits of 1 dB either way and 10 degrees.
-   ``signoff run signoff/satbalun.toml`` at commit 9158bbb, 2026-12-23.
+   ``signoff run signoff/satbalun.toml`` at commit 336e884, 2026-12-24.
 
 .. figure:: datasheet/compression.png
 
    Gain at 3.5 GHz against the available power of a 51 ohm source at every corner. Solid:
    the stepped-power transient on transistors with the five extracted leaves, with its 1 dB
    compression point marked. Dashed: the Python model's compressed gain. The dotted line is
-   the -20 dBm limit. ``signoff run signoff/satbalun.toml`` at commit 9158bbb, 2026-12-23.
+   the -20 dBm limit. ``signoff run signoff/satbalun.toml`` at commit 336e884, 2026-12-24.
 
 The compression curves are referred to the open-circuit voltage of the source, because the
 testbench steps that voltage, so they read 7.0 to 7.6 dB below the gain over v(RFIN) at
@@ -268,7 +282,7 @@ with their GDS.
 Block rows
 ----------
 
-Each drawn block is signed off alone by its own configuration, at the same corners.
+Each drawn block is signed off alone by its own configuration, at the four locked corners.
 
 .. list-table:: Rows of the drawn blocks alone
    :header-rows: 1
@@ -281,10 +295,10 @@ Each drawn block is signed off alone by its own configuration, at the same corne
      - fast_cold
      - limit
    * - buffer loss into the two loads, worst 2 to 5 GHz (dB)
-     - 1.47
-     - 1.79
-     - 1.54
-     - 1.35
+     - 1.56
+     - 1.90
+     - 1.63
+     - 1.43
      - 2.0 max
    * - clamp capacitance at 3.5 GHz (fF)
      - 23.4
@@ -293,10 +307,10 @@ Each drawn block is signed off alone by its own configuration, at the same corne
      - 23.0
      - 20 to 40
    * - core gain into the buffer inputs, worst 2 to 5 GHz (dB)
-     - 16.15
-     - **14.69**
-     - 16.73
-     - 17.06
+     - 16.05
+     - **14.59**
+     - 16.62
+     - 16.94
      - 15.5 min
    * - bias lines' current against their share of IREF, worst of the four (%)
      - **7.48**
@@ -305,16 +319,17 @@ Each drawn block is signed off alone by its own configuration, at the same corne
      - **14.19**
      - 5 max
    * - capacitance of the CP route and of the CN route at 3.5 GHz (fF)
-     - 1.84
-     - 1.84
-     - 1.84
-     - 1.84
+     - 1.83
+     - 1.83
+     - 1.83
+     - 1.83
      - 3 max
 
 They come from ``signoff run`` on signoff/buffer.toml, signoff/clamp.toml,
-signoff/balun_core.toml, signoff/bias.toml and signoff/wiring.toml at commit 9158bbb. The
+signoff/balun_core.toml, signoff/bias.toml and signoff/wiring.toml at commit 336e884. The
 macro's own configuration (signoff/satbalun_macro.toml) passes DRC and the LEF check, and its
-netlist, the five leaves' extractions joined, gives the chain 14.51 dB of gain at tt. The bias lines run The bias lines run 2 to 14 % over their share of the reference, because the
+netlist, the five leaves' extractions joined, gives the chain 14.28 dB of gain at tt. The bias
+lines run 2 to 14 % over their share of the reference, because the
 NMOS mirror's output drain sits on the PMOS diode, 0.26 to 0.46 V above the reference diode,
 and each PMOS output sits at its own replica's level. Every row of the chain was taken with
 these currents.
@@ -326,10 +341,12 @@ pad was brought out to its edge.
 Open items
 ----------
 
-The run misses two rows of the specification, the gain and the noise figure, both at slow_hot
-only. With the routes drawn the noise figure at tt reads 5.453 dB, under its row by 0.047 dB
-(5.497 dB with the routes as 10 fF estimates). signoff/pending lists every open item, and doc/corner_record.rst keeps the
-figures of every corner, the attempts at these rows and the bound that holds them.
+The run misses the gain and the noise figure at slow_hot and at tt_hot_low, and M_CG's drain
+margin at tt_hot_low. Outside continuous integration the chain was also run at tt, ss and ff at
+both ends of the supply and temperature ranges with typical passives, at 1.08 V and 27 C, and at
+the other crossings of the ranges (corner record, gain and noise figure over temperature and
+supply). signoff/pending lists every open item, and doc/corner_record.rst keeps the figures of
+every corner, the attempts at these rows and the bound that holds them.
 
 .. list-table:: Open items
    :header-rows: 1
@@ -339,23 +356,31 @@ figures of every corner, the attempts at these rows and the bound that holds the
      - figure
      - cause
    * - gain, 2 to 5 GHz
-     - 12.49 dB at slow_hot, against 14 dB min
-     - The 1.08 V stack of the CG stage and its bias (V(IN) + V_GS of M_CG + the feed of its
-       replica at slow_cold, R_CG's drop against M_CG's drain margin at slow_hot), beside the
-       gain-bandwidth of each core output. The variants that gain 0.5 to 0.7 dB each break a
-       headroom row.
+     - 12.24 dB at slow_hot and 12.67 dB at tt_hot_low, against 14 dB min; at 85 C 12.51 to
+       13.89 dB over tt, ss and ff at 1.08 and 1.32 V; 13.76 dB (tt) and 13.61 dB (ss) at
+       1.08 V and 27 C
+     - The bias holds each current over temperature while gm falls, which costs about 1.5 dB
+       from 0 to 85 C, and the 1.08 V stack of the CG stage and its bias costs about 0.5 dB,
+       beside the gain-bandwidth of each core output. A bias rising with temperature breaks
+       S11 and the drain margins before it mends the row.
    * - noise figure, 2 to 5 GHz
-     - 6.92 dB at slow_hot, against 5.5 dB max
-     - The same bound holds R_B and the gain of each path. The CS channel, R_B, the loads and
-       the followers each give 0.4 to 0.9 of F - 1 at slow_hot.
+     - 6.96 dB at slow_hot and 6.59 dB at tt_hot_low, against 5.5 dB max; at 85 C 6.21 to
+       6.73 dB at every crossing; 5.62 dB (tt) and 5.70 dB (ss) at 1.08 V and 27 C; 5.81 dB
+       at ss, 1.2 V, 27 C with the lowest resistance
+     - The circuit's noise rises with its absolute temperature against the 290 K source, so
+       even with gm held the 5.48 dB at tt becomes about 6.0 dB at 85 C.
+   * - M_CG's drain margin
+     - 0.148 V at tt_hot_low, 0.121 V at ff, 1.08 V, 85 C and 0.108 to 0.169 V at ff, 1.08 V,
+       0 C, against 0.17 V min
+     - R_CG's drop at 1.08 V. Lowering it lowers the gain that already misses there.
    * - stretch noise figure
-     - 4.68 to 6.92 dB, against 4 dB max
+     - 4.71 to 6.96 dB, against 4 dB max
      - Missed at every corner. It gates nothing.
    * - stretch gain to 6 GHz
-     - 11.27 dB at slow_hot, against 14 dB min
-     - Missed at tt, slow_hot and slow_cold, met at fast_cold. It gates nothing.
+     - 10.94 dB at slow_hot, against 14 dB min
+     - Missed at every corner except fast_cold. It gates nothing.
    * - core gain, the core's own sign-off
-     - 14.69 dB at slow_hot, against 15.5 dB min
+     - 14.59 dB at slow_hot, against 15.5 dB min
      - The same gain-bandwidth bound. This figure is from the core's configuration, not from
        the run above.
    * - buffer LVS
@@ -373,15 +398,15 @@ figures of every corner, the attempts at these rows and the bound that holds the
        PMOS outputs sit at their replicas' levels. Longer devices left 10.5 % at fast_cold, and
        a cascoded reference does not fit under 1.08 V.
    * - mirror-ratio fault
-     - 11.24 dB gain at slow_hot under the fault
+     - 11.24 dB gain at slow_hot under the fault (run at 9158bbb)
      - The fault cannot be counted as caught by the gain row while that row misses without it.
        The imbalance row catches the same patch.
    * - the crossings
-     - gain 12.84 dB at ff, 1.08 V, 85 C and 13.67 dB at ff, 1.32 V, 85 C, resistors bcs;
-       core gain 14.66 and 15.01 dB at ff, 85 C; M_CG and M_CAS
-       drain margins 0.110 and 0.141 V at ff, 1.08 V, 0 C, resistors wcs; standby 1.82 and
-       2.04 uA at ff, 85 C, 1.08 and 1.32 V
-     - The same bound as the gain row. The standby current at fast, hot crossings is the
+     - gain 12.61 dB at ff, 1.08 V, 85 C and 13.46 dB at ff, 1.32 V, 85 C, resistors bcs,
+       13.80 dB at ss, 1.2 V, 27 C, resistors bcs; core gain 14.57 to 15.39 dB at 85 C; M_CG
+       and M_CAS drain margins 0.108 and 0.138 V at ff, 1.08 V, 0 C, resistors wcs; standby
+       1.82 and 2.04 uA at ff, 85 C, 1.08 and 1.32 V
+     - The same bounds as the gain and drain margin rows. The standby current at fast, hot crossings is the
        leakage of M_CG and the follower sinks with their gates at VSS, which no switch off the
        RF nodes can stop. The crossings of the specification's ranges are run outside
        continuous integration.

@@ -45,37 +45,43 @@ doc/datasheet.rst is the datasheet: pinout, modes, operating conditions, every r
 corner with its source, and the main curves. All four blocks (the balun core, the buffer, the
 clamp and the bias block) and the routes between them are drawn and extracted (capacitance
 only), and placed as one macro of 280 um by 163 um. Every figure comes from
-`signoff run signoff/satbalun.toml` at commit 9158bbb, on the five extracted leaves, with PD
-held low (the imbalance and phase rows from 20 mismatch samples at each corner), and the
-leaves' own rows from their own configurations at the same commit.
+`signoff run signoff/satbalun.toml` at commit 336e884, on the five extracted leaves, with PD
+held low and the supply network's drop in the testbench (the imbalance and phase rows from 20
+mismatch samples at each locked corner), and the leaves' own rows from their own
+configurations at the same commit. The worst corner is taken over the four locked corners and
+tt_hot_low (tt, 1.08 V, 85 C, typical passives).
 
 | figure | tt | worst corner | limit | bench |
 |---|---|---|---|---|
-| voltage gain, worst 2 to 5 GHz, rsens 38, 51 and 64 ohm | 14.51 dB | 12.49 dB, slow_hot | 14 dB min | ac |
-| voltage gain, worst 2 to 6 GHz (stretch) | 13.31 dB | 11.27 dB, slow_hot | 14 dB min | ac |
-| S11, worst 2 to 5 GHz | -8.33 dB | -8.20 dB, fast_cold | -8 dB max | sp |
-| noise figure, worst 2 to 5 GHz | 5.45 dB | 6.92 dB, slow_hot | 5.5 dB max | noise |
-| gain imbalance, worst of 20 mismatch samples | 0.70 dB | 0.79 dB, slow_cold | 1 dB max | balance |
-| phase error, worst of 20 mismatch samples | 7.59 deg | 9.23 deg, slow_hot | 10 deg max | balance |
-| input 1 dB compression at 3.5 GHz | -7.96 dBm | -11.22 dBm, slow_cold | -20 dBm min | p1db |
-| stability factor K, 10 MHz to 30 GHz | 60 | 50, fast_cold | above 1 | sp |
-| power, supply and reference | 16.15 mW | | 20 mW max, tt | power |
-| chain transient gain, -40 dBm swinging sensor at 3.5 GHz | 16.14 dB | | 14 dB min, tt | chain |
-| chain output level, referred to 50 ohm | -25.00 dBm | -26.68 dBm, slow_hot | -30 dBm min | chain |
-| Python model's gain against the transistors' at 3.5 GHz | 0.010 dB | 0.018 dB, slow_cold | 1 dB max | model |
-| standby current, supply and reference, PD high | 0.033 uA | 0.083 uA, slow_hot | 1 uA max | pd_static |
-| PD threshold over VDD | 0.52 | 0.48 to 0.52 | 0.3 to 0.7 | pd_static |
-| power-down time, until under 10 uA | 0.026 us | 0.035 us, slow_hot | 1 us max | pd_wake |
+| voltage gain, worst 2 to 5 GHz, rsens 38, 51 and 64 ohm | 14.28 dB | 12.24 dB, slow_hot | 14 dB min | ac |
+| voltage gain, worst 2 to 6 GHz (stretch) | 13.02 dB | 10.94 dB, slow_hot | 14 dB min | ac |
+| S11, worst 2 to 5 GHz | -8.28 dB | -8.15 dB, fast_cold | -8 dB max | sp |
+| noise figure, worst 2 to 5 GHz | 5.48 dB | 6.96 dB, slow_hot | 5.5 dB max | noise |
+| gain imbalance, worst of 20 mismatch samples | 0.67 dB | 0.90 dB, slow_cold | 1 dB max | balance |
+| phase error, worst of 20 mismatch samples | 7.38 deg | 8.93 deg, slow_hot | 10 deg max | balance |
+| input 1 dB compression at 3.5 GHz | -7.97 dBm | -11.20 dBm, slow_cold | -20 dBm min | p1db |
+| stability factor K, 10 MHz to 30 GHz | 62 | 51, fast_cold | above 1 | sp |
+| power, supply and reference | 16.12 mW | | 20 mW max, tt | power |
+| chain transient gain, -40 dBm swinging sensor at 3.5 GHz | 16.00 dB | | 14 dB min, tt | chain |
+| chain output level, referred to 50 ohm | -25.15 dBm | -26.84 dBm, slow_hot | -30 dBm min | chain |
+| Python model's gain against the transistors' at 3.5 GHz | 0.000 dB | 0.006 dB, slow_hot | 1 dB max | model |
+| standby current, supply and reference, PD high | 0.033 uA | 0.44 uA, tt_hot_low | 1 uA max | pd_static |
+| PD threshold over VDD | 0.52 | 0.48 to 0.53 | 0.3 to 0.7 | pd_static |
+| power-down time, until under 10 uA | 0.026 us | 0.036 us, slow_hot | 1 us max | pd_wake |
 | wake-up time, until within 1 dB | 0.80 us | 1.20 us, slow_cold | 2 us max | pd_wake |
-| buffer loss into the two loads, worst 2 to 5 GHz | 1.47 dB | 1.79 dB, slow_hot | 2.0 dB max | buffer_ac |
+| M_CG's drain margin, Vds - Vdsat | 0.266 V | 0.148 V, tt_hot_low | 0.17 V min | ac |
+| buffer loss into the two loads, worst 2 to 5 GHz | 1.56 dB | 1.90 dB, slow_hot | 2.0 dB max | buffer_ac |
 | clamp capacitance at 3.5 GHz | 23.4 fF | 23.9 fF, slow_hot | 20 to 40 fF | clamp_load |
 | bias lines' current against their share of IREF | 7.5 % | 14.2 %, fast_cold | 5 % max | bias_ratio |
-| capacitance of the CP route and of the CN route at 3.5 GHz | 1.84 fF | 1.84 fF | 3 fF max | wiring_load |
+| capacitance of the CP route and of the CN route at 3.5 GHz | 1.83 fF | 1.83 fF | 3 fF max | wiring_load |
 
-The gain and the noise figure miss their rows at slow_hot. Both stay open in signoff/pending
-with these figures, as out of reach: the bound is the 1.08 V stack of the CG stage and its
-bias, beside the gain-bandwidth of each core output. With the routes drawn the noise figure at
-tt reads 5.45 dB, under its row by 0.047 dB. Three attempts at 5.4 dB (more sink current, more
+The gain and the noise figure miss their rows at slow_hot (12.24 dB, 6.96 dB) and at
+tt_hot_low (12.67 dB, 6.59 dB), and M_CG's drain margin at tt_hot_low. Outside CI the gain and
+the noise figure also miss at 85 C with every process corner and supply, and at 1.08 V and 27
+C. Each stays open in signoff/pending with its figures, as out of reach: the bias holds each
+current over temperature while gm falls, the circuit's noise rises with its temperature, and
+the 1.08 V stack of the CG stage and its bias bounds the gain beside the gain-bandwidth of each
+core output. The noise figure at tt reads 5.48 dB, under its row by 0.017 dB. Three attempts at 5.4 dB (more sink current, more
 sink degeneration, a wider CS stage) each cost gain margin, sink margin or S11 elsewhere, so
 none is built (doc/corner_record.rst). The planted bias fault (a mirror output with
 half its fingers, drawn in the schematic and the layout alike) is caught by the imbalance row.
@@ -88,7 +94,7 @@ chain's rows were all taken with these currents. The buffer's LVS is open as a '
 because signoff's schematic reader knows no isolbox; the kit's KLayout LVS deck stands in for
 it in `make layout`, and for the whole macro's, open for the same reason, in `make macro`. The
 planted routes fault (the CP route the long way round, 6.95 fF) is caught by the wiring row.
-doc/corner_record.rst keeps the figures of every corner, the attempts at the two rows and the bound that holds them, the noise breakdown and the runs at the crossings
+doc/corner_record.rst keeps the figures of every corner, the attempts at the open rows and the bound that holds them, the rows over temperature and supply, the noise breakdown and the runs at the crossings
 of the specification's ranges, and doc/power_down.rst the mode. doc/design_review.rst keeps
 the review findings and the rows that cover them, and doc/failures/ a note on each design
 failure met.
@@ -182,7 +188,7 @@ is the Python model and satbalun/fit.py turns the block decks' results into its 
 | `make records` | the model testbench at every corner and again on a copy with the bias fault, written to doc/model_record.rst, outside CI |
 | `make datasheet RUN=build/signoff/satbalun` | the plots and the row table of doc/datasheet.rst from a finished `signoff run`, named by the commit that it ran at |
 | `make wake-tone` | the pd_tone testbench at tt and slow_cold (benches/wake_tone.toml), outside CI |
-| `make crossings` | the chain's loads, ac, sp and pd_static testbenches and each drawn block's own testbench at the crossings outside the locked corners (benches/crossing_corners.toml), outside CI |
+| `make crossings` | the chain's loads, ac, sp, noise and pd_static testbenches and each drawn block's own testbench at the crossings outside the locked corners (benches/crossing_corners.toml), outside CI |
 | `signoff sim signoff/satbalun.toml BENCH --corner tt` | one testbench at one corner |
 
 The project needs ngspice, KLayout with its Python module for the kit's LVS deck ($PYTHON_EXE),
