@@ -775,12 +775,13 @@ Supply network
 ~~~~~~~~~~~~~~
 
 The current budget (layout/supply/currents.toml, written by ``make currents``) holds the most DC
-current of each supply path at the four locked corners and the six crossings, from the chain's
+current of each supply path at the four locked corners and every crossing, from the chain's
 operating point on the extracted leaves (testbench currents, which puts an ammeter in each
 leaf's supply leads and reads the devices that carry mA by their nets). The most is at ff,
 1.32 V, 85 C: 14.80 mA on VDD and 14.90 mA on VSS, of which the buffer takes 9.2 mA, the core
 4.8 mA (VDD) and 5.4 mA (VSS), and the bias block 0.8 mA and 0.2 mA. The row supply_budget of
-signoff/satbalun.toml holds every path's current within its budget at the locked corners.
+signoff/satbalun.toml holds every path's current within its budget at every corner that the
+chain's configuration judges.
 
 Each path from the macro's supply pins to a device that draws from it, and each inner strap
 that carries 0.5 mA or more, is listed in layout/supply/NAME.toml as a chain of markers, each
@@ -798,14 +799,15 @@ benches/supply.sp, which the chain's testbenches put in VDD's and VSS's leads, s
 device sees the worst drop. Each is bridged by 1 nF in the testbenches, which keeps the drop at
 DC and leaves the network out of the RF path (doc/failures/supply_resistance_transients.rst).
 
-At the budget's current the worst VDD path drops 2.24 mV, to the far follower's drain (0.43 mV in
+At the budget's current the worst VDD path drops 2.25 mV, to the far follower's drain (0.43 mV in
 the macro, 0.52 mV along the buffer's trunk, 0.88 mV through the 104 Via1 cuts on the follower's
 drain strips), and the worst VSS path 1.40 mV, to each sink's degeneration (0.50 mV in the
-macro). That gives 0.1514 ohm and 0.0937 ohm. At slow_cold the testbench then drops 1.84 mV on
+macro). That gives 0.1517 ohm and 0.0940 ohm. With the earlier budget, before the crossings
+with typical passives, 0.1514 ohm and 0.0937 ohm were in the testbench; at slow_cold the testbench then drops 1.84 mV on
 VDD and 1.12 mV on VSS, and cascode_headroom reads 0.2012 V and cg_drain_margin 0.1752 V, against
 0.2037 V and 0.1769 V with the network shorted (``signoff run signoff/satbalun.toml`` at commit
 c52fd19, testbench ac, which prints both). Every path, from ``make supply-resistances`` at commit
-c52fd19:
+68015a0 with the budget of ``make currents`` at commit 336e884:
 
 .. include:: layout/supply.rst
 
