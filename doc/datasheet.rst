@@ -41,7 +41,10 @@ Pins
        0.69 V above VSS, and opens in power-down.
    * - PD
      - input
-     - Power-down, 1.2 V CMOS, high for off. It must be held low for operation.
+     - Power-down, 1.2 V CMOS, high for off. It must be held low for operation. In ngspice,
+       drive PD with edges of 10 ns, as the testbenches do, because the kit's antenna diode
+       model on PD stops the time step on edges of a few ns or less; the power-down and
+       wake-up times are counted from PD's crossing of half VDD, so the edge moves neither.
    * - OUTP
      - output
      - Output in phase with RFIN, from a source follower. It is DC coupled and sits near
@@ -52,7 +55,7 @@ Pins
 
 The subcircuit is made of four blocks, clamp, balun_core, bias and buffer, and the routes
 between them with the supply decoupling, wiring. All five are drawn and extracted, and placed
-as one macro of 280 um by 163 um with a LEF abstract. RFIN enters on the macro's top edge,
+as one macro of 281.6 um by 184.4 um with a LEF abstract. RFIN enters on the macro's top edge,
 OUTP and OUTN leave on its bottom edge, IREF and PD enter on its right edge, and VDD and VSS
 are at the left end of the bottom edge.
 
@@ -254,8 +257,8 @@ Layout
 
 .. figure:: layout/satbalun.png
 
-   The macro, 280 um by 163 um: the clamp and the balun core at the top left, the buffer under
-   the core, the bias block on the right, and the wiring leaf's routes, supply trunks and
+   The macro, 281.6 um by 184.4 um: the clamp and the balun core at the top left, the buffer
+   under the core, the bias block on the right, and the wiring leaf's routes, supply trunks and
    decoupling MIMs between them.
 
 .. figure:: layout/balun_core.png

@@ -44,7 +44,7 @@ Figures from `signoff run signoff/satbalun.toml` at commit 9158bbb:
 doc/datasheet.rst is the datasheet: pinout, modes, operating conditions, every row at every
 corner with its source, and the main curves. All four blocks (the balun core, the buffer, the
 clamp and the bias block) and the routes between them are drawn and extracted (capacitance
-only), and placed as one macro of 280 um by 163 um. Every figure comes from
+only), and placed as one macro of 281.6 um by 184.4 um. Every figure comes from
 `signoff run signoff/satbalun.toml` at commit 336e884, on the five extracted leaves, with PD
 held low and the supply network's drop in the testbench (the imbalance and phase rows from 20
 mismatch samples at each locked corner), and the leaves' own rows from their own
