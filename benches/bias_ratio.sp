@@ -21,7 +21,7 @@ op
 * error of each output against its ratio, in percent
 let iref = i(vref)
 let err_cg = 100 * abs(i(vcg) / iref - 1)
-let err_cs = 100 * abs(i(vcs) / (3 * iref) - 1)
+let err_cs = 100 * abs(i(vcs) / (6 * iref) - 1)
 let err_cas = 100 * abs(i(vcas) / iref - 1)
 let err_buf = 100 * abs(i(vbuf) / iref - 1)
 let worst = max(max(err_cg, err_cs), max(err_cas, err_buf))

@@ -7,35 +7,38 @@ xmcg CP IBCG IN VSS sg13_lv_nmos w=112.5u l=0.22u ng=45
 * source dc path, 175 ohm, so that in sits near 0.27 v
 xrb IN VSS VSS rppd w=4u l=2.43u
 
-* loads from one 156 ohm unit, r_cg two in series and r_cs one
+* loads from one 156 ohm unit, r_cg two in series; r_cs one unit 5 % wider, 149 ohm, for the
+* cs device's 6 % more current, so that its ratio to r_cg holds over the resistor corners
 xrcg1 VDD CPM VSS rppd w=4u l=2.14u
 xrcg2 CPM CP VSS rppd w=4u l=2.14u
-xrcs VDD CN VSS rppd w=4u l=2.14u
+xrcs VDD CN VSS rppd w=4.2u l=2.14u
 
 * common-source stage
 * 7.3 pf against about 0.25 pf of gate, corner near 3 mhz with rbcs
 xccs IN GCS cap_cmim w=70u l=70u
 xrbcs GCS VBCS VSS rhigh w=0.5u l=10u
-* 15 ua/um, gm/id 11: gm_cs r_cs balances gm_cg r_cg through the ccs divider
+* 17 ua/um at tt: gm_cs r_cs balances gm_cg r_cg through the ccs divider
 xmcs X GCS VSS VSS sg13_lv_nmos w=189u l=0.13u ng=54
 * l = 0.19 um for a lower gate when cold; the gate has its own bias, so that x keeps
-* vdsat + 30 mv of the cs device at slow_hot
-xmcas CN IBCAS X VSS sg13_lv_nmos w=151.2u l=0.19u ng=56
+* vdsat + 15 mv of the cs device at slow_hot
+xmcas CN IBCAS X VSS sg13_lv_nmos w=162u l=0.19u ng=60
 
 * cg replica, 1/15 of xmcg over 15 r_b, fed 100 ua
 xmcgr IBCG IBCG SR VSS sg13_lv_nmos w=7.5u l=0.22u ng=3
 xrbr SR VSS VSS rppd w=1u l=9.9u
 
-* cs replica, 1/9 of xmcs and 1/9.33 of xmcas, fed 300 ua to keep its mismatch small;
-* its drain sits at the level of x, and the ratio centres the balance over the band
-xmcasr IBCS IBCAS XR VSS sg13_lv_nmos w=16.2u l=0.19u ng=6
-xmcsr XR IBCS VSS VSS sg13_lv_nmos w=21u l=0.13u ng=6
+* cs replica, 1/4.82 of xmcs and 1/5 of xmcas, fed 600 ua, so that xmcs carries 3.15 ma at
+* tt; its area holds the noise figure's spread at tt from the replica's mismatch to 0.023 db
+* rms (40 seeds of its mismatch alone); its drain sits at the level of x, and the ratio
+* centres the balance over the band and leaves the noise figure at tt 0.08 db under its limit
+xmcasr IBCS IBCAS XR VSS sg13_lv_nmos w=32.4u l=0.19u ng=12
+xmcsr XR IBCS VSS VSS sg13_lv_nmos w=39.24u l=0.13u ng=12
 xrfil IBCS VBCS VSS rhigh w=0.5u l=2u
 
-* cascode gate: a replica of xmcas at its current density standing on 2.42 kohm, whose
+* cascode gate: a replica of xmcas at its current density standing on 2.38 kohm, whose
 * drop sets x
 xmcasb IBCAS IBCAS YB VSS sg13_lv_nmos w=5.4u l=0.19u ng=2
-xrcasb YB VSS VSS rppd w=1u l=9.09u
+xrcasb YB VSS VSS rppd w=1u l=8.95u
 
 * gate rails
 * the cascode gate and the cg gate are one node for ac, so that the overlap currents

@@ -15,21 +15,23 @@ xswp IREF PD NREF VDD sg13_lv_pmos w=20u l=0.13u ng=4
 * weak, so that the inverter and not this device sets the threshold
 xshunt NREF PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 
-* reference diode and nmos mirror, long for matching
-xmn0 NREF NREF VSS VSS sg13_lv_nmos w=8u l=1u ng=4
-xmn1 PGATE NREF VSS VSS sg13_lv_nmos w=8u l=1u ng=4
+* reference diode and nmos mirror, long for matching: their mismatch moves every line at
+* once, and at 16 um / 2 um it spreads the noise figure at tt by 0.014 db rms (40 seeds of
+* this pair's mismatch alone)
+xmn0 NREF NREF VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+xmn1 PGATE NREF VSS VSS sg13_lv_nmos w=16u l=2u ng=8
 
-* pmos diode and 100 ua outputs at 0.3 ua/um, weak inversion, so that they stay saturated
-* with their loads 0.2 v below vdd; at their drain levels in the chain the outputs stay
-* within 5 % of the diode, and the nmos pair adds up to 10 % at fast_cold, where pgate sits
-* 0.46 v above the reference diode
-xmp0 PGATE PGATE VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xmp1 IBCG PGATE VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xmp2a IBCS PGATE VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xmp2b IBCS PGATE VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xmp2c IBCS PGATE VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xmp3 IBBUF PGATE VDD VDD sg13_lv_pmos w=320u l=1u ng=32
-xmp4 IBCAS PGATE VDD VDD sg13_lv_pmos w=320u l=1u ng=32
+* pmos diode and 100 ua outputs at 0.42 ua/um, which keeps them saturated with their loads
+* 0.2 v below vdd; ibcs is three outputs of twice the width, 600 ua for the cs replica. a
+* lower density lifts every line a little and lowers the noise figure, but leaks more in
+* power-down (corner record, noise figure at tt under mismatch)
+xmp0 PGATE PGATE VDD VDD sg13_lv_pmos w=240u l=1u ng=24
+xmp1 IBCG PGATE VDD VDD sg13_lv_pmos w=240u l=1u ng=24
+xmp2a IBCS PGATE VDD VDD sg13_lv_pmos w=480u l=1u ng=48
+xmp2b IBCS PGATE VDD VDD sg13_lv_pmos w=480u l=1u ng=48
+xmp2c IBCS PGATE VDD VDD sg13_lv_pmos w=480u l=1u ng=48
+xmp3 IBBUF PGATE VDD VDD sg13_lv_pmos w=240u l=1u ng=24
+xmp4 IBCAS PGATE VDD VDD sg13_lv_pmos w=240u l=1u ng=24
 
 * power-down pulls
 xpup PGATE PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

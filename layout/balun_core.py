@@ -10,9 +10,9 @@ MOS = {
     "xmcg": dict(w=112.5, l=0.22, ng=45),
     "xmcgr": dict(w=7.5, l=0.22, ng=3),
     "xmcs": dict(w=189, l=0.13, ng=54),
-    "xmcsr": dict(w=21, l=0.13, ng=6),
-    "xmcas": dict(w=151.2, l=0.19, ng=56),
-    "xmcasr": dict(w=16.2, l=0.19, ng=6),
+    "xmcsr": dict(w=39.24, l=0.13, ng=12),
+    "xmcas": dict(w=162, l=0.19, ng=60),
+    "xmcasr": dict(w=32.4, l=0.19, ng=12),
     "xmcasb": dict(w=5.4, l=0.19, ng=2),
 }
 # the devices that carry the cg or cs current: bus heights such that each bus carries it on one metal, the length of
@@ -26,9 +26,10 @@ BUSES = {
 }
 RESISTORS = {
     "load": ("rppd", 4, 2.14),
+    "xrcs": ("rppd", 4.2, 2.14),  # R_CS: the load unit 5 % wider, so that it tracks R_CG's units
     "xrb": ("rppd", 4, 2.43),
     "xrbr": ("rppd", 1, 9.9),
-    "xrcasb": ("rppd", 1, 9.09),
+    "xrcasb": ("rppd", 1, 8.95),
     "xrbcs": ("rhigh", 0.5, 10),
     "xrfil": ("rhigh", 0.5, 2),
 }
@@ -133,7 +134,6 @@ def layout(top, parts):
     # the three lanes run under the supply fields at these heights, drawn after the tap ring, which they would push
     # down
     low_ibcs, low_vbcs, low_ibcas = (-1.9, -1.5), (-1.9, -1.5), (-1.29, -0.89)
-    pitch = parts["load"].size[0] + 1.0
     gcs_drops = []
 
     # cs stack and its replica stack, with xmcasb on xrcasb to the left, low in the band, which keeps the cascode's
@@ -179,6 +179,9 @@ def layout(top, parts):
     x_ibcs = x_r + max(csr.size[0], casr.size[0]) + 0.6
     x_ibcas = x_ibcs + 0.8
     metal(M1, gate[2] - 0.1, gate[1], x_ibcas + 0.2, gate[3])
+    # the replica cascode stands lower by the difference of the two cs finger widths; its gate bus joins the line
+    g_r = mcasr["g"]
+    metal(M1, g_r[0], min(g_r[1], gate[1]), g_r[2], max(g_r[3], gate[3]))
     y_gate = center(mcasr["g"])[1]
     node(x_ibcas, y_gate, M1, M3)
     metal(M3, x_ibcas - 0.15, sum(lane_ibcas) / 2, x_ibcas + 0.15, y_gate)
@@ -221,7 +224,10 @@ def layout(top, parts):
     y_cg = 9.9
     units = load_pattern()
     x_arr = x_rfil + 1.4 + rbcs.size[0] + 1.5
-    x_rb = x_arr + (len(units) - 1) * pitch + parts["load"].size[0] + 1.0
+    unit_parts = [parts["xrcs"] if kind == "cs" else parts["load"] for kind in units]
+    x_units = [x_arr + sum(u.size[0] + 1.0 for u in unit_parts[:i]) for i in range(len(units))]
+    x_end = x_units[-1] + unit_parts[-1].size[0]
+    x_rb = x_end + 1.0
     rb = parts["xrb"]
     x_cg = x_rb + rb.size[0] + 1.0
     mcg = place(cg, x_cg, y_cg, turned=True)
@@ -229,20 +235,20 @@ def layout(top, parts):
     mcgr = place(cgr, x_cgr, y_cg, turned=True)
 
     # loads
-    middle = x_arr + (len(units) * pitch - 1.0) / 2
+    middle = (x_arr + x_end) / 2
     drains = {"CP": mcg["d"], "CN": mcas["d"]}
     toward = {net: 1 if center(drain)[0] > middle else -1 for net, drain in drains.items()}
     heads = load_heads(units, toward)
-    unit = parts["load"]
     y_load = y_cg + 0.08
-    placed = [place(unit, x_arr + i * pitch, y_load) for i in range(len(units))]
+    placed = [place(u, x, y_load) for u, x in zip(unit_parts, x_units)]
     heads_bottom = min(p["a"][1] for p in placed)
     heads_top = max(p["b"][3] for p in placed)
 
-    # lanes: cp under the heads, as high as the cg drain bus reaches beside the cg gate bus, and cn over them; the cn
-    # lane is the top of the band, so that the capacitors and the IN pin keep their place
+    # lanes: cp under the heads, as high as the cg drain bus reaches beside the cg gate bus, and cn over them, 1.75 um of
+    # Metal2 for the cs current; the cn lane is the top of the band, so that the capacitors and the IN pin keep their
+    # place
     lane_cp = (mcg["g"][1] - 1.34, mcg["g"][1] - 0.24)
-    lane_cn = (heads_top - 0.15, heads_top + 1.45)
+    lane_cn = (heads_top - 0.15, heads_top + 1.6)
     zone_top = heads_bottom - 0.35
 
     # dummies shorted end to end over their bodies
@@ -296,7 +302,7 @@ def layout(top, parts):
                 landing((head[0], lane_cp[0], head[2], head[3]))
                 lane_ends[net] += [head[0], head[2]]
             else:
-                x = snap(center(head)[0] + step * pitch / 2)
+                x = snap(center(head)[0] + step * (unit_parts[i].size[0] + 1.0) / 2)
                 level = M3 if any(x0 < x < x1 for x0, x1 in bridges) else M2
                 stack(head, M1, level)
                 metal(level, center(head)[0], head[1] - 0.05, x + 0.25 * step, head[3] + 0.05)

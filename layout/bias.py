@@ -14,8 +14,8 @@ MOS = {
     "xswn": dict(w=10, l=0.13, ng=2),
     "xswp": dict(w=20, l=0.13, ng=4, kind="pmos"),
     "xshunt": dict(w=0.5, l=1, ng=1),
-    "xmn0": dict(w=8, l=1, ng=4),
-    "xmn1": dict(w=8, l=1, ng=4),
+    "xmn0": dict(w=16, l=2, ng=8),
+    "xmn1": dict(w=16, l=2, ng=8),
     "xpup": dict(w=1, l=0.13, ng=1, kind="pmos"),
     "xpdcg": dict(w=0.5, l=1, ng=1),
     "xpdcs": dict(w=0.5, l=1, ng=1),
@@ -24,13 +24,13 @@ MOS = {
 }
 # the pmos diode and its outputs, each drawn as UNITS equal units
 MIRROR = {
-    "xmp0": dict(net="PGATE", w=320, l=1, ng=32),
-    "xmp1": dict(net="IBCG", w=320, l=1, ng=32),
-    "xmp2a": dict(net="IBCS", w=320, l=1, ng=32),
-    "xmp2b": dict(net="IBCS", w=320, l=1, ng=32),
-    "xmp2c": dict(net="IBCS", w=320, l=1, ng=32),
-    "xmp3": dict(net="IBBUF", w=320, l=1, ng=32),
-    "xmp4": dict(net="IBCAS", w=320, l=1, ng=32),
+    "xmp0": dict(net="PGATE", w=240, l=1, ng=24),
+    "xmp1": dict(net="IBCG", w=240, l=1, ng=24),
+    "xmp2a": dict(net="IBCS", w=480, l=1, ng=48),
+    "xmp2b": dict(net="IBCS", w=480, l=1, ng=48),
+    "xmp2c": dict(net="IBCS", w=480, l=1, ng=48),
+    "xmp3": dict(net="IBBUF", w=240, l=1, ng=24),
+    "xmp4": dict(net="IBCAS", w=240, l=1, ng=24),
 }
 UNITS = 4
 DUMMY = dict(w=20, l=1, ng=2, kind="pmos")
