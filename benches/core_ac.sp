@@ -5,7 +5,7 @@
 
 vdd vdd 0 {vdd}
 ibcg vdd ibcg 100u
-ibcs vdd ibcs 300u
+ibcs vdd ibcs 600u
 ibcas vdd ibcas 100u
 ibbuf vdd ibbuf 100u
 xsensor in sensor_ac r=51

@@ -26,6 +26,7 @@ SPACE_TM1 = 1.64  # TM1.b
 SPACE_TM2 = 2.0  # TM2.b
 LINE = 2.5  # the clamp's supply lines and the bias's vss bridge, which carry no more than 0.2 ma
 STRAP = 28.0  # vdd strap down the buffer's right side to the pin, under the 30 um slit rule (Slt.c.TM1)
+RISER = 28.0  # widest vss riser up to the core or down from the bias, under the same rule
 JOIN = 16.0  # height of the strap's join to the gap and to the buffer's pin
 SIGNAL = 0.5  # width of the cp and cn runs
 RFIN = 2.0  # width of the rfin tee on TopMetal1
@@ -262,7 +263,7 @@ def supplies(leaves, bottom_edge):
     bus = metal(TM1, x_line, bottom_edge, bx1 - SPACE_TM1, by0)
     metal(TM1, buffer_vss[0], by0, buffer_vss[2], buffer_vss[3])
     # into the core's pin, whose metal starts a hair inside the core's edge
-    riser = metal(TM1, core_vss[0] - 12.5, by0, bx0 - SPACE_TM1, core_vss[3])
+    riser = metal(TM1, max(core_vss[0] - 12.5, bx0 - SPACE_TM1 - RISER), by0, bx0 - SPACE_TM1, core_vss[3])
     x_buffer = buffer.marker("buffer.vss.pin")[0]
     x_riser = (riser[0] + riser[2]) / 2
     # the pin under the riser, since the core's path is the longer one
@@ -272,7 +273,9 @@ def supplies(leaves, bottom_edge):
     y_bridge = (bottom_edge + by0) / 2
     x_bias_vss = bias.marker("bias.vss.pin")[0]
     width, size = BRIDGE
-    line = metal(TM1, bias_vss[0], y_bridge - size / 2, bias_vss[2], bias_vss[3])
+    # as wide as the bias's pin, but at most RISER about the bridge's stack
+    x0_line = max(bias_vss[0], min(x_bias_vss - RISER / 2, bias_vss[2] - RISER))
+    line = metal(TM1, x0_line, y_bridge - size / 2, min(bias_vss[2], x0_line + RISER), bias_vss[3])
     x_landing = bus[2] - 1.0 - size / 2
     for x in (x_landing, x_bias_vss):
         supply_stack((x - size / 2, y_bridge - size / 2, x + size / 2, y_bridge + size / 2), TM1, TM2)
