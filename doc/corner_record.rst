@@ -820,6 +820,102 @@ the design stays as drawn, 5.453 dB at tt, under its row by 0.047 dB. The CS pat
 largest lever (0.95 of F - 1 in M_CS and R_CS) but needs the input match reworked first, since
 the CS gate is the largest capacitance on RFIN.
 
+Noise figure at tt under mismatch
+---------------------------------
+
+The row nf_mismatch reads the noise testbench's worst noise figure from 2 to 5 GHz over 20
+mismatch samples at tt (the kit's mismatch models for devices, resistors and capacitors, the
+macro with all five leaves extracted). At commit 2844102 it read 5.60 dB (sample 14), with
+7 of the 20 samples over 5.5 dB, the nominal figure 5.48 dB and a spread of 0.060 dB rms
+(failure note, noise figure at tt over its row under mismatch). Six attempts were drawn,
+extracted and read with ``signoff sim signoff/satbalun.toml noise --corner tt --samples N``,
+numbered on from the attempts above; each was also read with ac, sp and balance at every
+corner of the chain's configuration and, where it moved the bias block, with pd_static at
+fast_hot_low and fast_hot_high (``signoff sim benches/crossings.toml pd_static --corner
+NAME``), where the standby is listed at 1.82 and 2.04 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - NF at tt: nominal, worst of 20 samples, over 5.5 dB
+     - what it costs
+   * - as built
+     -
+     - 5.483, 5.596 dB, 7 of 20
+     -
+   * - 13
+     - M_CS 6 % more current (CS replica fingers 3.3 um instead of 3.5 um), R_CS a load unit
+       4.2 um wide (149 ohm) to hold CN, M_CAS 60 fingers, xrcasb 8.95 um to keep X
+     - 5.408, 5.513 dB, 1 of 20 (2 of 60, 0.050 dB rms)
+     - every other row held: M_CAS drain margin 0.176 V at tt_hot_low, M_CS drain margin
+       0.015 V at slow_hot, imbalance 0.85 dB; gain and NF at slow_hot 12.26 and 6.89 dB
+   * - 14
+     - 13, with the CS replica twelve fingers fed 600 uA from six PMOS outputs of 320 um
+       (0.31 uA/um) and the reference pair 16 um / 2 um
+     - 5.419, 5.453 dB, 0 of 20 (0 of 60, worst 5.473 dB, 0.029 dB rms)
+     - standby 1.99 uA at fast_hot_low and 2.22 uA at fast_hot_high, 0.17 and 0.18 uA over the
+       listed figures, from 960 um more PMOS width leaking in power-down; macro 324.6 um wide;
+       left out
+   * - 15
+     - 14 with the PMOS mirror at 0.63 uA/um: diode and the 100 uA outputs 160 um, IBCS three
+       outputs of 320 um
+     - 5.457 dB nominal; worst of 60 5.522 dB, 3 over (4 with the reference pair 18 um / 2 um)
+     - every line 1.1 % lower at tt; standby 1.78 and 2.00 uA
+   * - 16
+     - the mirror at 0.42 uA/um: 240 um, IBCS three outputs of 480 um
+     - 5.434, 5.502 dB, 1 of 20 (1 of 60, 0.031 dB rms)
+     - standby 1.89 and 2.11 uA
+   * - 17
+     - 16 with M_CS 3 % more (replica fingers 3.2 um), R_CS 3 % lower (4.33 um), M_CAS 62
+       fingers
+     - 5.395, 5.451 dB, 0 of 20 (0 of 60, worst 5.467 dB)
+     - imbalance 1.04 dB at slow_hot (1 dB row); left out
+   * - 18, built
+     - 16 with M_CS 1 % more (replica fingers 3.27 um)
+     - 5.420, 5.474 dB, 0 of 20 (0 of 120, worst 5.483 dB, 0.033 dB rms)
+     - standby 1.89 and 2.11 uA, 0.07 uA over the listed figures; every row met before is met
+
+The CS current is bounded from both sides. More of it lowers CN through R_CS against M_CAS's
+drain margin at tt_hot_low (0.17 V row), so R_CS must fall with it, and a lower gm_CS R_CS
+against gm_CG R_CG takes the imbalance at slow_hot to its row (attempt 17).
+The spread is bounded by the replica's area, since the replica must run at M_CS's density;
+doubling its current doubles its area. The PMOS mirror's density trades the lines' level
+against the leakage in power-down. With the kit's mismatch under 120 further seeds (an
+ngspice deck of the noise testbench's netlist with ``.option seed`` from 101 to 220, seven
+points from 2 to 5 GHz) attempt 18 read 5.41 dB on average, 0.036 dB rms, and one seed read
+5.55 dB; the next worst read 5.48 dB. One group's mismatch alone (40 seeds each) gives
+0.023 dB rms from the CS replica, 0.014 dB from the reference pair, 0.011 dB from M_CS and
+0.012 dB from the buffer.
+
+Attempt 18 as built, in ``signoff run signoff/satbalun.toml`` at commit 50d30c2: nf_mismatch
+reads 5.474 dB (sample 12), and the noise figure without mismatch 5.42 dB at tt, 6.89 dB at
+slow_hot (6.96 dB before), 4.99 dB at slow_cold, 4.66 dB at fast_cold and 6.53 dB at tt_hot_low
+(6.59 dB before). The gain reads 14.30, 12.26, 14.40, 15.57 and 12.70 dB at tt, slow_hot,
+slow_cold, fast_cold and tt_hot_low (12.24 and 12.67 dB before at slow_hot and tt_hot_low),
+S11 -8.21 dB at fast_cold, the imbalance 0.85 dB and the phase error 6.6 degrees at slow_hot.
+The margins that the CS current spends read 0.013 V for M_CS's drain at slow_hot, 0.177 V for
+M_CAS's drain at tt_hot_low, and 0.206 V of cascode headroom at slow_cold. Power is 16.67 mW
+at tt (16.12 mW before: the replica's 300 uA more and M_CS's 6 %), and the standby 0.46 uA
+at tt_hot_low. The core's own gain reads 14.65 dB at slow_hot (14.59 dB before) and the bias
+lines' ratio 12.3 % at fast_cold (14.2 % before). The macro is 326.6 um by 184.5 um.
+
+``make crossings`` at commit 50d30c2 (with the crossings' IBCS and IBBUF levels then written
+again from its ac runs and bias_ratio run again) moves each listed crossing by at most 0.09 dB
+of gain (the core's own gain, which rises), 0.07 dB of noise figure (which falls), 0.007 V of
+drain margin and 0.07 uA of standby; the chain's gain falls by at most 0.04 dB: gain 12.60 dB at
+fast_hot_low (12.61 before) and 13.42 dB at fast_hot_high (13.46), the noise figure 6.68 and
+6.45 dB there (6.73 and 6.48), M_CAS's drain margin 0.134 V at fast_cold_low (0.138), the
+standby 1.89 and 2.11 uA at ff and 85 C (1.82 and 2.04), and the bias lines 2.4 to 12.3 % over
+their ratio (1.8 to 14.2 %). M_CG's drain margin at ff, 1.08 V, 0 C with typical passives now
+reads 0.175 V and meets its row. At ff, 1.32 V, 0 C the standby transient of pd_static ran 30
+minutes without finishing and the target stopped; the remaining crossings were run one by one
+with the same commands, and at ss, 1.08 V, 27 C that transient ran over 4 minutes and was
+stopped, so the standby at these two crossings is not measured. At the crossings signoff sim
+also runs the 20 samples of nf_mismatch, whose row belongs to tt; away from tt they read as
+the nf row does.
+
 Runs at the crossings
 ---------------------
 

@@ -37,8 +37,8 @@ Pins
    * - IREF
      - input
      - Reference current of 100 uA into the pin, sunk through a transmission gate by an nmos
-       diode to VSS. Every bias current of the IP is mirrored from it. The pin sits 0.49 to
-       0.69 V above VSS, and opens in power-down.
+       diode to VSS. Every bias current of the IP is mirrored from it. The pin sits 0.47 to
+       0.68 V above VSS at the four locked corners, and opens in power-down.
    * - PD
      - input
      - Power-down, 1.2 V CMOS, high for off. It must be held low for operation. In ngspice,
@@ -55,7 +55,7 @@ Pins
 
 The subcircuit is made of four blocks, clamp, balun_core, bias and buffer, and the routes
 between them with the supply decoupling, wiring. All five are drawn and extracted, and placed
-as one macro of 281.6 um by 184.4 um with a LEF abstract. RFIN enters on the macro's top edge,
+as one macro of 326.6 um by 184.5 um with a LEF abstract. RFIN enters on the macro's top edge,
 OUTP and OUTN leave on its bottom edge, IREF and PD enter on its right edge, and VDD and VSS
 are at the left end of the bottom edge.
 
@@ -189,8 +189,8 @@ the chain's own. The balance rows are judged at the four locked corners.
 Results
 -------
 
-Every figure on this page comes from ``signoff run signoff/satbalun.toml`` at commit 336e884
-on 2026-12-24, whose verdict was SIGNOFF OPEN. The table below is generated from that run's
+Every figure on this page comes from ``signoff run signoff/satbalun.toml`` at commit 50d30c2
+on 2026-12-25, whose verdict was SIGNOFF OPEN. The table below is generated from that run's
 values by ``make datasheet``. Gain is the differential output voltage over the voltage at the
 RFIN pin. Where a corner holds several values (the three source resistances of the gain rows,
 or the 20 mismatch samples of the imbalance and phase rows), the figure shown is the worst of
@@ -225,27 +225,27 @@ the transistors' at every corner.
    fast_cold, without mismatch. Solid: transistors with the five extracted leaves, from the model
    testbench's AC and noise run. Dashed: Python model. The band is shaded and the dotted
    lines are the 14 dB and 5.5 dB limits. ``signoff run signoff/satbalun.toml`` at commit
-   336e884, 2026-12-24.
+   50d30c2, 2026-12-25.
 
 .. figure:: datasheet/s11.png
 
    Input reflection with 51 ohm ports at every corner, from the S-parameter testbench on
    transistors with the five extracted leaves. S11 rises through -8 dB just above the band,
-   from -8.15 dB at 5 GHz at fast_cold. ``signoff run signoff/satbalun.toml`` at commit 336e884, 2026-12-24.
+   from -8.21 dB at 5 GHz at fast_cold. ``signoff run signoff/satbalun.toml`` at commit 50d30c2, 2026-12-25.
 
 .. figure:: datasheet/balance.png
 
    Gain imbalance of OUTP over OUTN and distance of their phase difference from 180 degrees,
    for each of the 20 mismatch samples at each locked corner, on transistors with the five
    extracted leaves. The dotted lines are the limits of 1 dB either way and 10 degrees.
-   ``signoff run signoff/satbalun.toml`` at commit 336e884, 2026-12-24.
+   ``signoff run signoff/satbalun.toml`` at commit 50d30c2, 2026-12-25.
 
 .. figure:: datasheet/compression.png
 
    Gain at 3.5 GHz against the available power of a 51 ohm source at every corner. Solid:
    the stepped-power transient on transistors with the five extracted leaves, with its 1 dB
    compression point marked. Dashed: the Python model's compressed gain. The dotted line is
-   the -20 dBm limit. ``signoff run signoff/satbalun.toml`` at commit 336e884, 2026-12-24.
+   the -20 dBm limit. ``signoff run signoff/satbalun.toml`` at commit 50d30c2, 2026-12-25.
 
 The compression curves are referred to the open-circuit voltage of the source, because the
 testbench steps that voltage, so they read 7.0 to 7.6 dB below the gain over v(RFIN) at
@@ -257,13 +257,13 @@ Layout
 
 .. figure:: layout/satbalun.png
 
-   The macro, 281.6 um by 184.4 um: the clamp and the balun core at the top left, the buffer
+   The macro, 326.6 um by 184.5 um: the clamp and the balun core at the top left, the buffer
    under the core, the bias block on the right, and the wiring leaf's routes, supply trunks and
    decoupling MIMs between them.
 
 .. figure:: layout/balun_core.png
 
-   The drawn balun core, 128 um by 91 um.
+   The drawn balun core, 132 um by 92 um.
 
 .. figure:: layout/buffer.png
 
@@ -275,7 +275,7 @@ Layout
 
 .. figure:: layout/bias.png
 
-   The drawn bias block, 116 um by 84 um: the PMOS mirror interleaved in four rows above, the
+   The drawn bias block, 155 um by 84 um: the PMOS mirror interleaved in four rows above, the
    reference pair, the power-down switches and the line pull-downs below.
 
 The floorplans, the routing, the devices and the extracted capacitance are described in
@@ -310,29 +310,29 @@ Each drawn block is signed off alone by its own configuration, at the four locke
      - 23.0
      - 20 to 40
    * - core gain into the buffer inputs, worst 2 to 5 GHz (dB)
-     - 16.05
-     - **14.59**
-     - 16.62
-     - 16.94
+     - 16.14
+     - **14.65**
+     - 16.71
+     - 17.05
      - 15.5 min
    * - bias lines' current against their share of IREF, worst of the four (%)
-     - **7.48**
-     - 1.84
-     - 3.61
-     - **14.19**
+     - **6.43**
+     - 2.36
+     - 3.80
+     - **12.30**
      - 5 max
    * - capacitance of the CP route and of the CN route at 3.5 GHz (fF)
-     - 1.83
-     - 1.83
-     - 1.83
-     - 1.83
+     - 1.97
+     - 1.97
+     - 1.97
+     - 1.97
      - 3 max
 
 They come from ``signoff run`` on signoff/buffer.toml, signoff/clamp.toml,
-signoff/balun_core.toml, signoff/bias.toml and signoff/wiring.toml at commit 336e884. The
+signoff/balun_core.toml, signoff/bias.toml and signoff/wiring.toml at commit 50d30c2. The
 macro's own configuration (signoff/satbalun_macro.toml) passes DRC and the LEF check, and its
-netlist, the five leaves' extractions joined, gives the chain 14.28 dB of gain at tt. The bias
-lines run 2 to 14 % over their share of the reference, because the
+netlist, the five leaves' extractions joined, gives the chain 14.30 dB of gain at tt. The bias
+lines run 2 to 12 % over their share of the reference, because the
 NMOS mirror's output drain sits on the PMOS diode, 0.26 to 0.46 V above the reference diode,
 and each PMOS output sits at its own replica's level. Every row of the chain was taken with
 these currents.
@@ -359,7 +359,7 @@ every corner, the attempts at these rows and the bound that holds them.
      - figure
      - cause
    * - gain, 2 to 5 GHz
-     - 12.24 dB at slow_hot and 12.67 dB at tt_hot_low, against 14 dB min; at 85 C 12.51 to
+     - 12.26 dB at slow_hot and 12.70 dB at tt_hot_low, against 14 dB min; at 85 C 12.51 to
        13.89 dB over tt, ss and ff at 1.08 and 1.32 V; 13.76 dB (tt) and 13.61 dB (ss) at
        1.08 V and 27 C
      - The bias holds each current over temperature while gm falls, which costs about 1.5 dB
@@ -367,23 +367,23 @@ every corner, the attempts at these rows and the bound that holds them.
        beside the gain-bandwidth of each core output. A bias rising with temperature breaks
        S11 and the drain margins before it mends the row.
    * - noise figure, 2 to 5 GHz
-     - 6.96 dB at slow_hot and 6.59 dB at tt_hot_low, against 5.5 dB max; at 85 C 6.21 to
+     - 6.89 dB at slow_hot and 6.53 dB at tt_hot_low, against 5.5 dB max; at 85 C 6.21 to
        6.73 dB at every crossing; 5.62 dB (tt) and 5.70 dB (ss) at 1.08 V and 27 C; 5.81 dB
        at ss, 1.2 V, 27 C with the lowest resistance
      - The circuit's noise rises with its absolute temperature against the 290 K source, so
-       even with gm held the 5.48 dB at tt becomes about 6.0 dB at 85 C.
+       even with gm held the 5.42 dB at tt becomes about 6.0 dB at 85 C.
    * - M_CG's drain margin
-     - 0.148 V at tt_hot_low, 0.121 V at ff, 1.08 V, 85 C and 0.108 to 0.169 V at ff, 1.08 V,
-       0 C, against 0.17 V min
+     - 0.153 V at tt_hot_low, 0.128 V at ff, 1.08 V, 85 C and 0.115 V at ff, 1.08 V, 0 C with
+       the highest resistance, against 0.17 V min
      - R_CG's drop at 1.08 V. Lowering it lowers the gain that already misses there.
    * - stretch noise figure
-     - 4.71 to 6.96 dB, against 4 dB max
+     - 4.66 to 6.89 dB, against 4 dB max
      - Missed at every corner. It gates nothing.
    * - stretch gain to 6 GHz
-     - 10.94 dB at slow_hot, against 14 dB min
+     - 10.96 dB at slow_hot, against 14 dB min
      - Missed at every corner except fast_cold. It gates nothing.
    * - core gain, the core's own sign-off
-     - 14.59 dB at slow_hot, against 15.5 dB min
+     - 14.65 dB at slow_hot, against 15.5 dB min
      - The same gain-bandwidth bound. This figure is from the core's configuration, not from
        the run above.
    * - buffer LVS
@@ -396,19 +396,20 @@ every corner, the attempts at these rows and the bound that holds them.
      - The macro holds the buffer's isolboxes. The kit's KLayout LVS deck matches the whole
        macro, flat, in ``make macro`` instead.
    * - bias lines' ratio, the bias block's own sign-off
-     - 14.2 % at fast_cold and 7.5 % at tt, against 5 % max
+     - 12.3 % at fast_cold and 6.4 % at tt, against 5 % max
      - The NMOS mirror's output drain sits 0.26 to 0.46 V above the reference diode, and the
-       PMOS outputs sit at their replicas' levels. Longer devices left 10.5 % at fast_cold, and
+       PMOS outputs sit at their replicas' levels. Longer devices leave 10.5 to 12.3 % at fast_cold, and
        a cascoded reference does not fit under 1.08 V.
    * - mirror-ratio fault
      - 11.24 dB gain at slow_hot under the fault (run at 9158bbb)
      - The fault cannot be counted as caught by the gain row while that row misses without it.
        The imbalance row catches the same patch.
    * - the crossings
-     - gain 12.61 dB at ff, 1.08 V, 85 C and 13.46 dB at ff, 1.32 V, 85 C, resistors bcs,
-       13.80 dB at ss, 1.2 V, 27 C, resistors bcs; core gain 14.57 to 15.39 dB at 85 C; M_CG
-       and M_CAS drain margins 0.108 and 0.138 V at ff, 1.08 V, 0 C, resistors wcs; standby
-       1.82 and 2.04 uA at ff, 85 C, 1.08 and 1.32 V
+     - gain 12.60 dB at ff, 1.08 V, 85 C and 13.42 dB at ff, 1.32 V, 85 C, resistors bcs,
+       13.83 dB at ss, 1.2 V, 27 C, resistors bcs; core gain 14.63 to 15.47 dB at 85 C; M_CG
+       and M_CAS drain margins 0.115 and 0.134 V at ff, 1.08 V, 0 C, resistors wcs; standby
+       1.89 and 2.11 uA at ff, 85 C, 1.08 and 1.32 V; standby not measured at ff, 1.32 V, 0 C
+       and ss, 1.08 V, 27 C, where the testbench's transient did not finish
      - The same bounds as the gain and drain margin rows. The standby current at fast, hot crossings is the
        leakage of M_CG and the follower sinks with their gates at VSS, which no switch off the
        RF nodes can stop. The crossings of the specification's ranges are run outside

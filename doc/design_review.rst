@@ -109,7 +109,7 @@ locked limits, and a row that is not met yet stands in signoff/pending.
        the worst of 20 samples reaches about 1.1 dB.
      - The low-frequency balance is offset toward OUTP by the common-source replica ratio, a
        small MIM on CN slows CN toward the pole of CP, and the common-source replica is fed
-       300 uA at a ninth of M_CS, which halves its spread.
+       600 uA at about a fifth of M_CS, which holds its spread.
      - rows imbalance and phase, 20 mismatch samples at every corner; imbalance_2g_db,
        imbalance_3g5_db and imbalance_5g_db of the ac testbench
    * - R3.4
@@ -141,8 +141,9 @@ locked limits, and a row that is not met yet stands in signoff/pending.
        imbalance, so the worst of 20 samples can pass 1 dB at slow_cold. The two PMOS
        outputs feeding the replicas sit at different drain voltages and shift the ratio at
        slow_cold.
-     - The common-source replica is 1/9.2 of M_CS, fed 300 uA from three mirror outputs. The
-       PMOS mirror is 320 um / 1 um, which holds the ratio against the drain voltage.
+     - The common-source replica is 1/4.8 of M_CS, fed 600 uA from three mirror outputs. The
+       PMOS mirror is 240 um / 1 um for each 100 uA, which holds the ratio against the drain
+       voltage.
      - rows imbalance and phase, 20 mismatch samples at every corner
    * - R4.3
      - serious
@@ -192,6 +193,12 @@ locked limits, and a row that is not met yet stands in signoff/pending.
        which no corner ran.
      - None within the 1.08 V stack; three attempts recorded.
      - corner tt_hot_low; make crossings
+   * - M2
+     - minor
+     - Found by measurement: NF at tt 0.02 dB under its row, spread 0.06 dB rms by
+       mismatch; 7 of 20 samples over.
+     - More CS current, its replica doubled, reference pair enlarged.
+     - row nf_mismatch, 20 samples at tt
 
 Revision 2, the buffer and the clamp drawn, was reviewed with the power-down mode that follows
 it. The review's four findings (R5.1 to R5.4) concern the power-down mode and enter the table

@@ -43,7 +43,7 @@ Balun core
 Floorplan
 ~~~~~~~~~
 
-The block is 128 um by 91 um inside one VSS tap ring of ptap1 cells. The transistors and
+The block is 132 um by 92 um inside one VSS tap ring of ptap1 cells. The transistors and
 resistors lie in a band 15 um high along the bottom edge, so that every transistor stays
 within 20 um of the ring (latch-up rule LU.b). The MIM capacitors sit above the band. From
 left to right the band holds:
@@ -118,23 +118,23 @@ Devices
    * - xmcs (M_CS)
      - sg13_lv_nmos 189 um / 0.13 um in 54 fingers of 3.5 um
    * - xmcsr
-     - sg13_lv_nmos 21 um / 0.13 um in 6 fingers of 3.5 um
+     - sg13_lv_nmos 39.24 um / 0.13 um in 12 fingers of 3.27 um
    * - xmcas (M_CAS)
-     - sg13_lv_nmos 151.2 um / 0.19 um in 56 fingers of 2.7 um
+     - sg13_lv_nmos 162 um / 0.19 um in 60 fingers of 2.7 um
    * - xmcasr
-     - sg13_lv_nmos 16.2 um / 0.19 um in 6 fingers of 2.7 um
+     - sg13_lv_nmos 32.4 um / 0.19 um in 12 fingers of 2.7 um
    * - xmcasb
      - sg13_lv_nmos 5.4 um / 0.19 um in 2 fingers of 2.7 um
    * - xrcg1, xrcg2 (R_CG)
      - two load units in series
    * - xrcs (R_CS)
-     - one load unit
+     - one load unit 4.2 um wide (``xrcs`` in the script)
    * - xrb (R_B)
      - rppd 4 um by 2.43 um
    * - xrbr
      - rppd 1 um by 9.9 um
    * - xrcasb
-     - rppd 1 um by 9.09 um
+     - rppd 1 um by 8.95 um
    * - xrbcs
      - rhigh 0.5 um by 10 um
    * - xrfil
@@ -151,16 +151,21 @@ Devices
 Matching
 ~~~~~~~~
 
-R_CG and R_CS are made of one rppd unit (4 um by 2.14 um). R_CG is ``CG_UNITS`` units in
-series and R_CS is ``CS_UNITS`` units in parallel, interleaved in one row with the R_CS
+R_CG and R_CS are made of one rppd unit (4 um by 2.14 um), R_CS's 4.2 um wide so that it
+carries the CS current at CN's level. Both of its parts, the body and the heads, scale with
+the width, so R_CS keeps its ratio to R_CG over the resistor corners. R_CG is ``CG_UNITS``
+units in series and R_CS is ``CS_UNITS`` units in parallel, interleaved in one row with the R_CS
 units spread evenly among the R_CG units (dummy, R_CG, R_CS, R_CG, dummy today). The dummies
 have both ends on VDD, so LVS drops them. ``LOAD_NETS`` names the output that each load
 feeds (R_CG on CP and R_CS on CN). The series string starts on VDD at its unit farthest from
 the device that it feeds, so that its free end is the unit nearest that device. Exchanging
 the two entries draws R_CG on CN and R_CS on CP with the same code, and that layout matches
 a schematic whose loads are exchanged in the same way. Each replica sits beside the device
-that it mirrors, in the same row and orientation and with the same finger width: xmcgr
-beside M_CG, xmcsr beside M_CS, and xmcasr and xmcasb on either side of M_CAS.
+that it mirrors, in the same row and orientation: xmcgr beside M_CG, xmcsr beside M_CS, and
+xmcasr and xmcasb on either side of M_CAS, each with the finger width of its device except
+xmcsr, whose 3.27 um fingers set M_CS's current 6 % above the ratio of the finger counts. The
+replica cascode then stands 0.23 um lower than M_CAS, and a short Metal1 strap joins its gate
+bus to the cascodes' gate line.
 
 Ports
 ~~~~~
@@ -222,34 +227,35 @@ and the gate rails from ``signoff extract signoff/balun_core.toml``.
      - largest parts
    * - CP
      - 22.6
-     - 10.1 fF to IN, 6.3 fF to VSS, 4.1 fF to IBCG
+     - 10.1 fF to IN, 6.3 fF to VSS, 4.0 fF to IBCG
    * - CN
-     - 30.1
-     - 15.6 fF to X, 6.0 fF to VSS, 5.1 fF to IBCAS
+     - 32.5
+     - 16.7 fF to X, 6.6 fF to VSS, 5.5 fF to IBCAS
    * - X
-     - 51.0
-     - 23.5 fF to VSS, 15.6 fF to CN, 8.1 fF to GCS
+     - 52.5
+     - 23.8 fF to VSS, 16.7 fF to CN, 8.1 fF to GCS
    * - IN
-     - 34.4
-     - 14.3 fF to VSS, 10.1 fF to CP, 4.8 fF to GCS
+     - 34.9
+     - 14.8 fF to VSS, 10.1 fF to CP, 4.8 fF to GCS
    * - GCS
-     - 69.5
-     - 54.5 fF to VSS, mostly the bottom plate of Ccs
+     - 69.7
+     - 55.0 fF to VSS, mostly the bottom plate of Ccs
    * - IBCG
-     - 40.6
-     - 27.2 fF to VSS, mostly the bottom plate of xctie
+     - 40.9
+     - 27.8 fF to VSS, mostly the bottom plate of xctie
    * - IBCAS
-     - 60.2
-     - 23.2 fF to VSS, 17.2 fF to IBCS, 5.1 fF to CN
+     - 63.5
+     - 24.8 fF to VSS, 17.9 fF to IBCS, 5.5 fF to CN
 
 Most of it is drawn by the PCells themselves. Their source and drain strips on Metal1 run
 side by side over the whole finger, so M_CG puts about 10 fF between CP and IN, M_CAS puts
-15.6 fF between CN and X, and M_CS puts most of the 23.5 fF between X and VSS. The gate bus
+16.7 fF between CN and X, and M_CS puts most of the 23.8 fF between X and VSS. The gate bus
 and the drain strips of each output device add about 4 fF between the output and its gate
 rail. The routes add a few fF. The supply's via fields and straps add 3.1 fF to CP, 4.0 fF to
 CN, 2.2 fF to IN and 2.2 fF to X against the drawing before them, and the IBCS and IBCAS lanes,
-lowered under the supply fields, run side by side (17.2 fF between two bias lines, both held
-by their decoupling).
+lowered under the supply fields, run side by side (17.9 fF between two bias lines, both held
+by their decoupling). The CN lane is 1.75 um of Metal2, for the 3.35 mA that the CS path
+carries at fast_hot_high.
 
 The core alone into the buffer inputs (testbench core_ac, 51 ohm source, the buffer from its
 schematic) gives the figures below, from ``signoff run signoff/balun_core.toml`` (extracted)
@@ -262,21 +268,21 @@ and ``signoff sim signoff/balun_core.toml core_ac --corner NAME --schematic``:
      - schematic (dB)
      - extracted (dB)
    * - tt
-     - 17.12
-     - 16.05
+     - 17.22
+     - 16.14
    * - slow_hot
-     - 15.62
-     - 14.59
+     - 15.68
+     - 14.65
    * - slow_cold
-     - 17.75
-     - 16.62
+     - 17.86
+     - 16.71
    * - fast_cold
-     - 18.08
-     - 16.94
+     - 18.20
+     - 17.05
 
 The extracted core loses about 1.1 dB at every corner (0.95 dB before the supply was drawn
 for its current), and the row (15.5 dB) stays open at slow_hot. The extracted figures are
-from ``signoff run signoff/balun_core.toml`` at commit c52fd19. On an earlier drawing of the same devices, a core_ac run on a copy of the extracted
+from ``signoff run signoff/balun_core.toml`` at commit 50d30c2, with 600 uA into IBCS. On an earlier drawing of the same devices, a core_ac run on a copy of the extracted
 netlist with every wiring capacitance deleted kept 0.3 dB of that loss, which comes from the
 extracted devices themselves, written finger by finger with their drawn junction areas. The
 wiring took the rest, the 18.4 fF on CP alone about 0.3 dB. That run was not repeated on the
@@ -458,14 +464,16 @@ Bias block
 .. image:: layout/bias.png
 
 ``layout/bias.py`` draws the PMOS mirror as an array in one n-well, which takes the upper
-part of the block, and the reference and power-down devices under it. The block is 116 um by
-84 um (9,756 um\ :sup:`2`, from ``signoff run signoff/bias.toml``).
+part of the block, and the reference and power-down devices under it. The block is 155 um by
+84 um (13,034 um\ :sup:`2`, from ``signoff run signoff/bias.toml``).
 
 Mirror array
 ~~~~~~~~~~~~
 
-The diode xmp0 and the six outputs are each drawn as four units of 80 um in 8 fingers of
-10 um by 1 um (``UNITS`` and ``MIRROR`` in the script). LVS merges parallel devices, so
+The diode xmp0 and the six outputs are each drawn as four units in fingers of 10 um by 1 um
+(``UNITS`` and ``MIRROR`` in the script): 60 um in 6 fingers for the diode and the 100 uA
+outputs, and 120 um in 12 fingers for each of the three IBCS outputs, 200 uA each. Every unit
+stands centred in the pitch of the widest. LVS merges parallel devices, so
 ip/bias.sp keeps one instance for each device. The 28 units stand in four
 rows of seven. ``ROWS`` gives the two lower rows, and the two upper rows are the same rows
 turned through 180 degrees about the middle of the array. Every device therefore has one unit
@@ -565,7 +573,7 @@ Ratio and extracted capacitance
 
 The block's row (testbench bias_ratio) holds the four lines at their levels in the chain with
 PD low and the 100 uA reference of the chain's testbench, and reads the worst error of each
-line against its share of the reference (1 for IBCG, IBCAS and IBBUF, 3 for IBCS). IBCS and
+line against its share of the reference (1 for IBCG, IBCAS and IBBUF, 6 for IBCS). IBCS and
 IBBUF are held at each corner's own level. IBCG and IBCAS are held 0.218 V and 0.204 V under
 VDD at every corner, the least headroom that they meet in the chain (slow_cold). The figures
 below are from
@@ -580,32 +588,33 @@ NAME --schematic``.
      - extracted (%)
      - worst line
    * - tt
-     - 7.48
-     - 7.48
+     - 6.43
+     - 6.43
      - IBCS
    * - slow_hot
-     - 1.84
-     - 1.84
+     - 2.36
+     - 2.36
      - IBCAS
    * - slow_cold
-     - 3.61
-     - 3.61
+     - 3.80
+     - 3.80
      - IBCAS
    * - fast_cold
-     - 14.19
-     - 14.19
+     - 12.29
+     - 12.30
      - IBCS
 
 The row (5 % at most) misses at tt and fast_cold on the schematic as well, so the drawing adds
 nothing that a DC operating point can see. Most of the error comes from the NMOS pair. The
 drain of xmn1 sits on PGATE, 0.26 V above the diode xmn0 at tt and 0.46 V above it at
-fast_cold, and xmn1 carries 5.6 % and 10.3 % more than the reference there. The outputs
-then differ from the PMOS diode by -4.4 % to +3.6 % over the corners with their own drain
-voltages, IBCG and IBCAS low and IBCS high. The row stays open in signoff/pending, and the
+fast_cold, and xmn1, 16 um / 2 um, carries 4.8 % and 8.7 % more than the reference there
+(5.6 % and 10.3 % at 8 um / 1 um). The outputs then differ from the PMOS diode by -3.8 % to
++3.3 % at these two corners with their own drain voltages, IBCG and IBCAS low and IBCS high
+(an ngspice operating point of the schematic testbench with the devices' currents printed). The row stays open in signoff/pending, and the
 failure note on bias lines off their ratio keeps the three attempts at it.
 
-Magic extracts 738 fF of wiring capacitance (``signoff extract signoff/bias.toml``), 80 fF more
-than before the supply was drawn for its current, nearly all of it to VDD.
+Magic extracts 848 fF of wiring capacitance (``signoff extract signoff/bias.toml``), most of it
+to VDD.
 
 .. list-table::
    :header-rows: 1
@@ -614,23 +623,23 @@ than before the supply was drawn for its current, nearly all of it to VDD.
      - extracted (fF)
      - largest parts
    * - PGATE
-     - 505
-     - 401 fF to VDD
+     - 560
+     - 438 fF to VDD, 58 fF to IBCS
    * - IBCS
-     - 136
-     - 54 fF to VDD, 39 fF to PGATE
+     - 193
+     - 80 fF to VDD, 58 fF to PGATE
    * - IBCG
-     - 72
-     - 26 fF to PGATE, 22 fF to VDD
+     - 77
+     - 26 fF to PGATE, 23 fF to IBCS
    * - IBBUF
-     - 72
-     - 20 fF to VDD, 18 fF to IBCS
+     - 78
+     - 24 fF to IBCS, 21 fF to IBCAS
    * - IBCAS
-     - 64
-     - 23 fF to VDD, 15 fF to IBBUF
+     - 67
+     - 22 fF to VDD, 21 fF to IBBUF
 
 The PGATE wiring is small beside the gate capacitance of the array itself. The planted mirror
-fault halves xmp1 in ip/bias.sp and in the script alike, so its units are drawn with 4 fingers
+fault halves xmp1 in ip/bias.sp and in the script alike, so its units are drawn with 3 fingers
 in the same places and the block still passes LVS. The power-down fault joins the IREF and
 NREF lanes with a Metal3 strap and the two nets in the schematic alike.
 
@@ -653,7 +662,7 @@ Macro
 ptap1 tie. Each route is a listed Manhattan path from one leaf's edge pin to another's; there
 is no router. ``python3 layout/satbalun.py wiring`` writes ``build/layout/wiring.gds`` and its
 LEF, and ``python3 layout/satbalun.py macro`` writes ``build/layout/satbalun.gds`` and its LEF
-as well. The macro is 282 um by 184 um, in the core's own frame.
+as well. The macro is 327 um by 185 um, in the core's own frame.
 
 Floorplan
 ~~~~~~~~~
@@ -694,9 +703,10 @@ and under the buffer to its pin.
 Both supplies run on TopMetal1 (see Supply network). VDD comes up a strap 28 um wide beside the
 buffer's right edge, joins the buffer's VDD pin and the gap between the core and the bias block
 over a 16 um join, and climbs the gap to the core's and the bias block's VDD pins. VSS runs along
-a bus 20 um tall under the buffer into its pin and up a riser 29.5 um wide, left of the buffer,
-to the core's VSS pin. The bias block's VSS, 0.2 mA, comes down from its bottom edge and crosses
-the VDD strap on a TopMetal2 bridge onto the bus. The clamp draws no current and takes VSS on a
+a bus 20 um tall under the buffer into its pin and up a riser 28 um wide, left of the buffer,
+to the core's VSS pin. The bias block's VSS, 0.2 mA, comes down from its bottom edge on a line
+28 um wide and crosses the VDD strap on a TopMetal2 bridge onto the bus. The riser and the line
+stay under the 30 um width beyond which TopMetal1 needs slits (Slt.c.TM1). The clamp draws no current and takes VSS on a
 TopMetal1 line and VDD on a TopMetal2 line up the macro's left side. One decoupling MIM of 20 um
 by 30 um lies under the VDD strap beside the right follower and one of 30 um by 28 um under the
 bias block beside the gap, each with its top plate on VDD and its bottom plate taken to VSS on
@@ -799,24 +809,23 @@ benches/supply.sp, which the chain's testbenches put in VDD's and VSS's leads, s
 device sees the worst drop. Each is bridged by 1 nF in the testbenches, which keeps the drop at
 DC and leaves the network out of the RF path (doc/failures/supply_resistance_transients.rst).
 
-At the budget's current the worst VDD path drops 2.25 mV, to the far follower's drain (0.43 mV in
-the macro, 0.52 mV along the buffer's trunk, 0.88 mV through the 104 Via1 cuts on the follower's
-drain strips), and the worst VSS path 1.40 mV, to each sink's degeneration (0.50 mV in the
-macro). That gives 0.1517 ohm and 0.0940 ohm. With the earlier budget, before the crossings
-with typical passives, 0.1514 ohm and 0.0937 ohm were in the testbench; at slow_cold the testbench then drops 1.84 mV on
-VDD and 1.12 mV on VSS, and cascode_headroom reads 0.2012 V and cg_drain_margin 0.1752 V, against
-0.2037 V and 0.1769 V with the network shorted (``signoff run signoff/satbalun.toml`` at commit
-c52fd19, testbench ac, which prints both). Every path, from ``make supply-resistances`` at commit
-68015a0 with the budget of ``make currents`` at commit 336e884:
+At the budget's current the worst VDD path drops 2.26 mV, to R_CG's top end in the core, whose
+current rose with the CS stage's, and the worst VSS path 1.38 mV, to each sink's degeneration.
+That gives 0.1487 ohm and 0.0902 ohm. At slow_cold the testbench then drops 1.84 mV on VDD and
+1.13 mV on VSS, and cascode_headroom reads 0.2056 V and cg_drain_margin 0.1762 V, against
+0.2081 V and 0.1780 V with the network shorted (``signoff run signoff/satbalun.toml`` at commit
+50d30c2, testbench ac, which prints both). Every path, from ``make supply-resistances`` at commit
+50d30c2 with the budget of ``make currents`` at commit 55d1688:
 
 .. include:: layout/supply.rst
 
 The inner straps' drops are not in any simulation, since each leaf is extracted capacitance
 only. By the check, which takes each strap's whole current over its whole length, CN drops
-11.3 mV between R_CS and M_CAS, CP 6.4 mV between R_CG and M_CG and the outputs 3.5 mV between
+12.4 mV between R_CS and M_CAS, CP 6.3 mV between R_CG and M_CG and the outputs 3.5 mV between
 each follower and its sink. Physically the current enters a strap along its length, so the
 drops are about half that, and they come off M_CAS's and M_CG's drain margins on silicon
-(cas_drain_margin holds 32 mV at slow_cold, cg_drain_margin 5.2 mV).
+(cas_drain_margin holds 21 mV at slow_cold and 7 mV at tt_hot_low, cg_drain_margin 6 mV at
+slow_cold).
 
 Fill
 ~~~~

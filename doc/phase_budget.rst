@@ -11,7 +11,7 @@ RFIN, the error of the phase difference at OUTP and OUTN, which also holds the f
 the imbalance of the outputs.
 
 The figures are printed by the ac testbench (rsens 51 ohm, no mismatch) in
-``signoff run signoff/satbalun.toml`` on the extracted core.
+``signoff run signoff/satbalun.toml`` at commit 50d30c2, on the five extracted leaves.
 
 .. list-table::
    :header-rows: 1
@@ -24,43 +24,43 @@ The figures are printed by the ac testbench (rsens 51 ohm, no mismatch) in
      - imbalance (dB)
    * - tt
      - 2 GHz
-     - 27.9
-     - 29.0
-     - 1.0
-     - 0.56
+     - 28.5
+     - 29.1
+     - 0.6
+     - 0.68
    * - tt
      - 3.5 GHz
-     - 46.1
+     - 46.9
      - 48.9
-     - 2.4
-     - 0.18
+     - 1.8
+     - 0.28
    * - tt
      - 5 GHz
-     - 60.4
-     - 66.4
-     - 5.1
-     - -0.30
+     - 61.1
+     - 66.3
+     - 4.4
+     - -0.22
    * - slow_hot
      - 2 GHz
-     - 27.1
-     - 28.9
-     - 1.6
-     - 0.62
+     - 27.3
+     - 28.7
+     - 1.3
+     - 0.76
    * - slow_hot
      - 3.5 GHz
-     - 44.9
-     - 49.0
-     - 3.6
-     - 0.24
+     - 45.2
+     - 48.6
+     - 3.0
+     - 0.37
    * - slow_hot
      - 5 GHz
-     - 59.0
-     - 66.9
-     - 6.7
-     - -0.25
+     - 59.3
+     - 66.4
+     - 6.0
+     - -0.12
 
 The common-source path is the slower one, so any further capacitance on CN or on the cascode
 node moves the error up: a 13 fF MIM on CN, tried for the amplitude roll-off, raised the
 worst phase error under mismatch to 11.6 degrees at slow_hot on the extracted core. Under
-mismatch the worst sample reaches 7.56 degrees at slow_hot against the 10 degree limit
-(balance testbench, 20 samples).
+mismatch the worst sample reaches 6.60 degrees at slow_hot against the 10 degree limit
+(balance testbench, 20 samples, same run).

@@ -184,9 +184,12 @@ The default integration stopped on a timestep too small in the standby transient
 slow_cold_high, so the standby transient is taken with gear integration, which moved the
 locked corners' figures by under 0.1 %.
 
-At fast process and 85 C the standby current misses its row: 1.82 uA at 1.08 V and 2.04 uA
-at 1.32 V. It is the leakage of M_CG into R_CG (about 0.9 uA at 1.32 V), of the follower sinks
-(0.5 uA) and of the bias block and IREF pin (0.5 uA), each with its gate at VSS. A switch in
+At fast process and 85 C the standby current misses its row: 1.89 uA at 1.08 V and 2.11 uA
+at 1.32 V (1.82 and 2.04 uA before the PMOS mirror was widened to feed the CS replica 600 uA).
+It is the leakage of M_CG into R_CG (about 0.9 uA at 1.32 V), of the follower sinks (0.5 uA)
+and of the bias block and IREF pin (0.6 uA), each with its gate at VSS. At ff, 1.32 V, 0 C
+and at ss, 1.08 V, 27 C the standby transient no longer finishes in ngspice (``make crossings``
+at commit 50d30c2), so the standby there is not measured and is listed in signoff/pending. A switch in
 those paths would sit on an RF node, so both crossings stay listed in signoff/pending with
 their figures.
 

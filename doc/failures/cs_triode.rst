@@ -7,6 +7,7 @@ CP at tt. The device was made 160 um wide at 23 uA/um, and the ac testbench prin
 Vds - Vdsat as the row cs_drain_margin.
 
 At slow_hot the margin was still -4 mV, because the cascode gate was the common-gate gate
-node. The device is now 189 um at 15 uA/um, and the cascode gate has a bias of its own that
-holds X at the drop of an rppd under a replica of M_CAS. The margin is 0.022 V at slow_hot
-on the extracted core.
+node. The device is now 189 um, at 17 uA/um at tt, and the cascode gate has a bias of its own
+that holds X at the drop of an rppd under a replica of M_CAS. The margin is 0.013 V at
+slow_hot on the extracted macro (0.022 V before M_CS took 6 % more current for the noise
+figure under mismatch; failure note, noise figure at tt over its row under mismatch).

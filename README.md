@@ -44,51 +44,53 @@ Figures from `signoff run signoff/satbalun.toml` at commit 9158bbb:
 doc/datasheet.rst is the datasheet: pinout, modes, operating conditions, every row at every
 corner with its source, and the main curves. All four blocks (the balun core, the buffer, the
 clamp and the bias block) and the routes between them are drawn and extracted (capacitance
-only), and placed as one macro of 281.6 um by 184.4 um. Every figure comes from
-`signoff run signoff/satbalun.toml` at commit 336e884, on the five extracted leaves, with PD
+only), and placed as one macro of 326.6 um by 184.5 um. Every figure comes from
+`signoff run signoff/satbalun.toml` at commit 50d30c2, on the five extracted leaves, with PD
 held low and the supply network's drop in the testbench (the imbalance and phase rows from 20
-mismatch samples at each locked corner), and the leaves' own rows from their own
+mismatch samples at each locked corner, and the noise figure's from 20 at tt), and the leaves' own rows from their own
 configurations at the same commit. The worst corner is taken over the four locked corners and
 tt_hot_low (tt, 1.08 V, 85 C, typical passives).
 
 | figure | tt | worst corner | limit | bench |
 |---|---|---|---|---|
-| voltage gain, worst 2 to 5 GHz, rsens 38, 51 and 64 ohm | 14.28 dB | 12.24 dB, slow_hot | 14 dB min | ac |
-| voltage gain, worst 2 to 6 GHz (stretch) | 13.02 dB | 10.94 dB, slow_hot | 14 dB min | ac |
-| S11, worst 2 to 5 GHz | -8.28 dB | -8.15 dB, fast_cold | -8 dB max | sp |
-| noise figure, worst 2 to 5 GHz | 5.48 dB | 6.96 dB, slow_hot | 5.5 dB max | noise |
-| gain imbalance, worst of 20 mismatch samples | 0.67 dB | 0.90 dB, slow_cold | 1 dB max | balance |
-| phase error, worst of 20 mismatch samples | 7.38 deg | 8.93 deg, slow_hot | 10 deg max | balance |
-| input 1 dB compression at 3.5 GHz | -7.97 dBm | -11.20 dBm, slow_cold | -20 dBm min | p1db |
-| stability factor K, 10 MHz to 30 GHz | 62 | 51, fast_cold | above 1 | sp |
-| power, supply and reference | 16.12 mW | | 20 mW max, tt | power |
-| chain transient gain, -40 dBm swinging sensor at 3.5 GHz | 16.00 dB | | 14 dB min, tt | chain |
-| chain output level, referred to 50 ohm | -25.15 dBm | -26.84 dBm, slow_hot | -30 dBm min | chain |
-| Python model's gain against the transistors' at 3.5 GHz | 0.000 dB | 0.006 dB, slow_hot | 1 dB max | model |
-| standby current, supply and reference, PD high | 0.033 uA | 0.44 uA, tt_hot_low | 1 uA max | pd_static |
+| voltage gain, worst 2 to 5 GHz, rsens 38, 51 and 64 ohm | 14.30 dB | 12.26 dB, slow_hot | 14 dB min | ac |
+| voltage gain, worst 2 to 6 GHz (stretch) | 13.04 dB | 10.96 dB, slow_hot | 14 dB min | ac |
+| S11, worst 2 to 5 GHz | -8.32 dB | -8.21 dB, fast_cold | -8 dB max | sp |
+| noise figure, worst 2 to 5 GHz | 5.42 dB | 6.89 dB, slow_hot | 5.5 dB max | noise |
+| noise figure at tt, worst of 20 mismatch samples | 5.47 dB | | 5.5 dB max | noise |
+| gain imbalance, worst of 20 mismatch samples | 0.76 dB | 0.85 dB, slow_hot | 1 dB max | balance |
+| phase error, worst of 20 mismatch samples | 5.04 deg | 6.60 deg, slow_hot | 10 deg max | balance |
+| input 1 dB compression at 3.5 GHz | -8.06 dBm | -11.27 dBm, slow_cold | -20 dBm min | p1db |
+| stability factor K, 10 MHz to 30 GHz | 63 | 52, fast_cold | above 1 | sp |
+| power, supply and reference | 16.67 mW | | 20 mW max, tt | power |
+| chain transient gain, -40 dBm swinging sensor at 3.5 GHz | 16.04 dB | | 14 dB min, tt | chain |
+| chain output level, referred to 50 ohm | -25.17 dBm | -26.86 dBm, slow_hot | -30 dBm min | chain |
+| Python model's gain against the transistors' at 3.5 GHz | 0.003 dB | 0.007 dB, fast_cold | 1 dB max | model |
+| standby current, supply and reference, PD high | 0.035 uA | 0.46 uA, tt_hot_low | 1 uA max | pd_static |
 | PD threshold over VDD | 0.52 | 0.48 to 0.53 | 0.3 to 0.7 | pd_static |
-| power-down time, until under 10 uA | 0.026 us | 0.036 us, slow_hot | 1 us max | pd_wake |
+| power-down time, until under 10 uA | 0.035 us | 0.048 us, slow_hot | 1 us max | pd_wake |
 | wake-up time, until within 1 dB | 0.80 us | 1.20 us, slow_cold | 2 us max | pd_wake |
-| M_CG's drain margin, Vds - Vdsat | 0.266 V | 0.148 V, tt_hot_low | 0.17 V min | ac |
+| M_CG's drain margin, Vds - Vdsat | 0.273 V | 0.153 V, tt_hot_low | 0.17 V min | ac |
 | buffer loss into the two loads, worst 2 to 5 GHz | 1.56 dB | 1.90 dB, slow_hot | 2.0 dB max | buffer_ac |
 | clamp capacitance at 3.5 GHz | 23.4 fF | 23.9 fF, slow_hot | 20 to 40 fF | clamp_load |
-| bias lines' current against their share of IREF | 7.5 % | 14.2 %, fast_cold | 5 % max | bias_ratio |
-| capacitance of the CP route and of the CN route at 3.5 GHz | 1.83 fF | 1.83 fF | 3 fF max | wiring_load |
+| bias lines' current against their share of IREF | 6.4 % | 12.3 %, fast_cold | 5 % max | bias_ratio |
+| capacitance of the CP route and of the CN route at 3.5 GHz | 1.97 fF | 1.97 fF | 3 fF max | wiring_load |
 
-The gain and the noise figure miss their rows at slow_hot (12.24 dB, 6.96 dB) and at
-tt_hot_low (12.67 dB, 6.59 dB), and M_CG's drain margin at tt_hot_low. Outside CI the gain and
+The gain and the noise figure miss their rows at slow_hot (12.26 dB, 6.89 dB) and at
+tt_hot_low (12.70 dB, 6.53 dB), and M_CG's drain margin at tt_hot_low. Outside CI the gain and
 the noise figure also miss at 85 C with every process corner and supply, and at 1.08 V and 27
 C. Each stays open in signoff/pending with its figures, as out of reach: the bias holds each
 current over temperature while gm falls, the circuit's noise rises with its temperature, and
 the 1.08 V stack of the CG stage and its bias bounds the gain beside the gain-bandwidth of each
-core output. The noise figure at tt reads 5.48 dB, under its row by 0.017 dB. Three attempts at 5.4 dB (more sink current, more
-sink degeneration, a wider CS stage) each cost gain margin, sink margin or S11 elsewhere, so
-none is built (doc/corner_record.rst). The planted bias fault (a mirror output with
+core output. The noise figure at tt reads 5.42 dB, and at most 5.47 dB over the 20 mismatch
+samples of its row (5.48 dB over 120 samples of the same testbench), since the CS stage
+carries 6 % more current and its replica and the bias block's reference pair are sized for
+matching (doc/corner_record.rst, noise figure at tt under mismatch). The planted bias fault (a mirror output with
 half its fingers, drawn in the schematic and the layout alike) is caught by the imbalance row.
 It also takes the gain row to 13.33 dB at tt and 13.48 dB at slow_cold, but that row cannot
 count it as a catch because it already misses at slow_hot without the fault, so the fault's
 gain entry is open in signoff/pending too. The planted power-down fault (the reference's
-series switch left out) is caught by the standby row. The bias lines run 2 to 14 % over their
+series switch left out) is caught by the standby row. The bias lines run 2 to 12 % over their
 share of the reference (failure note, bias lines off their ratio), so the bias block's own row is open; the
 chain's rows were all taken with these currents. The buffer's LVS is open as a 'tool:' item,
 because signoff's schematic reader knows no isolbox; the kit's KLayout LVS deck stands in for
