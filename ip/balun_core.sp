@@ -20,7 +20,7 @@ xrbcs GCS VBCS VSS rhigh w=0.5u l=10u
 * 17 ua/um at tt: gm_cs r_cs balances gm_cg r_cg through the ccs divider
 xmcs X GCS VSS VSS sg13_lv_nmos w=189u l=0.13u ng=54
 * l = 0.19 um for a lower gate when cold; the gate has its own bias, so that x keeps
-* vdsat + 15 mv of the cs device at slow_hot
+* vdsat + 13 mv of the cs device at slow_hot
 xmcas CN IBCAS X VSS sg13_lv_nmos w=162u l=0.19u ng=60
 
 * cg replica, 1/15 of xmcg over 15 r_b, fed 100 ua
