@@ -23,3 +23,21 @@ nominal figure is 5.42 dB, the worst of the row's 20 samples 5.47 dB, and 120 sa
 noise testbench at tt (``signoff sim signoff/satbalun.toml noise --corner tt --samples 120``)
 read 5.34 to 5.48 dB (0.033 dB rms), none over the row. The six attempts and what each cost
 are in the corner record (noise figure at tt under mismatch).
+
+Failures met while drawing the fix
+----------------------------------
+
+- The CN lane, 1.6 um of Metal2, carried 3.33 mA of the larger CS current against 3.2 mA
+  allowed, and ``make supply`` failed. The lane is now 1.75 um wide (3.5 mA allowed).
+- With the replica's fingers narrower than M_CS's by 0.3 um, the replica cascode stood lower
+  than M_CAS and its gate bus left the cascodes' Metal1 gate line, so LVS found a gate on a net
+  of its own. A short Metal1 strap now joins the replica's gate bus to the line at any offset.
+- The reference pair at 16 um / 2 um widened the bias block's VSS pin to 41 um, and the macro's
+  line down from it, with the VSS riser up to the core widened by the moved buffer, broke the
+  30 um TopMetal1 slit rule (Slt.c.TM1) in the wiring leaf's DRC. Both are now at most 28 um
+  wide.
+- The core's own testbench fed IBCS 300 uA, half of what the doubled replica takes, and read
+  12.3 dB at slow_hot. It now feeds 600 uA.
+- The pd_static standby transient at ff, 1.32 V, 0 C and at ss, 1.08 V, 27 C no longer
+  finishes in ngspice (30 minutes and over 4 minutes). It is not mended; the standby there is
+  listed as not measured in signoff/pending.
