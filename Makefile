@@ -13,7 +13,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all chain check test signoff supply supply-resistances currents layout $(addprefix layout-,$(BLOCKS) wiring) macro \
-	macro-gds picture gmid crossings wake-tone records datasheet setup clean
+	macro-gds picture gmid crossings mismatch wake-tone records datasheet setup clean
 
 all: chain
 
@@ -102,6 +102,12 @@ crossings: layout
 	  $(call CROSSING,benches/crossings_clamp.toml clamp_load); \
 	  $(call CROSSING,benches/crossings_bias.toml bias_ratio); \
 	done
+
+# outside ci: the noise figure and the gain under mismatch with slow devices and typical passives,
+# 120 samples each; as at the crossings, a missed row is printed and an error stops the target
+mismatch: layout
+	@corner=ss_room; $(call CROSSING,benches/mismatch.toml noise)
+	@corner=ss_cold_low; $(call CROSSING,benches/mismatch.toml ac)
 
 # outside ci: the current budget of the supply paths, from the chain's operating point at the locked
 # corners and the crossings

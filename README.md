@@ -191,6 +191,7 @@ is the Python model and satbalun/fit.py turns the block decks' results into its 
 | `make datasheet RUN=build/signoff/satbalun` | the plots and the row table of doc/datasheet.rst from a finished `signoff run`, named by the commit that it ran at |
 | `make wake-tone` | the pd_tone testbench at tt and slow_cold (benches/wake_tone.toml), outside CI |
 | `make crossings` | the chain's loads, ac, sp, noise and pd_static testbenches and each drawn block's own testbench at the crossings outside the locked corners (benches/crossing_corners.toml), outside CI |
+| `make mismatch` | the noise figure at ss, 1.2 V, 27 C and the gain at ss, 1.08 V, 0 C under mismatch, 120 samples each (benches/mismatch.toml), outside CI |
 | `signoff sim signoff/satbalun.toml BENCH --corner tt` | one testbench at one corner |
 
 The project needs ngspice, KLayout with its Python module for the kit's LVS deck ($PYTHON_EXE),
