@@ -916,6 +916,120 @@ stopped, so the standby at these two crossings is not measured. At the crossings
 also runs the 20 samples of nf_mismatch, whose row belongs to tt; away from tt they read as
 the nf row does.
 
+Noise figure and gain under mismatch with slow devices
+------------------------------------------------------
+
+The rows nf_mismatch_slow and gain_mismatch_slow (benches/mismatch.toml, ``make mismatch``,
+outside CI) read the noise testbench at ss, 1.2 V, 27 C and the ac testbench at ss, 1.08 V,
+0 C, both with typical passives, over 120 mismatch samples each: the kit's mismatch models for
+devices, resistors and capacitors, the macro with all five leaves extracted and the supply
+resistances in the testbench. These are the conditions at which each row's nominal margin is
+least among those where the rows nf and gain are met. At commit 50c6771 the noise figure reads
+5.494 dB without mismatch and 5.413 to 5.558 dB over the samples (0.032 dB rms), 41 of them
+over 5.5 dB; the gain reads 14.095 dB without mismatch and 13.929 to 14.262 dB (0.065 dB rms),
+6 of them under 14 dB. The noise figure at tt under mismatch holds (5.474 dB, row
+nf_mismatch).
+
+One group's mismatch alone, with the kit's switch mm_ok = 0 on every other device of the
+extracted netlists, over 30 seeds at each condition, gives these spreads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - NF at ss, 1.2 V, 27 C (dB rms)
+     - gain at ss, 1.08 V, 0 C (dB rms)
+   * - CS replica (M_CSR and its cascode)
+     - 0.025
+     - 0.052
+   * - reference pair
+     - 0.011
+     - 0.024
+   * - M_CS
+     - 0.010
+     - 0.020
+   * - buffer (0.012 dB of noise figure from its sink reference alone)
+     - 0.010
+     - 0.005
+   * - PMOS diode
+     - 0.006
+     - 0.013
+   * - cascode-gate replica
+     - 0.005
+     - 0.012
+   * - CG replica
+     - 0.003
+     - 0.013
+   * - every device
+     - 0.033
+     - 0.071
+
+With 120 samples, the CS replica's mismatch switched off and M_CS carrying 2 % more (the
+nominal step of attempt 20), the rest of the circuit still takes 5 samples over 5.5 dB (worst
+5.551 dB, 0.027 dB rms) and 1 under 14 dB (13.968 dB, 0.053 dB rms). The spread alone cannot
+be brought under the nominal margins of 0.006 dB and 0.095 dB; the nominal figures must move.
+
+At ss, 1.2 V, 27 C the noise figure rises from 4.34 dB at 2 GHz to 5.49 dB at 5 GHz, and the
+gain's minimum is at 5 GHz: each core output's pole (CP's near 3 GHz, held there by M_CG's
+width for gm_CG = 1/51 ohm) sets both, the gain-bandwidth bound of the gain row at slow_hot.
+What moves the nominal figures is current, measured on the extracted netlists with one line's
+PMOS outputs 4 % wider: 4 % more IBCS gives -0.048 dB of noise figure and +0.096 dB of gain at
+these conditions and costs 15 mV of M_CAS's drain margin at ss, 1.08 V, 0 C; 4 % more on every
+line gives -0.086 and +0.174 dB and costs 25 mV there. M_CAS's drain margin at tt_hot_low has 6.8 mV over its row and
+M_CS's at slow_hot 12.7 mV, so about 2 % more CS current is all that fits. Lowering X (xrcasb
+3 % lower, with that 2 %) moves margin from M_CS to M_CAS but costs 0.02 dB of gain and 0.01 dB
+of noise figure, leaving M_CS 4 mV at slow_hot; M_CAS ten per cent wider with 3 % more CS
+current reads 5.468 dB nominal (5.471 dB with 2 %), since CN's capacitance takes back what the
+current gives, and 0.159 V of M_CAS drain margin at tt_hot_low.
+
+Three attempts were read, numbered on from the attempts above, with ngspice on copies of the
+run folders of ``signoff run signoff/satbalun.toml`` (the locked corners and tt_hot_low, with
+the 20 samples of balance and of nf_mismatch), of ``make mismatch`` and of ``signoff sim
+benches/crossings.toml pd_static --corner fast_hot_low`` at commit 50c6771, each run's extracted
+netlist changed: device multipliers for more fingers, and widths or lengths. Nothing was drawn;
+the testbenches' own scripts read the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - NF at ss, 1.2 V, 27 C; gain at ss, 1.08 V, 0 C: worst of 120 samples, how many miss
+     - what it costs
+   * - as built
+     -
+     - 5.558 dB, 41 over; 13.929 dB, 6 under
+     - standby 1.89 uA at fast_hot_low; power 16.67 mW
+   * - 19
+     - the CS replica twice the area at twice the current (24 fingers and their cascodes fed
+       1.2 mA from six PMOS outputs of 480 um); the reference pair twice the area (22.6 um /
+       2.83 um, the same density)
+     - 5.542 dB, 33 over (0.027 dB rms); 13.962 dB, 4 under (0.052 dB rms)
+     - standby 2.11 uA at fast_hot_low (+0.22 uA, of which 0.21 uA is the IBCS outputs'
+       leakage); power 17.39 mW; S11 -8.19 dB at fast_cold; every other row held
+   * - 20
+     - 19 with M_CS 2 % more current (the replica 2 % smaller)
+     - 5.518 dB, 7 over (0.026 dB rms, mean 5.460 dB); 14.011 dB, none under (0.051 dB rms)
+     - M_CAS drain margin 0.1705 V at tt_hot_low (0.17 V row), M_CS's 0.010 V at slow_hot;
+       standby 2.11 uA; power 17.45 mW; S11 -8.19 dB; gain and NF at slow_hot 12.29 and 6.87 dB
+   * - 21
+     - 20 with the CS replica three times the area (1.8 mA) and the buffer's sink reference
+       twice the area (IBBUF 200 uA, its resistor half)
+     - 5.511 dB, 3 over; 14.007 dB, none under
+     - standby 2.35 uA at fast_hot_low (+0.47 uA); power 18.38 mW; S11 -8.17 dB; phase error
+       7.0 degrees at slow_hot
+
+None is built. The noise figure row stays out of reach at ss, 1.2 V, 27 C: without any CS
+replica mismatch five samples still miss, and the 0.05 dB more of nominal margin that the rest
+of the spread asks for needs about 4 % more CS current, twice what the drain margins at
+1.08 V leave. Attempts 20 and 21 hold the gain row over these 120 samples, by 0.011 and 0.007 dB,
+with 0.5 mV of M_CAS drain margin at tt_hot_low, and the run without replica mismatch finds a
+sample under 14 dB on about the same nominal gain, so the hold rests on these seeds; both raise the
+listed standby at ff, 85 C by more than a tenth (0.22 and 0.47 uA on 1.89 uA), from the wider
+IBCS outputs that leak with their gate at VDD. A switch in series with those outputs to stop
+that leakage in power-down was not tried. Both rows stay in signoff/pending with the built
+design's figures and the best attempt's.
+
 Runs at the crossings
 ---------------------
 

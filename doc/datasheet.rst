@@ -135,11 +135,14 @@ Operating conditions
      - GHz
 
 The gain and noise figure rows are not met over the whole of these conditions. The gain
-misses at 85 C with every process corner and supply, and at 1.08 V at 27 C, and it is met at
-0 C, and at 27 C from 1.2 V up. The noise figure misses at 85 C and at 1.08 V and 27 C, and at
-slow devices with the lowest resistance at 1.2 V and 27 C. M_CG's drain margin misses at 1.08
-V and 85 C with typical and fast devices, and at 1.08 V and 0 C with fast devices. Open items
-gives the figures.
+misses at 85 C with every process corner and supply, at 1.08 V at 27 C, and at 1.2 V and 27 C
+with slow devices and the lowest resistance. Without mismatch it is met at 0 C and elsewhere at
+27 C from 1.2 V up, but with slow devices at 1.08 V and 0 C and typical passives it fails under
+mismatch: 6 of 120 samples read under 14 dB. The noise figure misses at 85 C and at 1.08 V and
+27 C, and with slow devices at 1.2 V and 27 C: with the lowest resistance without mismatch,
+and with typical passives under mismatch, where 41 of 120 samples read over 5.5 dB. M_CG's
+drain margin misses at 1.08 V and 85 C with typical and fast devices, and at 1.08 V and 0 C
+with fast devices. Open items gives the figures.
 
 Every row is judged at the corners below. The first four are locked in the sign-off
 configuration, and their resistor and capacitor corners are chosen to make each corner's
@@ -190,7 +193,8 @@ Results
 -------
 
 Every figure on this page comes from ``signoff run signoff/satbalun.toml`` at commit 50d30c2
-on 2026-12-25, whose verdict was SIGNOFF OPEN. The table below is generated from that run's
+on 2026-12-25, whose verdict was SIGNOFF OPEN, except the open items' figures from runs
+outside continuous integration, which name their runs. The table below is generated from that run's
 values by ``make datasheet``. Gain is the differential output voltage over the voltage at the
 RFIN pin. Where a corner holds several values (the three source resistances of the gain rows,
 or the 20 mismatch samples of the imbalance and phase rows), the figure shown is the worst of
@@ -345,11 +349,15 @@ Open items
 ----------
 
 The run misses the gain and the noise figure at slow_hot and at tt_hot_low, and M_CG's drain
-margin at tt_hot_low. Outside continuous integration the chain was also run at tt, ss and ff at
-both ends of the supply and temperature ranges with typical passives, at 1.08 V and 27 C, and at
-the other crossings of the ranges (corner record, gain and noise figure over temperature and
-supply). signoff/pending lists every open item, and doc/corner_record.rst keeps the figures of
-every corner, the attempts at these rows and the bound that holds them.
+margin at tt_hot_low. Outside continuous integration the chain was also run on the same
+circuit at tt, ss and ff at both ends of the supply and temperature ranges with typical
+passives, at 1.08 V and 27 C, and at the other crossings of the ranges (``make crossings`` at
+commit 50d30c2, its ac and noise runs at 85 C, at 1.08 V and 27 C and at ss, 1.2 V, 27 C with
+the lowest resistance again at 50c6771; corner record, gain and noise figure over temperature
+and supply), and with 120 mismatch samples at ss, 1.2 V, 27 C and at ss, 1.08 V, 0 C with
+typical passives (``make mismatch`` at 50c6771; corner record, noise figure and gain under
+mismatch with slow devices). signoff/pending lists every open item, and doc/corner_record.rst
+keeps the figures of every corner, the attempts at these rows and the bound that holds them.
 
 .. list-table:: Open items
    :header-rows: 1
@@ -359,19 +367,27 @@ every corner, the attempts at these rows and the bound that holds them.
      - figure
      - cause
    * - gain, 2 to 5 GHz
-     - 12.26 dB at slow_hot and 12.70 dB at tt_hot_low, against 14 dB min; at 85 C 12.51 to
-       13.89 dB over tt, ss and ff at 1.08 and 1.32 V; 13.76 dB (tt) and 13.61 dB (ss) at
-       1.08 V and 27 C
+     - 12.26 dB at slow_hot and 12.70 dB at tt_hot_low, against 14 dB min; at 85 C 12.54 to
+       13.87 dB over tt, ss and ff at 1.08 and 1.32 V; 13.80 dB (tt) and 13.66 dB (ss) at
+       1.08 V and 27 C; 13.93 dB at ss, 1.08 V, 0 C with typical passives under mismatch, where
+       6 of 120 samples read under 14 dB (14.10 dB without mismatch)
      - The bias holds each current over temperature while gm falls, which costs about 1.5 dB
        from 0 to 85 C, and the 1.08 V stack of the CG stage and its bias costs about 0.5 dB,
        beside the gain-bandwidth of each core output. A bias rising with temperature breaks
-       S11 and the drain margins before it mends the row.
+       S11 and the drain margins before it mends the row. At ss, 1.08 V, 0 C mismatch spreads
+       the gain by 0.065 dB rms, most of it from the CS replica, against 0.10 dB of nominal
+       margin; a larger replica holds it only by spending the standby current and the drain
+       margins.
    * - noise figure, 2 to 5 GHz
-     - 6.89 dB at slow_hot and 6.53 dB at tt_hot_low, against 5.5 dB max; at 85 C 6.21 to
-       6.73 dB at every crossing; 5.62 dB (tt) and 5.70 dB (ss) at 1.08 V and 27 C; 5.81 dB
-       at ss, 1.2 V, 27 C with the lowest resistance
+     - 6.89 dB at slow_hot and 6.53 dB at tt_hot_low, against 5.5 dB max; at 85 C 6.16 to
+       6.68 dB at every crossing; 5.55 dB (tt) and 5.63 dB (ss) at 1.08 V and 27 C; 5.74 dB
+       at ss, 1.2 V, 27 C with the lowest resistance; 5.56 dB at ss, 1.2 V, 27 C with typical
+       passives under mismatch, where 41 of 120 samples read over 5.5 dB (5.49 dB without
+       mismatch)
      - The circuit's noise rises with its absolute temperature against the 290 K source, so
-       even with gm held the 5.42 dB at tt becomes about 6.0 dB at 85 C.
+       even with gm held the 5.42 dB at tt becomes about 6.0 dB at 85 C. At ss, 1.2 V, 27 C
+       mismatch spreads the noise figure by 0.032 dB rms against 0.006 dB of nominal margin,
+       and the CS current that would lower it is bounded by the drain margins at 1.08 V.
    * - M_CG's drain margin
      - 0.153 V at tt_hot_low, 0.128 V at ff, 1.08 V, 85 C and 0.115 V at ff, 1.08 V, 0 C with
        the highest resistance, against 0.17 V min

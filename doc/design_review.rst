@@ -199,6 +199,12 @@ locked limits, and a row that is not met yet stands in signoff/pending.
        mismatch; 7 of 20 samples over.
      - More CS current, its replica doubled, reference pair enlarged.
      - row nf_mismatch, 20 samples at tt
+   * - M3
+     - minor
+     - Found by measurement: at slow devices NF (ss, 1.2 V, 27 C) and gain (ss, 1.08 V, 0 C)
+       miss under mismatch, 41 and 6 of 120 samples.
+     - None; three attempts recorded; listed as open.
+     - make mismatch
 
 Revision 2, the buffer and the clamp drawn, was reviewed with the power-down mode that follows
 it. The review's four findings (R5.1 to R5.4) concern the power-down mode and enter the table

@@ -79,10 +79,13 @@ tt_hot_low (tt, 1.08 V, 85 C, typical passives).
 The gain and the noise figure miss their rows at slow_hot (12.26 dB, 6.89 dB) and at
 tt_hot_low (12.70 dB, 6.53 dB), and M_CG's drain margin at tt_hot_low. Outside CI the gain and
 the noise figure also miss at 85 C with every process corner and supply, and at 1.08 V and 27
-C. Each stays open in signoff/pending with its figures, as out of reach: the bias holds each
-current over temperature while gm falls, the circuit's noise rises with its temperature, and
-the 1.08 V stack of the CG stage and its bias bounds the gain beside the gain-bandwidth of each
-core output. The noise figure at tt reads 5.42 dB, and at most 5.47 dB over the 20 mismatch
+C, and under mismatch with slow devices and typical passives (`make mismatch`, 120 samples):
+the noise figure at 1.2 V and 27 C, 41 samples over 5.5 dB, and the gain at 1.08 V and 0 C,
+6 samples under 14 dB. Each stays open in signoff/pending with its figures, as out of reach:
+the bias holds each current over temperature while gm falls, the circuit's noise rises with its
+temperature, the 1.08 V stack of the CG stage and its bias bounds the gain beside the
+gain-bandwidth of each core output, and at slow devices mismatch spreads both figures by more
+than the nominal margin that the drain margins at 1.08 V leave. The noise figure at tt reads 5.42 dB, and at most 5.47 dB over the 20 mismatch
 samples of its row (5.48 dB over 120 samples of the same testbench), since the CS stage
 carries 6 % more current and its replica and the bias block's reference pair are sized for
 matching (doc/corner_record.rst, noise figure at tt under mismatch). The planted bias fault (a mirror output with
