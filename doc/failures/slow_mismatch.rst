@@ -4,7 +4,7 @@ Noise figure and gain under mismatch with slow devices
 The row nf_mismatch read the noise figure under mismatch at tt alone, no row read the gain
 under mismatch (the balance testbench reads only the imbalance and the phase), and the
 crossings run without mismatch. With the kit's mismatch models, 120 samples of the macro with
-all five leaves extracted read a noise figure of 5.413 to 5.558 dB at ss, 1.2 V, 27 C with
+all five leaves extracted (``make mismatch`` at commit 50c6771) read a noise figure of 5.413 to 5.558 dB at ss, 1.2 V, 27 C with
 typical passives, 41 samples over 5.5 dB, and a gain of 13.929 to 14.262 dB at ss, 1.08 V,
 0 C with typical passives, 6 samples under 14 dB. Both conditions meet the rows nf and gain
 without mismatch (5.494 and 14.095 dB). The rows nf_mismatch_slow and gain_mismatch_slow

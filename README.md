@@ -79,7 +79,8 @@ tt_hot_low (tt, 1.08 V, 85 C, typical passives).
 The gain and the noise figure miss their rows at slow_hot (12.26 dB, 6.89 dB) and at
 tt_hot_low (12.70 dB, 6.53 dB), and M_CG's drain margin at tt_hot_low. Outside CI the gain and
 the noise figure also miss at 85 C with every process corner and supply, and at 1.08 V and 27
-C, and under mismatch with slow devices and typical passives (`make mismatch`, 120 samples):
+C, and under mismatch with slow devices and typical passives (`make mismatch` at commit
+50c6771, 120 samples):
 the noise figure at 1.2 V and 27 C, 41 samples over 5.5 dB, and the gain at 1.08 V and 0 C,
 6 samples under 14 dB. Each stays open in signoff/pending with its figures, as out of reach:
 the bias holds each current over temperature while gm falls, the circuit's noise rises with its
