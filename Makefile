@@ -12,7 +12,7 @@ VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all chain check test signoff supply supply-resistances currents layout $(addprefix layout-,$(BLOCKS) wiring) macro \
+.PHONY: all chain check test signoff supply spacing supply-resistances currents layout $(addprefix layout-,$(BLOCKS) wiring) macro \
 	macro-gds picture gmid crossings mismatch wake-tone records datasheet setup clean
 
 all: chain
@@ -29,7 +29,7 @@ chain: layout
 	$(SIGNOFF) sim signoff/satbalun.toml chain --corner tt
 	@cat build/signoff/satbalun.sim.chain/spec/table.md
 
-check: test signoff supply
+check: test signoff supply spacing
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
@@ -77,6 +77,13 @@ macro-gds: $(SETUP)
 # the testbenches take
 supply: $(SETUP)
 	$(PYTHON) -m satbalun.supply build/layout/satbalun.gds --against benches/supply.sp
+
+# the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f) in each built leaf and the macro, which the kit's deck
+# that signoff's DRC runs does not report between two wide lines; in the tools' own python, which has klayout
+KIT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+spacing:
+	$(KIT_PYTHON) layout/wide_spacing.py $(foreach cell,$(BLOCKS) wiring satbalun,build/layout/$(cell).gds)
 
 # outside ci: those resistances, written from the built macro
 supply-resistances: $(SETUP)

@@ -32,6 +32,15 @@ capacitance-only extraction, the LEF check and one row, and the macro by
 signoff/satbalun_macro.toml. In the chain's configuration every leaf is simulated from its
 extracted netlist, so no estimated wire load is left in ip/.
 
+signoff's DRC runs the kit's KLayout deck, whose rules of the space beside wide metal lines
+(M1.e, M1.f, Mn.e and Mn.f) measure each metal against its own wide part: they report a narrow
+line beside a wide one, but not two lines that are both wide. ``make spacing`` measures those four
+rules with the kit's values over all the metal of each built leaf and of the macro
+(``layout/wide_spacing.py``, in the tools' own Python, which has the klayout module) and fails on
+any space under its rule; ``make check`` runs it after the sign-off. The core keeps 0.22 um
+between its Metal1 link bridges and the load heads beside them, 0.24 um between its IBCS and
+IBCAS lanes on Metal4, and 0.24 um between the VSS floor and the VDD field on Metal5.
+
 The pictures are made by ``make picture`` (``klayout -zz -r layout/picture.py`` on each built
 GDS).
 

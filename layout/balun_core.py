@@ -100,9 +100,9 @@ def load_heads(units, toward):
 
 def room(placed, heads, k, net):
     """The rows between unit k's heads that a bridge of link net may take: clear of a head on VDD or on the link by
-    the Metal1 space, and of one that carries an output by BRIDGE_CLEARANCE, since Metal1 beside an output's head
-    couples to it."""
-    margin = {end: 0.18 if heads[(k, end)] in ("VDD", net) else BRIDGE_CLEARANCE for end in "ab"}
+    the Metal1 space beside a line wider than 0.3 um (M1.e), which the bridge is, and of one that carries an output by
+    BRIDGE_CLEARANCE, since Metal1 beside an output's head couples to it."""
+    margin = {end: 0.22 if heads[(k, end)] in ("VDD", net) else BRIDGE_CLEARANCE for end in "ab"}
     return placed[k]["a"][3] + margin["a"], placed[k]["b"][1] - margin["b"]
 
 
@@ -132,8 +132,8 @@ def layout(top, parts):
     lane_ibcas = (0.9, 1.3)  # Metal4, where the ibcas stack and the IBCAS pin meet it
     lane_ibcs = (-0.6, -0.2)  # Metal4, at the IBCS pin
     # the three lanes run under the supply fields at these heights, drawn after the tap ring, which they would push
-    # down
-    low_ibcs, low_vbcs, low_ibcas = (-1.9, -1.5), (-1.9, -1.5), (-1.29, -0.89)
+    # down; the ibcs and ibcas lanes on Metal4 are wider than 0.39 um and keep 0.24 um apart (Mn.e)
+    low_ibcs, low_vbcs, low_ibcas = (-1.93, -1.53), (-1.9, -1.5), (-1.29, -0.89)
     gcs_drops = []
 
     # cs stack and its replica stack, with xmcasb on xrcasb to the left, low in the band, which keeps the cascode's
@@ -438,6 +438,8 @@ def layout(top, parts):
     reach = x_drop - 2.0
     deep = x_vbcs + 0.55
     m5_low = max(zone_bottom, tm1_vss + 0.21)
+    # the vss Metal5 floor under the TopMetal1 strip stops 0.24 um under the vdd Metal5, both wider than 0.39 um (Mn.e)
+    floor_top = m5_low - 0.24
     supply_stack((zone_m1_x0, field_low, zone_x1, zone_top), M1, M3)
     supply_stack((deep, field_low, zone_m1_x0 - 0.25, zone_top), M2, M3)
     supply_stack((zone_x0, zone_bottom, deep - 0.25, zone_top), M2, M3)
@@ -478,7 +480,7 @@ def layout(top, parts):
     metal(TM1, left + 1.03, bottom, block[2], over)
     metal(TM1, beside[0], bottom, zone_x0 - 1.64, over)
     metal(TM1, zone_x0 - 1.7, bottom, vss_end, tm1_vss)
-    supply_stack((zone_x0 + 1.0, ring_low, vss_end, tm1_vss), M5, TM1)
+    supply_stack((zone_x0 + 1.0, ring_low, vss_end, floor_top), M5, TM1)
     # the macro's vss trunk comes up left of the buffer, which starts under x = 19.7
     label(TM1, "VSS", (left + 1.03, bottom, 17.0, bottom + 2.0))
 

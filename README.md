@@ -131,6 +131,9 @@ signoff/clamp.toml, signoff/bias.toml, signoff/wiring.toml) with DRC, LVS, capac
 extraction, the LEF check and one row: the core's gain from the core_ac testbench, the buffer's
 loss from buffer_ac, the clamp's capacitance from clamp_load, the bias lines' currents against
 the reference from bias_ratio and each core output's route capacitance from wiring_load. The
+kit's KLayout deck that signoff's DRC runs does not report two wide metal lines closer than the
+space of M1.e, M1.f, Mn.e or Mn.f, so `make spacing` measures those rules on every built leaf and
+the macro, and `make check` fails on any space under them. The
 buffer's followers sit in the kit's isolbox, which neither signoff's LVS nor Magic can handle,
 so layout/buffer_deck.py checks the buffer with the kit's KLayout LVS deck and writes its
 extracted netlist from that deck's devices and Magic's wiring capacitance. For the same reason
@@ -182,8 +185,9 @@ is the Python model and satbalun/fit.py turns the block decks' results into its 
 | command | what it does |
 |---|---|
 | `make` | the whole chain in transient at tt, and its table of results |
-| `make check` | the test command: pytest, the layouts and the macro, then `signoff run` on every configuration in signoff/, then the open items, then `make supply` |
+| `make check` | the test command: pytest, the layouts and the macro, then `signoff run` on every configuration in signoff/, then the open items, then `make supply` and `make spacing` |
 | `make supply` | the current density and drop of every supply path in the built macro, against the kit's technology LEF and benches/supply.sp |
+| `make spacing` | the space beside wide metal lines (the kit's rules M1.e, M1.f, Mn.e and Mn.f) in each built leaf and the macro, which the kit's deck under signoff's DRC does not report between two wide lines |
 | `make supply-resistances` | benches/supply.sp and the path table doc/layout/supply.rst from the built macro, outside CI |
 | `make currents` | the testbench currents at the locked corners and the crossings, and layout/supply/currents.toml from it, outside CI |
 | `make setup` | a virtual environment in build/venv with the Python packages of requirements.txt, which every other target creates first and runs in |
@@ -198,9 +202,9 @@ is the Python model and satbalun/fit.py turns the block decks' results into its 
 | `make mismatch` | the noise figure at ss, 1.2 V, 27 C and the gain at ss, 1.08 V, 0 C under mismatch, 120 samples each (benches/mismatch.toml), outside CI |
 | `signoff sim signoff/satbalun.toml BENCH --corner tt` | one testbench at one corner |
 
-The project needs ngspice, KLayout with its Python module for the kit's LVS deck ($PYTHON_EXE),
-Magic, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with its venv module (make setup installs the
-packages of requirements.txt into build/venv, so a distribution's own Python serves), and
+The project needs ngspice, KLayout with its Python module for the kit's LVS deck and `make
+spacing` ($PYTHON_EXE), Magic, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with its venv module
+(make setup installs the packages of requirements.txt into build/venv, so a distribution's own Python serves), and
 `signoff`, the sign-off tool that judges every row of the
 specification over the corners. Its last line is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the list of open items in
