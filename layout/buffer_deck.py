@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -15,8 +14,6 @@ sys.path.insert(0, str(draw.ROOT))
 from satbalun.netlist import logical_lines, value
 
 LVS = draw.KLAYOUT_PATH / "tech" / "lvs" / "run_lvs.py"
-# the kit's deck runs in the tools' own python, which has the klayout module; the project's has not
-KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 MAGICRC = draw.KLAYOUT_PATH.parent / "magic" / "ihp-sg13g2.magicrc"
 SCHEMATIC = draw.ROOT / "ip" / "buffer.sp"
 WORK = draw.ROOT / "build" / "pex" / "buffer"
@@ -95,7 +92,7 @@ def kit_lvs(work, layout, netlist, cell, mode="deep"):
     # KLayout appends to the deck's log in the run folder, and the kit's runner takes the first verdict in that log.
     # The folder is emptied first, so that a match left by an earlier run cannot hide a mismatch.
     shutil.rmtree(folder, ignore_errors=True)
-    run([KIT_PYTHON, str(LVS), f"--layout={layout}", f"--netlist={netlist}", f"--run_dir={folder}",
+    run([draw.KIT_PYTHON, str(LVS), f"--layout={layout}", f"--netlist={netlist}", f"--run_dir={folder}",
          f"--topcell={cell}", f"--run_mode={mode}"], log, cwd=work)
     deck_log = folder / f"{Path(layout).stem}.log"
     verdict = deck_log.read_text() if deck_log.exists() else ""

@@ -9,6 +9,8 @@ import gdstk
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "layout"
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+# the tools' own python, with the klayout module that the kit's decks and the spacing check need; the project's has not
+KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 M1, M2, M3, M4, M5, TM1, TM2 = 1, 2, 3, 4, 5, 6, 7
 METAL = {M1: 8, M2: 10, M3: 30, M4: 50, M5: 67, TM1: 126, TM2: 134}

@@ -21,7 +21,8 @@ except ImportError as error:
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 VALUES = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
-# the drawing layer of each metal whose rule table holds a space beside wide lines
+# the drawing layer of each metal whose rule table holds a space beside wide lines, as in draw.METAL, which this
+# python can't import (it has no gdstk)
 METALS = {"M1": 8, "M2": 10, "M3": 30, "M4": 50, "M5": 67}
 
 

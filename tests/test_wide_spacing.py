@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 import tomllib
@@ -8,24 +7,25 @@ import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import draw  # noqa: E402
+
 SCRIPT = ROOT / "layout" / "wide_spacing.py"
-# the check runs in the tools' own python, which has the klayout module, as make spacing runs it
-KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-LAYERS = {"M1": 8, "M2": 10, "M3": 30, "M4": 50, "M5": 67}
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "wide_spacing.toml").read_text())["case"]
 
 
 def write(path, metal, shapes):
     cell = gdstk.Cell("pair")
     for x0, y0, x1, y1 in shapes:
-        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=LAYERS[metal]))
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=draw.METAL[getattr(draw, metal)]))
     library = gdstk.Library("pair", unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(str(path))
 
 
 def run(*paths):
-    return subprocess.run([KIT_PYTHON, str(SCRIPT), *map(str, paths)], capture_output=True, text=True, timeout=120)
+    # in the tools' own python, as make spacing runs it
+    return subprocess.run([draw.KIT_PYTHON, str(SCRIPT), *map(str, paths)], capture_output=True, text=True, timeout=120)
 
 
 @pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
